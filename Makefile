@@ -1,0 +1,49 @@
+# ACAMP: build every netlist and layout from source, then sign off
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+
+# tools the flow calls, and the Debian package that brings each where one does
+TOOLS := tclsh:tcl make:make patch:patch rsync:rsync git:git magic:magic netgen:netgen-lvs \
+         klayout:klayout ngspice:ngspice signoff:
+
+.PHONY: all deps layout netlist signoff unit test clean
+
+all: deps layout netlist signoff
+
+deps:
+	@missing=""; \
+	for pair in $(TOOLS); do \
+	  tool=$${pair%%:*}; package=$${pair#*:}; \
+	  command -v $$tool >/dev/null 2>&1 && continue; \
+	  if [ -z "$$package" ]; then echo "deps: $$tool is not installed and no package provides it"; exit 1; fi; \
+	  missing="$$missing $$package"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	  echo "deps: installing$$missing"; \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing || exit 1; \
+	fi; \
+	echo 'package require tcltest' | tclsh || { echo "deps: tclsh has no tcltest"; exit 1; }; \
+	test -f $(MAGICRC) || { echo "deps: no $(PDK) kit under $(PDK_ROOT)"; exit 1; }
+
+layout:
+	rm -rf build/gds
+	$(MAGIC) layout/cells/regression.tcl </dev/null
+
+netlist:
+	rm -rf build/netlist/regression
+	tclsh xschem/regression/netlist.tcl build/netlist/regression
+
+signoff: layout netlist
+	signoff run signoff/acamp.toml
+
+unit: deps
+	tclsh tests/all.tcl
+
+test: unit signoff
+
+clean:
+	rm -rf build

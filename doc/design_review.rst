@@ -1,0 +1,111 @@
+Design review
+=============
+
+The plan was reviewed once before any design work, by reviewers who each hunted one kind of
+fault and simulated stand-in circuits built to the plan's numbers. No row of the
+specification was eased for any fix. Where the part that covers a row is not built yet, the
+row names it, and an own:review row stands open in signoff/pending until it exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Core sized from gm/ID tables at one VDS: Vx - Vy = +2.5 mV at tt, 27 C, against the
+       2 mV row, because MN2 runs near 2.3 V and MN4 near 0.6 V
+     - major
+     - Tables with VDS and finger-width axes; the sizing script trims the PMOS followers by
+       simulation to below 0.3 mV
+     - sizing test, spec:offset_typical after extraction, fault follower_l_doubled (not built
+       yet)
+   * - DR2
+     - The Z-mirror cut by 5 % could not be drawn, since the mirror generator took one W
+     - major
+     - Separate reference and output widths in the mirror generator and the sizes file
+     - fault z_mirror_w_cut, which must pass LVS and fail spec:iz_ix_gain (not built yet)
+   * - DR3
+     - The start-up bench could not fail: a threshold from the deck's own operating point can
+       be 0 A, and the reference starts from leakage without its start-up circuit
+     - critical
+     - Threshold from the design current in the sizes file after 200 us, three ramps, and a
+       loop-break sweep that must find one equilibrium
+     - spec:startup at every corner and fault startup_removed (not built yet)
+   * - DR4
+     - A range edge outside the vxvy sweep voids the whole run, with the gain and offset
+       rows
+     - major
+     - The range moves to its own bench, vyrange, swept 0.6 V to 2.7 V, with its measures in
+       may_fail
+     - the vyrange bench and the stretch row input_range (not built yet)
+   * - DR5
+     - Headroom judged at ss, -40 C, where the reference current is highest at ss, 125 C with
+       rppd at bcs
+     - minor
+     - Headroom judged at each corner's own current; ss and sf at 125 C with rppd at bcs added
+       to the crossings
+     - the crossing study and vyrange at every corner (not built yet)
+   * - DR6
+     - The planned nullor check cannot see Rx, and magnitudes would pass a CCII-
+     - major
+     - A nullor bench with 10 kOhm into X and 100 kOhm on Z; gains printed as signed real
+       parts, Iz as the current into Z, the supply current as a positive number
+     - tests of the nullor script against a hand calculation and a conveyor of the wrong
+       sense (not built yet)
+   * - DR7
+     - An exact centroid in one row is impossible for an odd number of fingers a side, or for
+       1:N with N odd
+     - minor
+     - Even fingers a side for the pair, two-dimensional patterns otherwise; the generators
+       refuse what they cannot centre
+     - tests/primitives.test (the pair's refusals, done); the mirror's refusals and the
+       structure check (not built yet)
+   * - DR8
+     - Amplifier gain from 96.4 V/V to 103.7 V/V against 98 to 102, from the spread of Rx/R_B
+       and the fall of Rz at the hot fast corner
+     - major (stretch)
+     - Gain budgeted at every corner with that corner's Rz; Rz of 90 MOhm or more at tt;
+       longer or regulated Z cascodes
+     - stretch row inamp_gain at every corner, rz_1k from the nullor bench (not built yet)
+   * - DR9
+     - Amplifier CMRR: sigma(a1 - a2) = 5.2e-5 and 2 of 30 samples under 80 dB
+     - major (stretch)
+     - Budget sigma(a1 - a2) below 3e-5: cascoded bias sources, longer core, common-centroid
+       cores, pre-layout Monte Carlo
+     - stretch row inamp_cmrr and the recorded pre-layout Monte Carlo (not built yet)
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised two cases on the instrumentation
+amplifier, which is not built yet. Both hold for the plan on a hand calculation, so each
+becomes a rule in doc/inamp.md and an open row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - With no input, Z carries I_Q times the difference of the two mirror ratios. Ratios of
+       1.02 and 0.98 give a gain of 1.00 and 0.8 uA, or 0.72 V across R2 = 0.9 MOhm. Nothing
+       budgets or measures this output offset
+     - major
+     - Budget the output DC from the mirror difference and the input offset; print Iz at
+       Ix = 0 and both output voltages in Monte Carlo, with room left for the signal swing
+     - own:review:z_offset_current (not built yet)
+   * - R2.2
+     - OUTP and OUTN are the bare 0.9 MOhm Z nodes. A 10 MOhm load on each output drops the
+       gain from 100 to about 92 V/V, and no load is specified or simulated
+     - major
+     - Minimum load resistance and maximum load capacitance in the port table, the gain bench
+       run with that load, and a buffer if the next stage needs more
+     - own:review:output_load (not built yet)

@@ -1,0 +1,39 @@
+# ACAMP
+
+ACAMP is a low-offset positive second-generation current conveyor (CCII+) for the input stage of ECG and EEG front ends, on the IHP SG13G2 open PDK with thick-oxide devices at 3.3 V. A class-AB voltage follower copies Y onto X, and two low-voltage cascode mirrors convey the X current to Z. Two conveyors and an rppd gain network make a current-mode instrumentation amplifier. Every block is drawn from a small library of matched layout primitives written as Magic Tcl generators, which later blocks can reuse.
+
+So far the library holds the interdigitated pair and the p+ substrate ring, signed off at six sizes. The conveyor, the amplifier and the other primitives are not built yet. signoff/pending lists everything that is still open.
+
+## Set-up and use
+
+On a fresh machine, from a clone:
+
+```
+make          # installs what is missing, builds every netlist and layout, runs sign-off
+make test     # the same, plus the unit tests
+```
+
+The project needs the `signoff` command, the project's sign-off tool, together with Magic, Netgen, KLayout, ngspice and the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk). `make` installs the Debian packages that are missing (Tcl, patch, rsync, git) and stops with a message where a tool is missing that no package provides. A run is signed off only where the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on the open-items list, which is the state while blocks are still being built.
+
+| Target | Does |
+|---|---|
+| `make layout` | writes build/gds/CELL.gds for every regression cell |
+| `make netlist` | types out the regression schematics into build/netlist/regression |
+| `make signoff` | both, then `signoff run signoff/acamp.toml` |
+| `make unit` | the tcltest suites under tests/ |
+| `make test` | unit tests and sign-off |
+| `make clean` | removes build/ |
+
+## Layout
+
+| Folder | Holds |
+|---|---|
+| layout/lib | rule table (rules.tcl) and drawing helpers |
+| layout/primitives | one generator a cell kind: diffpair.tcl, ring_psub.tcl |
+| layout/cells | the primitive regression set |
+| xschem/regression | schematic netlists of the regression set and the script that types them out |
+| signoff | sign-off configuration, the locked limits and the open items |
+| doc | design notes and the design review |
+| tests | tcltest suites, inputs in tests/cases, planted faults in tests/faults |
+
+The primitives are described in doc/primitives.md.
