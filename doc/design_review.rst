@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, by reviewers who each hunted one kind of
-fault and simulated stand-in circuits built to the plan's numbers. No row of the
-specification was eased for any fix. Where the part that covers a row is not built yet, the
+The design review examined the architecture once, before any design work. Each of its three
+parts hunted one kind of fault, with stand-in circuits simulated at the architecture's
+numbers. No row of the specification was eased for any fix. Where the part that covers a row is not built yet, the
 row names it, and an own:review row stands open in signoff/pending until it exists.
 
 .. list-table::
@@ -81,8 +81,9 @@ row names it, and an own:review row stands open in signoff/pending until it exis
 Second review
 -------------
 
-A second reading of the plan and the specification raised two cases on the instrumentation
-amplifier, which is not built yet. Both hold for the plan on a hand calculation, so each
+A second reading of the architecture and the specification raised two cases on the
+instrumentation amplifier, which is not built yet. Both hold for the architecture on a hand
+calculation, so each
 becomes a rule in doc/inamp.md and an open row in signoff/pending.
 
 .. list-table::

@@ -11,7 +11,7 @@ The amplifier is not built yet. It will be two conveyors, U1 and U2, with the in
 
 ## Rules the design must keep
 
-These rules come from the second review of the plan (doc/design_review.rst, R2.1 and R2.2) and stand open in signoff/pending until the amplifier and its benches exist.
+These rules come from the second review of the architecture (doc/design_review.rst, R2.1 and R2.2) and stand open in signoff/pending until the amplifier and its benches exist.
 
 **Output offset.** With no input, each Z carries I_Q times the difference of its two mirror ratios, and the conveyor's Vx - Vy offset adds R2/(R1 + 2 Rx) times the input offset. At the sigma limits of the specification (0.5 % on Iz/Ix, so about 0.7 % a mirror, and 2 mV a conveyor) this is about 180 mV from the mirrors and 139 mV from the offset at each output, 227 mV together, against about 0.4 V of headroom on each side of Z. The design budgets this output DC, and the amplifier's Monte Carlo prints Iz at Ix = 0 and both output voltages at zero input. Each sample must leave the output headroom minus the signal swing.
 
