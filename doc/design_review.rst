@@ -3,8 +3,9 @@ Design review
 
 The design review examined the architecture once, before any design work. Each of its three
 parts hunted one kind of fault, with stand-in circuits simulated at the architecture's
-numbers. No row of the specification was eased for any fix. Where the part that covers a row is not built yet, the
-row names it, and an own:review row stands open in signoff/pending until it exists.
+numbers. No row of the specification was eased for any fix. Where the part that covers a row
+is not built yet, the row names it, and an own:review row stands open in signoff/pending
+until it exists.
 
 .. list-table::
    :header-rows: 1
@@ -83,8 +84,7 @@ Second review
 
 A second reading of the architecture and the specification raised two cases on the
 instrumentation amplifier, which is not built yet. Both hold for the architecture on a hand
-calculation, so each
-becomes a rule in doc/inamp.md and an open row in signoff/pending.
+calculation, so each becomes a rule in doc/inamp.md and an open row in signoff/pending.
 
 .. list-table::
    :header-rows: 1

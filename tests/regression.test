@@ -17,8 +17,9 @@ proc config_cells {} {
 
 test regression-listed "every regression cell is a cell of the sign-off configuration, and no other" -body {
     set names [lmap entry $regression_cells { lindex $entry 0 }]
-    list [lsort $names] [llength [lsort -unique $names]]
-} -result [list [lsort [config_cells]] [llength $regression_cells]]
+    set listed [config_cells]
+    list [expr {[lsort $names] eq [lsort $listed]}] [expr {[llength [lsort -unique $names]] == [llength $names]}]
+} -result {1 1}
 
 test regression-netlist-devices "a typed-out schematic holds both devices and every dummy" -body {
     set dir [scratch netlist]
