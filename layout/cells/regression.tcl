@@ -23,9 +23,10 @@ proc regression::diffpair {params} {
 proc regression::main {} {
     global env
     set here [file dirname [file normalize [info script]]]
-    foreach file {../primitives/diffpair.tcl ../primitives/ring_psub.tcl regression_cells.tcl} {
-        uplevel #0 [list source [file join $here $file]]
+    foreach file [lsort [glob -directory [file join $here .. primitives] *.tcl]] {
+        uplevel #0 [list source $file]
     }
+    uplevel #0 [list source [file join $here regression_cells.tcl]]
     global regression_cells
 
     set out [expr {[info exists env(ACAMP_GDS)] ? $env(ACAMP_GDS) : [file join $here .. .. build gds]}]
