@@ -4,10 +4,14 @@ source [file join [file dirname [info script]] rules.tcl]
 
 namespace eval draw {}
 
+# Commands that draw::cell runs on the GDS once it is written, each with the file's path
+# appended. A generator adds to the list while it draws; every cell starts with it empty.
+namespace eval draw { variable after_write {} }
+
 # parameters
 
 # spec: a list of {key kind default} with kind one of int, um (a positive length),
-# coord (any position), word:a|b|c;
+# coord (any position), list (any well-formed Tcl list), word:a|b|c;
 # a default of "-" makes the key required
 proc draw::params {who spec given} {
     if {[llength $given] % 2} {
@@ -50,6 +54,11 @@ proc draw::params {who spec given} {
                 }
                 if {![rules::on_grid $value]} {
                     error "$who: parameter '$key' = $value um is off the [rule grid] um drawing grid"
+                }
+            }
+            list {
+                if {[catch {llength $value}]} {
+                    error "$who: parameter '$key' must be a Tcl list, got '$value'"
                 }
             }
             word:* {
@@ -100,6 +109,94 @@ proc draw::via1_pad {} {
     return [expr {[rule V1.a] + 2 * max([rule V1.c1], [rule M2.c1])}]
 }
 
+# Positions along a strip of gates of length l that share contacted diffusion regions, from
+# the strip's left end at x: the left edge of every gate (gate_x0), the centre of every region,
+# one more than there are gates (centre), the space between gates and the strip's length.
+proc draw::strip {x l gates} {
+    set cnt [rule Cnt.a]
+    set space [expr {max([rule Gat.b], [rule Gat.b1], $cnt + 2 * [rule Cnt.f])}]
+    set end [expr {[rule Cnt.c] + $cnt + [rule Cnt.f]}]
+    set length [expr {2 * $end + $gates * $l + ($gates - 1) * $space}]
+    set gate_x0 {}
+    for {set i 0} {$i < $gates} {incr i} {
+        lappend gate_x0 [expr {$x + $end + $i * ($l + $space)}]
+    }
+    set centre [list [expr {$x + [rule Cnt.c] + $cnt / 2.0}]]
+    for {set k 1} {$k < $gates} {incr k} {
+        lappend centre [expr {[lindex $gate_x0 $k] - $space / 2.0}]
+    }
+    lappend centre [expr {$x + $length - [rule Cnt.c] - $cnt / 2.0}]
+    return [dict create gate_x0 $gate_x0 centre $centre space $space length $length]
+}
+
+# Heights above and below a strip whose diffusion runs from y up to y + w: the source and
+# drain stripes (stripe_y0, stripe_y1, stripe_half their half width), the gate contact over
+# every gate (pc_y0, pc_y1) with its Metal1 pad (pad_y0, pad_y1) and the poly's extent
+# (poly_y0, poly_y1). pad is the width of a Via1 landing pad.
+proc draw::gate_stack {y w} {
+    set cnt [rule Cnt.a]
+    set pad [via1_pad]
+    set m1_end [rule M1.c1]
+    set stripe_y1 [expr {$y + $w - [rule Cnt.c] + $m1_end}]
+    set pc_y0 [rules::snap [expr {max($y + $w + [rule Cnt.e], $stripe_y1 + [rule M1.b] + ($pad - $cnt) / 2.0)}]]
+    set pc_y1 [expr {$pc_y0 + $cnt}]
+    return [dict create pad $pad stripe_half [expr {$cnt / 2.0 + $m1_end}] \
+        stripe_y0 [expr {$y + [rule Cnt.c] - $m1_end}] stripe_y1 $stripe_y1 \
+        pc_y0 $pc_y0 pc_y1 $pc_y1 \
+        pad_y0 [expr {$pc_y0 - ($pad - $cnt) / 2.0}] pad_y1 [expr {$pc_y1 + ($pad - $cnt) / 2.0}] \
+        poly_y0 [expr {$y - [rule Gat.c]}] poly_y1 [expr {$pc_y1 + [rule Cnt.d]}]]
+}
+
+# least width of a contacted ring; under thick oxide its ThickGateOx strip, which extends
+# TGO.a on both sides, must also reach TGO.f
+proc draw::ring_width {oxide} {
+    set least [expr {[rule Cnt.a] + 2 * [rule Cnt.c]}]
+    if {$oxide eq "thick"} {
+        set least [expr {max($least, [rule TGO.f] - 2 * [rule TGO.a])}]
+    }
+    return [rules::snap $least]
+}
+
+# refuse a ring narrower than its least width, what it is named in the message, or one
+# around an empty box
+proc draw::check_ring {who width least what x0 y0 x1 y1} {
+    if {$width < $least - 1e-9} {
+        error "$who: width $width um is below the least $least um for a $what"
+    }
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        error "$who: the inner box ($x0 $y0) ($x1 $y1) is empty"
+    }
+}
+
+# Magic's diffusion and contact layers of a thick-oxide device
+proc draw::mos_layers {device} {
+    return [expr {$device eq "sg13_hv_nmos" ? {hvndiff hvndc} : {hvpdiff hvpdc}}]
+}
+
+# Magic's diffusion and contact layers of a p+ or n+ tap of either oxide
+proc draw::tap_layers {type oxide} {
+    set prefix [expr {$oxide eq "thick" ? "hv" : ""}]
+    return [list ${prefix}${type}sd ${prefix}${type}sc]
+}
+
+# space from pmos devices to the n+ tap ring of their n-well
+proc draw::tap_gap {} {
+    return [expr {max([rule M1.b], [rule Act.b] + [rule pSD.c])}]
+}
+
+# An n-well with a thick-oxide n+ tap ring at tap_gap around a box of pmos devices. Returns
+# the well's box (bbox) and the bottom side of the ring's Metal1 (terminal).
+proc draw::pmos_well {x0 y0 x1 y1} {
+    set gap [tap_gap]
+    set width [ring_width thick]
+    lassign [ring {*}[tap_layers n thick] [expr {$x0 - $gap}] [expr {$y0 - $gap}] \
+        [expr {$x1 + $gap}] [expr {$y1 + $gap}] $width] r0 r1 r2 r3
+    set well [rule NW.e1]
+    set bbox [list [expr {$r0 - $well}] [expr {$r1 - $well}] [expr {$r2 + $well}] [expr {$r3 + $well}]]
+    rect nwell {*}$bbox
+    return [dict create bbox $bbox terminal [list m1 $r0 $r1 $r2 [expr {$r1 + $width}]]]
+}
+
 # A closed ring of contacted diffusion under Metal1 around the inner box.
 # The contact area is inset by Cnt.c, so Magic cuts it into squares legally.
 proc draw::ring {diff cont x0 y0 x1 y1 width} {
@@ -146,6 +243,7 @@ proc draw::cell {name gds_dir script} {
         cellname delete $name
     }
     load $name -silent
+    set draw::after_write {}
     if {[catch {uplevel 1 $script} message options]} {
         load [string cat _scratch_ $name] -silent
         cellname delete $name
@@ -166,6 +264,14 @@ proc draw::cell {name gds_dir script} {
         }
         file delete $gds
         error "$name: $problems problems in the GDS output: [join [lsort -unique $why] {; }]"
+    }
+
+    # layers that Magic leaves out, added by the generators' own steps
+    foreach step $draw::after_write {
+        if {[catch {{*}$step $gds} message]} {
+            file delete $gds
+            error "$name: $message"
+        }
     }
     return $gds
 }

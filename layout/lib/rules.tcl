@@ -1,8 +1,11 @@
 # SG13G2 layout rules used by the generators, in um (areas in um2)
 #
 # Values are those of the kit's layout rules document, SG13G2 Layout Rules (sections 5.1 NWell,
-# 5.5 Activ, 5.7 ThickGateOx, 5.8 GatPoly, 5.10 pSD, 5.14 Cont, 5.16 Metal1, 5.17 Metal2 and
-# 5.19 Via1), as carried in the technology defaults of the kit's KLayout DRC deck.
+# 5.3 nBuLay, 5.5 Activ, 5.7 ThickGateOx, 5.8 GatPoly, 5.10 pSD, 5.14 Cont, 5.16 Metal1,
+# 5.17 Metal2, 5.19 Via1 and 6.5 nmosi and nmosiHV), as carried in the technology defaults of
+# the kit's KLayout DRC deck.
+# The SalBlock, EXTBlock and Rppd values come from the sections of those names, which the
+# kit checks in its extended rule deck.
 # A generator asks for a value by its rule name, so every value is written here once.
 
 namespace eval rules {
@@ -10,10 +13,22 @@ namespace eval rules {
     array set value {
         grid     0.005
 
+        NW.d     0.31
+        NW.d1    0.62
+        NW.e     0.24
         NW.e1    0.62
+        NW.f     0.24
         NW.f1    0.62
 
+        NBL.e    1.00
+        NBL.f    0.50
+
+        nmosi.b  1.24
+        nmosi.c  0.39
+        nmosi.d  0.62
+
         Act.b    0.21
+        Act.c    0.23
 
         TGO.a    0.27
         TGO.f    0.86
@@ -23,10 +38,14 @@ namespace eval rules {
         Gat.b    0.18
         Gat.b1   0.25
         Gat.c    0.18
+        Gat.d    0.07
 
         pSD.c    0.18
+        pSD.c1   0.03
+        pSD.j1   0.40
 
         Cnt.a    0.16
+        Cnt.b    0.18
         Cnt.c    0.07
         Cnt.d    0.07
         Cnt.e    0.14
@@ -34,15 +53,30 @@ namespace eval rules {
 
         M1.b     0.18
         M1.c1    0.05
+        M1.d     0.09
+        M1.e     0.22
 
         V1.a     0.19
         V1.c1    0.05
 
         M2.b     0.21
         M2.c1    0.05
+
+        Sal.b    0.42
+        Sal.c    0.20
+
+        EXTB.b   0.31
+        EXTB.c   0.31
+
+        Rppd.a   0.50
+        Rppd.b   0.18
+        Rppd.c   0.20
+        Rppd.d   0.18
+        Rppd.e   0.50
     }
 
     # range of the thick-oxide device models; the least L is the layout rule
+    # rppd units: least width Rppd.a and least body length Rppd.e, upper limits our own
     variable device
     array set device {
         sg13_hv_nmos,lmin Gat.a3
@@ -50,6 +84,30 @@ namespace eval rules {
         lmax              10.0
         wmin              0.30
         wmax              10.0
+
+        rppd,wmin         Rppd.a
+        rppd,wmax         10.0
+        rppd,lmin         Rppd.e
+        rppd,lmax         50.0
+    }
+}
+
+# least and greatest drawn size of a device, {low high}, for size w or l
+proc rules::range {device size} {
+    if {$device eq "rppd"} {
+        return [list [device rppd,${size}min] [device rppd,${size}max]]
+    }
+    if {$size eq "l"} {
+        return [list [device $device,lmin] [device lmax]]
+    }
+    return [list [device wmin] [device wmax]]
+}
+
+# refuse a W or L outside its device's range; key names the parameter in the message
+proc rules::check_size {who key device size value} {
+    lassign [range $device $size] low high
+    if {$value < $low - 1e-9 || $value > $high + 1e-9} {
+        error "$who: parameter '$key' = $value um is outside the $device range [format %g $low] um to [format %g $high] um"
     }
 }
 

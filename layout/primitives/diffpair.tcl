@@ -25,16 +25,8 @@ proc diffpair::params {args} {
     set p [draw::params diffpair $spec $args]
     dict with p {}
 
-    set lmin [rules::device $device,lmin]
-    set lmax [rules::device lmax]
-    set wmin [rules::device wmin]
-    set wmax [rules::device wmax]
-    if {$l < $lmin - 1e-9 || $l > $lmax + 1e-9} {
-        error "diffpair: L = $l um is outside the $device model range $lmin um to $lmax um"
-    }
-    if {$w < $wmin - 1e-9 || $w > $wmax + 1e-9} {
-        error "diffpair: W = $w um per finger is outside the model range $wmin um to $wmax um"
-    }
+    rules::check_size diffpair l $device l $l
+    rules::check_size diffpair w $device w $w
     if {$fingers < 2 || $fingers % 2} {
         error "diffpair: fingers per side must be even and at least 2 for an exact common centroid in one row, got $fingers"
     }
@@ -82,43 +74,19 @@ proc diffpair::draw {args} {
     set p [params {*}$args]
     dict with p {}
     set nmos [expr {$device eq "sg13_hv_nmos"}]
-    set diff [expr {$nmos ? "hvndiff" : "hvpdiff"}]
-    set dcont [expr {$nmos ? "hvndc" : "hvpdc"}]
+    lassign [draw::mos_layers $device] diff dcont
 
-    # pitches along the strip
+    # gate edges and region centres along the strip
     set cnt [rule Cnt.a]
-    set gate_space [expr {max([rule Gat.b], [rule Gat.b1], $cnt + 2 * [rule Cnt.f])}]
-    set end [expr {[rule Cnt.c] + $cnt + [rule Cnt.f]}]
-    set pitch [expr {$l + $gate_space}]
     set order [order $fingers $dummies]
     set gates [llength $order]
     set nets [region_nets $order]
-    set length [expr {2 * $end + $gates * $l + ($gates - 1) * $gate_space}]
-
-    # region centres and gate edges
-    set gate_x0 {}
-    for {set i 0} {$i < $gates} {incr i} {
-        lappend gate_x0 [expr {$x + $end + $i * $pitch}]
-    }
-    set centre {}
-    lappend centre [expr {$x + [rule Cnt.c] + $cnt / 2.0}]
-    for {set k 1} {$k < $gates} {incr k} {
-        lappend centre [expr {[lindex $gate_x0 $k] - $gate_space / 2.0}]
-    }
-    lappend centre [expr {$x + $length - [rule Cnt.c] - $cnt / 2.0}]
+    set strip [draw::strip $x $l $gates]
+    dict with strip {}
 
     # vertical stack
-    set pad [draw::via1_pad]
-    set m1_end [rule M1.c1]
-    set stripe_half [expr {$cnt / 2.0 + $m1_end}]
-    set stripe_y0 [expr {$y + [rule Cnt.c] - $m1_end}]
-    set stripe_y1 [expr {$y + $w - [rule Cnt.c] + $m1_end}]
-    set pc_y0 [rules::snap [expr {max($y + $w + [rule Cnt.e], $stripe_y1 + [rule M1.b] + ($pad - $cnt) / 2.0)}]]
-    set pc_y1 [expr {$pc_y0 + $cnt}]
-    set pad_y0 [expr {$pc_y0 - ($pad - $cnt) / 2.0}]
-    set pad_y1 [expr {$pc_y1 + ($pad - $cnt) / 2.0}]
-    set poly_y0 [expr {$y - [rule Gat.c]}]
-    set poly_y1 [expr {$pc_y1 + [rule Cnt.d]}]
+    set stack [draw::gate_stack $y $w]
+    dict with stack {}
 
     set track_step [expr {$pad + [rule M2.b]}]
     set low_top [expr {$poly_y0 - [rule M2.b]}]
@@ -196,16 +164,9 @@ proc diffpair::draw {args} {
 
     # pmos: n+ tap ring inside its own n-well
     if {!$nmos} {
-        set gap [expr {max([rule M1.b], [rule Act.b] + [rule pSD.c])}]
-        set width [rules::snap [expr {max($cnt + 2 * [rule Cnt.c], [rule TGO.f] - 2 * [rule TGO.a])}]]
-        lassign $bbox b0 b1 b2 b3
-        set ring [draw::ring hvnsd hvnsc [expr {$b0 - $gap}] [expr {$b1 - $gap}] \
-            [expr {$b2 + $gap}] [expr {$b3 + $gap}] $width]
-        lassign $ring r0 r1 r2 r3
-        dict set terminals B [list m1 $r0 $r1 $r2 [expr {$r1 + $width}]]
-        set well [rule NW.e1]
-        set bbox [list [expr {$r0 - $well}] [expr {$r1 - $well}] [expr {$r2 + $well}] [expr {$r3 + $well}]]
-        draw::rect nwell {*}$bbox
+        set well [draw::pmos_well {*}$bbox]
+        dict set terminals B [dict get $well terminal]
+        set bbox [dict get $well bbox]
     }
 
     return [dict create bbox $bbox terminals $terminals order $order nets $nets]

@@ -2,15 +2,15 @@
 
 set diffpair_cases {
     {w_least        draw   {device sg13_hv_nmos w 0.3    l 1     fingers 2 dummies 1} ""}
-    {w_below        refuse {device sg13_hv_nmos w 0.295  l 1     fingers 2 dummies 1} "*W = 0.295 um per finger is outside the model range 0.3*"}
+    {w_below        refuse {device sg13_hv_nmos w 0.295  l 1     fingers 2 dummies 1} "*parameter 'w' = 0.295 um is outside the sg13_hv_nmos range 0.3 um to 10 um"}
     {w_most         draw   {device sg13_hv_pmos w 10     l 1     fingers 2 dummies 1} ""}
-    {w_above        refuse {device sg13_hv_pmos w 10.005 l 1     fingers 2 dummies 1} "*W = 10.005 um per finger is outside*"}
+    {w_above        refuse {device sg13_hv_pmos w 10.005 l 1     fingers 2 dummies 1} "*parameter 'w' = 10.005 um is outside the sg13_hv_pmos range*"}
     {l_nmos_least   draw   {device sg13_hv_nmos w 1      l 0.45  fingers 2 dummies 1} ""}
-    {l_nmos_below   refuse {device sg13_hv_nmos w 1      l 0.445 fingers 2 dummies 1} "*L = 0.445 um is outside the sg13_hv_nmos model range 0.45*"}
+    {l_nmos_below   refuse {device sg13_hv_nmos w 1      l 0.445 fingers 2 dummies 1} "*parameter 'l' = 0.445 um is outside the sg13_hv_nmos range 0.45 um to 10 um"}
     {l_pmos_least   draw   {device sg13_hv_pmos w 1      l 0.4   fingers 2 dummies 1} ""}
-    {l_pmos_below   refuse {device sg13_hv_pmos w 1      l 0.395 fingers 2 dummies 1} "*L = 0.395 um is outside the sg13_hv_pmos model range 0.4*"}
+    {l_pmos_below   refuse {device sg13_hv_pmos w 1      l 0.395 fingers 2 dummies 1} "*parameter 'l' = 0.395 um is outside the sg13_hv_pmos range 0.4 um to 10 um"}
     {l_most         draw   {device sg13_hv_nmos w 1      l 10    fingers 2 dummies 1} ""}
-    {l_above        refuse {device sg13_hv_nmos w 1      l 10.005 fingers 2 dummies 1} "*L = 10.005 um is outside*"}
+    {l_above        refuse {device sg13_hv_nmos w 1      l 10.005 fingers 2 dummies 1} "*parameter 'l' = 10.005 um is outside the sg13_hv_nmos range*"}
     {fingers_odd    refuse {device sg13_hv_nmos w 1      l 1     fingers 3 dummies 1} "*fingers per side must be even*got 3"}
     {fingers_one    refuse {device sg13_hv_pmos w 1      l 1     fingers 1 dummies 1} "*fingers per side must be even*got 1"}
     {fingers_zero   refuse {device sg13_hv_nmos w 1      l 1     fingers 0 dummies 1} "*fingers per side must be even*got 0"}

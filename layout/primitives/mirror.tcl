@@ -1,0 +1,252 @@
+# Common-centroid current mirror of thick-oxide devices, reference A and output B
+
+source [file join [file dirname [info script]] .. lib draw.tcl]
+source [file join [file dirname [info script]] .. lib centroid.tcl]
+
+namespace eval mirror {
+    variable spec {
+        {device   word:sg13_hv_nmos|sg13_hv_pmos -}
+        {wref     um  -}
+        {wout     um  -}
+        {l        um  -}
+        {fingers  int -}
+        {ratio    int -}
+        {pattern  word:row|2d -}
+        {rows     int 2}
+        {dummies  int -}
+        {x        coord 0}
+        {y        coord 0}
+    }
+}
+
+# checked parameters with the finger arrangement added, or an error that says what is wrong
+proc mirror::params {args} {
+    variable spec
+    set p [draw::params mirror $spec $args]
+    dict with p {}
+
+    rules::check_size mirror l $device l $l
+    rules::check_size mirror wref $device w $wref
+    rules::check_size mirror wout $device w $wout
+    set step [expr {abs($wref - $wout) / 2.0}]
+    if {![rules::on_grid $step]} {
+        error "mirror: wref = $wref um and wout = $wout um cannot share a channel centre line, because half their difference ([format %g $step] um) is off the [rule grid] um grid"
+    }
+    if {$fingers < 1} {
+        error "mirror: fingers must be at least 1, got $fingers"
+    }
+    if {$ratio < 1} {
+        error "mirror: ratio must be a whole number of at least 1, got $ratio"
+    }
+    if {$dummies < 1} {
+        error "mirror: at least one dummy per end is needed, got $dummies"
+    }
+    if {$pattern eq "row"} {
+        if {[dict exists $args rows] && $rows != 1} {
+            error "mirror: rows = $rows is for pattern 2d; pattern row draws one row"
+        }
+        set count 1
+    } else {
+        if {$rows < 2} {
+            error "mirror: rows must be at least 2 for pattern 2d, got $rows"
+        }
+        set count $rows
+    }
+
+    set outputs [expr {$ratio * $fingers}]
+    if {[catch {centroid::arrange $fingers $outputs $count} arrangement]} {
+        regsub {^centroid: } $arrangement {} arrangement
+        set arrangement [string map [list \
+            "$fingers A and $outputs B fingers" "$fingers reference (A) and $outputs output (B) fingers" \
+            "fingers for each device" "reference fingers"] $arrangement]
+        error "mirror: $arrangement"
+    }
+    dict set p arrangement $arrangement
+    return $p
+}
+
+# Draw the mirror with the lower-left corner of its bottom row's diffusion at (x, y).
+# Returns a dict with the bounding box (bbox), the terminal shapes (terminals: net ->
+# {layer x0 y0 x1 y1}), and per row from the bottom the gate order and the region nets.
+proc mirror::draw {args} {
+    set p [params {*}$args]
+    dict with p {}
+    set nmos [expr {$device eq "sg13_hv_nmos"}]
+    lassign [draw::mos_layers $device] diff dcont
+
+    # gate edges and region centres, the same in every row
+    set cnt [rule Cnt.a]
+    set columns [llength [dict get [lindex $arrangement 0] order]]
+    set gates [expr {$columns + 2 * $dummies}]
+    set strip [draw::strip $x $l $gates]
+    dict with strip {}
+
+    # finger widths; every channel is centred on its row's centre line
+    set width(A) $wref
+    set width(B) $wout
+    set wide [expr {max($wref, $wout)}]
+    foreach kind {A B} {
+        set inset($kind) [expr {($wide - $width($kind)) / 2.0}]
+    }
+
+    # vertical stack of a row, from the bottom of its widest diffusion
+    set stack [draw::gate_stack 0 $wide]
+    dict with stack {}
+
+    set track_step [expr {$pad + [rule M2.b]}]
+    set low_top [expr {$poly_y0 - [rule M2.b]}]
+    set track(S)  [list [expr {$low_top - $pad}] $low_top]
+    set track(DA) [list [expr {$low_top - $pad - $track_step}] [expr {$low_top - $track_step}]]
+    set track(DB) [list [expr {$low_top - $pad - 2 * $track_step}] [expr {$low_top - 2 * $track_step}]]
+    set track(G)  [list $pad_y1 [expr {$pad_y1 + $pad}]]
+    set row_pitch [expr {[lindex $track(G) 1] - [lindex $track(DB) 0] + [rule M2.b]}]
+    set row_count [llength $arrangement]
+
+    # straps left of the array, S nearest, one per net
+    set nets_out {S DA DB G}
+    set strap_x1 [expr {[lindex $centre 0] - $pad / 2.0 - [rule M1.b]}]
+    foreach net $nets_out {
+        set strap($net) [list [expr {$strap_x1 - $pad}] $strap_x1]
+        set strap_x1 [expr {$strap_x1 - $pad - [rule M1.b]}]
+    }
+
+    set tx0 [expr {[lindex $centre 0] - $pad / 2.0}]
+    set tx1 [expr {[lindex $centre end] + $pad / 2.0}]
+    set gx0 [expr {[lindex $gate_x0 $dummies] + $l / 2.0 - $pad / 2.0}]
+    set gx1 [expr {[lindex $gate_x0 [expr {$gates - $dummies - 1}]] + $l / 2.0 + $pad / 2.0}]
+    if {$row_count > 1} {
+        foreach net $nets_out {
+            set reach($net) [lindex $strap($net) 0]
+        }
+    } else {
+        foreach net {S DA DB} { set reach($net) $tx0 }
+        set reach(G) $gx0
+    }
+
+    set orders {}
+    set region_nets {}
+    set terminals [dict create]
+    for {set r 0} {$r < $row_count} {incr r} {
+        set row [lindex $arrangement $r]
+        set core [dict get $row order]
+        set yb [expr {$y + $r * $row_pitch}]
+        set order [concat [lrepeat $dummies D] $core [lrepeat $dummies D]]
+        set nets [concat [lrepeat $dummies S] [dict get $row nets] [lrepeat $dummies S]]
+        lappend orders $order
+        lappend region_nets $nets
+
+        # dummies take the width of the finger next to them
+        set kinds [concat [lrepeat $dummies [lindex $core 0]] $core [lrepeat $dummies [lindex $core end]]]
+
+        # Diffusion, one piece a gate. Between fingers of unequal width the wider piece
+        # reaches Act.c past its gate, which puts the step inside the contact column.
+        set joins [list $x]
+        for {set k 1} {$k < $gates} {incr k} {
+            set left [lindex $kinds [expr {$k - 1}]]
+            set right [lindex $kinds $k]
+            if {$width($left) > $width($right)} {
+                lappend joins [expr {[lindex $gate_x0 [expr {$k - 1}]] + $l + [rule Act.c]}]
+            } elseif {$width($left) < $width($right)} {
+                lappend joins [expr {[lindex $gate_x0 $k] - [rule Act.c]}]
+            } else {
+                lappend joins [lindex $centre $k]
+            }
+        }
+        lappend joins [expr {$x + $length}]
+        for {set i 0} {$i < $gates} {incr i} {
+            set kind [lindex $kinds $i]
+            set x0 [lindex $joins $i]
+            set x1 [lindex $joins [expr {$i + 1}]]
+            set bottom [expr {$yb + $inset($kind)}]
+            draw::rect $diff $x0 $bottom $x1 [expr {$bottom + $width($kind)}]
+            set g0 [lindex $gate_x0 $i]
+            draw::rect poly $g0 [expr {$yb + $poly_y0}] [expr {$g0 + $l}] [expr {$yb + $poly_y1}]
+        }
+
+        # source and drain contacts over the narrower side, stripes down to their tracks
+        for {set k 0} {$k <= $gates} {incr k} {
+            set left [lindex $kinds [expr {max($k - 1, 0)}]]
+            set right [lindex $kinds [expr {min($k, $gates - 1)}]]
+            set inner [expr {max($inset($left), $inset($right))}]
+            set xc [lindex $centre $k]
+            set net [lindex $nets $k]
+            draw::rect $dcont [expr {$xc - $cnt / 2.0}] [expr {$yb + $inner + [rule Cnt.c]}] \
+                [expr {$xc + $cnt / 2.0}] [expr {$yb + $wide - $inner - [rule Cnt.c]}]
+            lassign $track($net) t0 t1
+            draw::rect m1 [expr {$xc - $stripe_half}] [expr {$yb + $t0}] \
+                [expr {$xc + $stripe_half}] [expr {$yb + $stripe_y1}]
+            draw::via1 $xc [expr {$yb + ($t0 + $t1) / 2.0}]
+        }
+
+        # gate contacts, columns up to the gate track
+        lassign $track(G) g0 g1
+        foreach role $order x0 $gate_x0 {
+            set xc [expr {$x0 + $l / 2.0}]
+            draw::rect poly [expr {$xc - $cnt / 2.0 - [rule Cnt.d]}] [expr {$yb + $pc_y0 - [rule Cnt.d]}] \
+                [expr {$xc + $cnt / 2.0 + [rule Cnt.d]}] [expr {$yb + $poly_y1}]
+            draw::rect pc [expr {$xc - $cnt / 2.0}] [expr {$yb + $pc_y0}] \
+                [expr {$xc + $cnt / 2.0}] [expr {$yb + $pc_y1}]
+            if {$role eq "D"} {
+                draw::rect m1 [expr {$xc - $pad / 2.0}] [expr {$yb + $pad_y0}] \
+                    [expr {$xc + $pad / 2.0}] [expr {$yb + $pad_y1}]
+                continue
+            }
+            draw::rect m1 [expr {$xc - $pad / 2.0}] [expr {$yb + $pad_y0}] \
+                [expr {$xc + $pad / 2.0}] [expr {$yb + $g1}]
+            draw::via1 $xc [expr {$yb + ($g0 + $g1) / 2.0}]
+        }
+
+        # dummy gates tied to the outer source stripes by a bar at pad height
+        set left_x0 [expr {[lindex $centre 0] - $stripe_half}]
+        set left_x1 [expr {[lindex $gate_x0 [expr {$dummies - 1}]] + $l / 2.0 + $pad / 2.0}]
+        set right_x0 [expr {[lindex $gate_x0 [expr {$gates - $dummies}]] + $l / 2.0 - $pad / 2.0}]
+        set right_x1 [expr {[lindex $centre end] + $stripe_half}]
+        draw::rect m1 $left_x0 [expr {$yb + $pad_y0}] $left_x1 [expr {$yb + $pad_y1}]
+        draw::rect m1 $right_x0 [expr {$yb + $pad_y0}] $right_x1 [expr {$yb + $pad_y1}]
+        for {set k 0} {$k < $dummies} {incr k} {
+            foreach index [list $k [expr {$gates - $k}]] {
+                set xc [lindex $centre $index]
+                draw::rect m1 [expr {$xc - $stripe_half}] [expr {$yb + $stripe_y0}] \
+                    [expr {$xc + $stripe_half}] [expr {$yb + $pad_y1}]
+            }
+        }
+
+        # Metal2 tracks, reaching the straps in a 2d pattern
+        foreach net $nets_out {
+            lassign $track($net) t0 t1
+            set end_x [expr {$net eq "G" ? $gx1 : $tx1}]
+            set shape [list m2 $reach($net) [expr {$yb + $t0}] $end_x [expr {$yb + $t1}]]
+            draw::rect {*}$shape
+            if {$r == 0} {
+                dict set terminals $net $shape
+            }
+            if {$row_count > 1} {
+                lassign $strap($net) s0 s1
+                draw::via1 [expr {($s0 + $s1) / 2.0}] [expr {$yb + ($t0 + $t1) / 2.0}]
+            }
+        }
+    }
+
+    # straps from the bottom row's track to the top row's
+    set top [expr {$y + ($row_count - 1) * $row_pitch}]
+    if {$row_count > 1} {
+        foreach net $nets_out {
+            lassign $strap($net) s0 s1
+            lassign $track($net) t0 t1
+            draw::rect m1 $s0 [expr {$y + $t0}] $s1 [expr {$top + $t1}]
+        }
+    }
+
+    set left_edge [expr {$row_count > 1 ? [lindex $strap(G) 0] : $x}]
+    set bbox [list $left_edge [expr {$y + [lindex $track(DB) 0]}] \
+        [expr {$x + $length}] [expr {$top + [lindex $track(G) 1]}]]
+
+    # pmos: n+ tap ring inside its own n-well, around every row
+    if {!$nmos} {
+        set well [draw::pmos_well {*}$bbox]
+        dict set terminals B [dict get $well terminal]
+        set bbox [dict get $well bbox]
+    }
+
+    return [dict create bbox $bbox terminals $terminals order $orders nets $region_nets]
+}
