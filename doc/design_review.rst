@@ -28,7 +28,9 @@ until it exists.
      - The Z-mirror cut by 5 % could not be drawn, since the mirror generator took one W
      - major
      - Separate reference and output widths in the mirror generator and the sizes file
-     - fault z_mirror_w_cut, which must pass LVS and fail spec:iz_ix_gain (not built yet)
+     - mirror.tcl takes wref and wout, and mr_n_0p95 and mr_p_0p95 are drawn and measured
+       (done; the nmos cell moves its current by only 2.8 % to 4.5 %); fault z_mirror_w_cut,
+       which must pass LVS and fail spec:iz_ix_gain (not built yet)
    * - DR3
      - The start-up bench could not fail: a threshold from the deck's own operating point can
        be 0 A, and the reference starts from leakage without its start-up circuit
@@ -63,8 +65,8 @@ until it exists.
      - minor
      - Even fingers a side for the pair, two-dimensional patterns otherwise; the generators
        refuse what they cannot centre
-     - tests/primitives.test (the pair's refusals, done); the mirror's refusals and the
-       structure check (not built yet)
+     - tests/primitives.test and tests/mirror.test (the refusals of the pair and the mirror,
+       done); the structure check (not built yet)
    * - DR8
      - Amplifier gain from 96.4 V/V to 103.7 V/V against 98 to 102, from the spread of Rx/R_B
        and the fall of Rz at the hot fast corner

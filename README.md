@@ -2,7 +2,7 @@
 
 ACAMP is a low-offset positive second-generation current conveyor (CCII+) for the input stage of ECG and EEG front ends, on the IHP SG13G2 open PDK with thick-oxide devices at 3.3 V. A class-AB voltage follower copies Y onto X, and two low-voltage cascode mirrors convey the X current to Z. Two conveyors and an rppd gain network make a current-mode instrumentation amplifier. Every block is drawn from a small library of matched layout primitives written as Magic Tcl generators, which later blocks can reuse.
 
-So far the library holds the interdigitated pair and the p+ substrate ring, signed off at six sizes. The conveyor, the amplifier and the other primitives are not built yet. signoff/pending lists everything that is still open.
+So far the library holds all five primitives: the interdigitated pair, the common-centroid mirror, the unit-device array of transistors or rppd resistors, the p+ substrate ring and the n-well ring with its nBuLay isolation. They are signed off as a regression set of 17 cells, and the matching of the pair and mirror cells is measured on their extracted layouts. The conveyor and the amplifier are not built yet. signoff/pending lists everything that is still open.
 
 ## Set-up and use
 
@@ -28,10 +28,11 @@ The project needs the `signoff` command, the project's sign-off tool, together w
 
 | Folder | Holds |
 |---|---|
-| layout/lib | rule table (rules.tcl) and drawing helpers |
-| layout/primitives | one generator a cell kind: diffpair.tcl, ring_psub.tcl |
+| layout/lib | rule table (rules.tcl), drawing helpers (draw.tcl), the mirror's finger order (centroid.tcl), the array's track packer (route.tcl) and the KLayout step that adds EXTBlock to rppd cells (extblock.py) |
+| layout/primitives | one generator a cell kind: diffpair.tcl, mirror.tcl, array.tcl, ring_psub.tcl, ring_nwell.tcl |
 | layout/cells | the primitive regression set |
 | xschem/regression | schematic netlists of the regression set and the script that types them out |
+| xschem/tb | testbenches (ngspice decks) that sign-off runs on the extracted cells |
 | signoff | sign-off configuration, the locked limits and the open items |
 | doc | design notes and the design review |
 | tests | tcltest suites, inputs in tests/cases, planted faults in tests/faults |
