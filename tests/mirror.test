@@ -330,15 +330,15 @@ test reader-missing "a missing extraction file fails" -body {
 } -result {1 1}
 
 test reader-unparsed "a device line without a size fails" -body {
-    list [catch {ext_gates [file join $root tests cases mirror_unparsed.ext]} message] [string match "ext_gates: unparsed device line*" $message]
+    list [catch {ext_gates [file join $root tests cases mirror_unparsed_ext.txt]} message] [string match "ext_gates: unparsed device line*" $message]
 } -result {1 1}
 
 test reader-no-scale "devices before the scale line fail" -body {
-    list [catch {ext_gates [file join $root tests cases mirror_no_scale.ext]} message] [string match "ext_gates: no scale line*" $message]
+    list [catch {ext_gates [file join $root tests cases mirror_no_scale_ext.txt]} message] [string match "ext_gates: no scale line*" $message]
 } -result {1 1}
 
 test reader-empty "an extraction without devices fails" -body {
-    list [catch {ext_gates [file join $root tests cases mirror_empty.ext]} message] [string match "ext_gates: no devices*" $message]
+    list [catch {ext_gates [file join $root tests cases mirror_empty_ext.txt]} message] [string match "ext_gates: no devices*" $message]
 } -result {1 1}
 
 # the typed-out schematic places each dummy beside the drain the pattern gives it
