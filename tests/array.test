@@ -389,6 +389,14 @@ test extblock-missing-file "the EXTBlock step fails on a file that is not there"
     extblock -rd gds=[file join $root build test array_extblock none.gds] -rd grow=0.18 -rd space=0.31
 } -match glob -result {1 {extblock: cannot read *none.gds*}}
 
+test extblock-garbled-file "the EXTBlock step fails on a file that is no layout" -body {
+    set dir [scratch array_extblock]
+    set f [open [file join $dir garbled.gds] w]
+    puts $f "not a layout"
+    close $f
+    extblock -rd gds=[file join $dir garbled.gds] -rd grow=0.18 -rd space=0.31
+} -match glob -result {1 {extblock: cannot read *garbled.gds*}}
+
 test extblock-garbled-grow "the EXTBlock step fails on a garbled length" -body {
     extblock -rd gds=[file join $readback_dir cc_r.gds] -rd grow=wide -rd space=0.31
 } -result {1 {extblock: grow must be a length in um, got 'wide'}}

@@ -2,11 +2,12 @@
 
 source [file join [file dirname [info script]] rules.tcl]
 
-namespace eval draw {}
-
-# Commands that draw::cell runs on the GDS once it is written, each with the file's path
-# appended. A generator adds to the list while it draws; every cell starts with it empty.
-namespace eval draw { variable after_write {} }
+# after_write: commands that draw::cell runs on the GDS once it is written, each with the
+# file's path appended. A generator adds to the list while it draws; every cell starts with
+# it empty.
+namespace eval draw {
+    variable after_write {}
+}
 
 # parameters
 
