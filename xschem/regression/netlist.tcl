@@ -19,6 +19,19 @@ proc netlist::mos_ports {device ports} {
     return [list [concat $ports B VSS] B]
 }
 
+# Dummies at the left and right ends of one row: the first at each end between that end's
+# outer region net and the source, further ones shorted to the source
+proc netlist::end_dummies {prefix nets widths dummies body device l} {
+    set lines {}
+    foreach side {L R} net $nets w $widths {
+        lappend lines "${prefix}${side}1 $net S S $body $device w=${w}u l=${l}u ng=1"
+        for {set k 2} {$k <= $dummies} {incr k} {
+            lappend lines "${prefix}${side}$k S S S $body $device w=${w}u l=${l}u ng=1"
+        }
+    }
+    return $lines
+}
+
 # gate order ABBA..., dummies at both ends; the dummy beside each end drain sits between
 # DA and the source, further dummies are shorted to the source
 proc netlist::diffpair {name params} {
@@ -34,12 +47,7 @@ proc netlist::diffpair {name params} {
     lappend lines ".subckt $name [join $ports]"
     lappend lines "XMA DA GA S $body $device w=${total}u l=${l}u ng=$fingers"
     lappend lines "XMB DB GB S $body $device w=${total}u l=${l}u ng=$fingers"
-    foreach side {L R} {
-        lappend lines "XD${side}1 DA S S $body $device w=${w}u l=${l}u ng=1"
-        for {set k 2} {$k <= $dummies} {incr k} {
-            lappend lines "XD${side}$k S S S $body $device w=${w}u l=${l}u ng=1"
-        }
-    }
+    lappend lines {*}[end_dummies XD {DA DA} [list $w $w] $dummies $body $device $l]
     lappend lines ".ends $name"
     return [join $lines \n]\n
 }
@@ -91,13 +99,9 @@ proc netlist::mirror {name params} {
         set order [dict get $row order]
         set nets [dict get $row nets]
         set prefix [expr {$rows > 1 ? "XD$r" : "XD"}]
-        foreach side {L R} kind [list [lindex $order 0] [lindex $order end]] net [list [lindex $nets 0] [lindex $nets end]] {
-            set w $width($kind)
-            lappend lines "${prefix}${side}1 $net S S $body $device w=${w}u l=${l}u ng=1"
-            for {set k 2} {$k <= $dummies} {incr k} {
-                lappend lines "${prefix}${side}$k S S S $body $device w=${w}u l=${l}u ng=1"
-            }
-        }
+        set ends [list [lindex $nets 0] [lindex $nets end]]
+        set widths [list $width([lindex $order 0]) $width([lindex $order end])]
+        lappend lines {*}[end_dummies $prefix $ends $widths $dummies $body $device $l]
     }
     lappend lines ".ends $name"
     return [join $lines \n]\n
