@@ -5,14 +5,18 @@ export PDK := ihp-sg13g2
 
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON_EXE ?= python3
+
+# cell names of the primitive regression set
+REGRESSION_CELLS = $(shell echo 'source layout/cells/regression_cells.tcl; puts [join [lmap e $$regression_cells {lindex $$e 0}]]' | tclsh)
 
 # tools the flow calls, and the Debian package that brings each where one does
 TOOLS := tclsh:tcl make:make patch:patch rsync:rsync git:git magic:magic netgen:netgen-lvs \
          klayout:klayout ngspice:ngspice signoff:
 
-.PHONY: all deps layout netlist signoff unit test clean
+.PHONY: all deps layout netlist check-structure signoff unit test clean
 
-all: deps layout netlist signoff
+all: deps layout netlist check-structure signoff
 
 deps:
 	@missing=""; \
@@ -28,6 +32,8 @@ deps:
 	fi; \
 	echo 'package require tcltest' | tclsh || { echo "deps: tclsh has no tcltest"; exit 1; }; \
 	test -f $(MAGICRC) || { echo "deps: no $(PDK) kit under $(PDK_ROOT)"; exit 1; }
+	@$(PYTHON_EXE) -c 'import klayout.db' 2>/dev/null || $(PYTHON_EXE) -m pip install -q klayout || \
+	  { echo "deps: $(PYTHON_EXE) has no klayout module"; exit 1; }
 
 layout:
 	rm -rf build/gds
@@ -37,13 +43,16 @@ netlist:
 	rm -rf build/netlist/regression
 	tclsh xschem/regression/netlist.tcl build/netlist/regression
 
+check-structure: layout netlist
+	$(PYTHON_EXE) checks/structure.py --gds build/gds --schematic build/netlist/regression $(REGRESSION_CELLS)
+
 signoff: layout netlist
 	signoff run signoff/acamp.toml
 
 unit: deps
 	tclsh tests/all.tcl
 
-test: unit signoff
+test: unit check-structure signoff
 
 clean:
 	rm -rf build

@@ -66,7 +66,8 @@ until it exists.
      - Even fingers a side for the pair, two-dimensional patterns otherwise; the generators
        refuse what they cannot centre
      - tests/primitives.test and tests/mirror.test (the refusals of the pair and the mirror,
-       done); the structure check (not built yet)
+       done); the structure check at the drawing grid on the regression set (Structure check,
+       Results on the regression set, done)
    * - DR8
      - Amplifier gain from 96.4 V/V to 103.7 V/V against 98 to 102, from the spread of Rx/R_B
        and the fall of Rz at the hot fast corner

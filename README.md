@@ -10,18 +10,19 @@ On a fresh machine, from a clone:
 
 ```
 make          # installs what is missing, builds every netlist and layout, runs sign-off
-make test     # the same, plus the unit tests
+make test     # the same, plus the unit tests and the structure check
 ```
 
-The project needs the `signoff` command, the project's sign-off tool, together with Magic, Netgen, KLayout, ngspice and the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk). `make` installs the Debian packages that are missing (Tcl, patch, rsync, git) and stops with a message where a tool is missing that no package provides. A run is signed off only where the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on the open-items list, which is the state while blocks are still being built.
+The project needs the `signoff` command, the project's sign-off tool, together with Magic, Netgen, KLayout (with its Python module, taken from `$PYTHON_EXE` or else `python3`), ngspice and the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk). `make` installs the Debian packages that are missing (Tcl, patch, rsync, git) and stops with a message where a tool is missing that no package provides. A run is signed off only where the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on the open-items list, which is the state while blocks are still being built.
 
 | Target | Does |
 |---|---|
 | `make layout` | writes build/gds/CELL.gds for every regression cell |
 | `make netlist` | types out the regression schematics into build/netlist/regression |
+| `make check-structure` | both, then the structure check (centroids, end dummies, rings) on every regression cell |
 | `make signoff` | both, then `signoff run signoff/acamp.toml` |
 | `make unit` | the tcltest suites under tests/ |
-| `make test` | unit tests and sign-off |
+| `make test` | unit tests, the structure check and sign-off |
 | `make clean` | removes build/ |
 
 ## Layout
@@ -31,10 +32,11 @@ The project needs the `signoff` command, the project's sign-off tool, together w
 | layout/lib | rule table (rules.tcl), drawing helpers (draw.tcl), the mirror's finger order (centroid.tcl), the array's track packer (route.tcl) and the KLayout step that adds EXTBlock to rppd cells (extblock.py) |
 | layout/primitives | one generator a cell kind: diffpair.tcl, mirror.tcl, array.tcl, ring_psub.tcl, ring_nwell.tcl |
 | layout/cells | the primitive regression set |
+| checks | the structure check (structure.py, KLayout Python) |
 | xschem/regression | schematic netlists of the regression set and the script that types them out |
 | xschem/tb | testbenches (ngspice decks) that sign-off runs on the extracted cells |
 | signoff | sign-off configuration, the locked limits and the open items |
 | doc | design notes and the design review |
 | tests | tcltest suites, inputs in tests/cases, planted faults in tests/faults |
 
-The primitives are described in doc/primitives.md.
+The primitives are described in doc/primitives.md and the structure check in doc/checks.md.
