@@ -14,7 +14,7 @@ REGRESSION_CELLS = $(shell echo 'source layout/cells/regression_cells.tcl; puts 
 TOOLS := tclsh:tcl make:make patch:patch rsync:rsync git:git magic:magic netgen:netgen-lvs \
          klayout:klayout ngspice:ngspice signoff:
 
-.PHONY: all deps layout netlist check-structure signoff unit test clean
+.PHONY: all deps layout netlist check-structure signoff unit test clean gmid size size-check
 
 all: deps layout netlist check-structure signoff
 
@@ -40,19 +40,36 @@ layout:
 	$(MAGIC) layout/cells/regression.tcl </dev/null
 
 netlist:
-	rm -rf build/netlist/regression
+	rm -rf build/netlist/regression build/netlist/ccii
 	tclsh xschem/regression/netlist.tcl build/netlist/regression
+	tclsh xschem/ccii/netlist.tcl build/netlist/ccii/ccii.spice
 
 check-structure: layout netlist
 	$(PYTHON_EXE) checks/structure.py --gds build/gds --schematic build/netlist/regression $(REGRESSION_CELLS)
 
-signoff: layout netlist
+signoff: layout netlist gmid size-check
 	signoff run signoff/acamp.toml
 
 unit: deps
 	tclsh tests/all.tcl
 
 test: unit check-structure signoff
+
+# gm/ID tables at every corner and temperature; tt at 27 C is committed, the rest stays in build/
+gmid:
+	rm -rf build/gmid
+	tclsh sizing/gmid.tcl -set full -out build/gmid -work build/gmid_work
+
+# sizes from the committed tables: the sizes file, the corner table and the conveyor's netlist
+size:
+	tclsh sizing/size.tcl
+	tclsh xschem/ccii/netlist.tcl xschem/ccii/ccii.spice
+
+# the same into build/, which sign-off holds to the committed files
+size-check:
+	rm -rf build/size_check
+	tclsh sizing/size.tcl -out build/size_check/ccii_sizes.tcl -corners build/size_check/corners.tsv \
+	  -work build/size_check/work
 
 clean:
 	rm -rf build

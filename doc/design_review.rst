@@ -22,8 +22,9 @@ until it exists.
      - major
      - Tables with VDS and finger-width axes; the sizing script trims the PMOS followers by
        simulation to below 0.3 mV
-     - sizing test, spec:offset_typical after extraction, fault follower_l_doubled (not built
-       yet)
+     - tests/sizing.test, sizing-trimmed-offset (the trimmed core at -0.03 mV in a fresh
+       run, done); spec:offset_typical after extraction and the fault follower_l_doubled (not
+       built yet)
    * - DR2
      - The Z-mirror cut by 5 % could not be drawn, since the mirror generator took one W
      - major
@@ -51,7 +52,9 @@ until it exists.
      - minor
      - Headroom judged at each corner's own current; ss and sf at 125 C with rppd at bcs added
        to the crossings
-     - the crossing study and vyrange at every corner (not built yet)
+     - the sizing run's operating point at every corner and at ss and sf, 125 C with rppd at
+       bcs (Sizing of the conveyor, Operating point at every corner, done); the crossing study
+       and vyrange at every corner (not built yet)
    * - DR6
      - The planned nullor check cannot see Rx, and magnitudes would pass a CCII-
      - major

@@ -1,0 +1,464 @@
+#!/usr/bin/env tclsh
+# Sizes the CCII+ from the gm/ID tables, trims R_B and the PMOS followers by simulation and
+# writes sizing/ccii_sizes.tcl, then predicts the operating point at every corner.
+#
+# tclsh sizing/size.tcl ?-tables DIR? ?-out FILE? ?-work DIR? ?-corners FILE?
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here tables.tcl]
+source [file join $root xschem ccii netlist.tcl]
+
+namespace eval size {
+    variable vdd 3.3
+    variable vmid 1.65
+
+    # budget at tt, 27 C (A): reference branch, follower bias, output branch, cascode bias
+    variable i_ref 5e-6
+    variable i_b 10e-6
+    variable k 2
+    variable i_cascode 2.5e-6
+
+    # beta-multiplier ratio and the string of rppd units for R_B
+    variable ratio_k 4
+    variable rb_units 6
+    variable rb_w 0.5
+
+    # Choices: channel length and table finger width in um, and the gm/ID the device is
+    # sized for. The core runs in moderate inversion, mirrors and sources in strong.
+    variable choices {
+        core_n   {l 1 finger 10 gm_id 18}
+        source_p {l 4 finger 10 gm_id 8}
+        mirror_n {l 10 finger 10 gm_id 6}
+        mirror_p {l 4 finger 10 gm_id 6}
+        cascode  {l 1}
+        bias_l   {1 2 4 10}
+    }
+
+    # Headroom planned for the drain of each mirror's lower device (V). The tables start at
+    # 0.5 V, so the mirror devices are looked up there.
+    variable mirror_vds 0.5
+    variable mirror_lookup_vds 0.5
+
+    # the cascode's source sits at the mirror's VDS, which raises its VGS over the table's
+    variable body_allowance 0.1
+
+    # trim targets
+    variable offset_limit 0.3e-3
+    variable offset_goal 0.05e-3
+    variable rb_goal 0.002
+    variable steps 40
+
+    # least finger width we draw (um) and the drawing grid
+    variable least_w 0.5
+    variable grid 0.005
+}
+
+proc size::snap {value} {
+    variable grid
+    return [format %.3f [expr {$grid * round($value / $grid)}]]
+}
+
+# fingers of width near the table's finger width that make up a total width
+proc size::fingers {total finger {multiple 1}} {
+    set nf [expr {max($multiple, $multiple * round($total / $finger / $multiple))}]
+    return [list [snap [expr {$total / $nf}]] $nf]
+}
+
+proc size::device {model w l nf} {
+    return [dict create model $model w [snap $w] l $l nf $nf]
+}
+
+# One sizing pass from the tables: every device at its own drain voltage. Returns the sizes dict.
+proc size::from_tables {nmos pmos} {
+    variable choices
+    variable i_ref
+    variable i_b
+    variable k
+    variable i_cascode
+    variable ratio_k
+    variable vdd
+    variable vmid
+    variable mirror_vds
+    variable mirror_lookup_vds
+    variable body_allowance
+    set sizes [dict create]
+    set notes [dict create]
+    foreach current [list $i_b $i_ref] {
+        set units [expr {$current / $i_cascode}]
+        if {$units < 1 || abs($units - round($units)) > 1e-9} {
+            error "size: the budget needs I_B and I_REF to be whole multiples of I_CASCODE, got [format %g $i_b], [format %g $i_ref] and [format %g $i_cascode] A"
+        }
+    }
+
+    # core NMOS follower MN2 at I_B, its drain at VDD, its source at Y - VGS2
+    dict with choices core_n {}
+    set vgs2 [gmid::vgs_for $nmos $l $finger 2.3 gm_id $gm_id]
+    set vds2 [expr {$vdd - $vmid + $vgs2}]
+    set vgs2 [gmid::vgs_for $nmos $l $finger $vds2 gm_id $gm_id]
+    set w2 [expr {$i_b / [gmid::at $nmos $l $finger $vds2 $vgs2 id_w]}]
+    lassign [fingers $w2 $finger 2] wf2 nf2
+    dict set sizes MN2 [device sg13_hv_nmos $wf2 $l $nf2]
+    dict set sizes MN4 [device sg13_hv_nmos $wf2 $l [expr {$k * $nf2}]]
+    dict set notes MN2 [list vgs $vgs2 vds $vds2 gm_id $gm_id]
+
+    # PMOS follower MP1: same gate voltage as MN2 at I_B, its source at Y + VSG1
+    set vsd1 [expr {$vmid + $vgs2}]
+    set w1 [expr {$i_b / [gmid::at $pmos $l $finger $vsd1 $vgs2 id_w]}]
+    lassign [fingers $w1 $finger 2] wf1 nf1
+    dict set sizes MP1 [device sg13_hv_pmos $wf1 $l $nf1]
+    dict set sizes MP3 [device sg13_hv_pmos $wf1 $l [expr {$k * $nf1}]]
+    dict set notes MP1 [list vgs $vgs2 vds $vsd1 gm_id [gmid::at $pmos $l $finger $vsd1 $vgs2 gm_id]]
+
+    # output pair at I_Q: MN4 from DP (VDD - VSG of the PMOS mirror) to X
+    set i_q [expr {$k * $i_b}]
+    dict with choices mirror_p {}
+    set vsg7 [gmid::vgs_for $pmos $l $finger $mirror_lookup_vds gm_id $gm_id]
+    set vds4 [expr {$vdd - $vsg7 - $vmid}]
+    set vgs4 [gmid::vgs_for $nmos [dict get $choices core_n l] [dict get $choices core_n finger] $vds4 id_w \
+        [expr {$i_q / ($wf2 * $k * $nf2)}]]
+    dict set notes MN4 [list vgs $vgs4 vds $vds4 \
+        gm_id [gmid::at $nmos [dict get $choices core_n l] [dict get $choices core_n finger] $vds4 $vgs4 gm_id]]
+
+    # reference NMOS at the output pair's current density, K = 4; MN6 and MNB mirror MNR1
+    set density [expr {$i_q / ($wf2 * $k * $nf2)}]
+    set wr [expr {$i_ref / $density}]
+    lassign [fingers $wr [dict get $choices core_n finger] 2] wfr nfr
+    set lr [dict get $choices core_n l]
+    dict set sizes MNR1 [device sg13_hv_nmos $wfr $lr $nfr]
+    dict set sizes MNR2 [device sg13_hv_nmos $wfr $lr [expr {$ratio_k * $nfr}]]
+    dict set sizes MN6 [device sg13_hv_nmos $wfr $lr [expr {$nfr * round($i_b / $i_ref)}]]
+    dict set sizes MNB [device sg13_hv_nmos $wfr $lr [expr {max(1, round($nfr * $i_cascode / $i_ref))}]]
+
+    # PMOS sources: MPR1 and MPR2 at I_REF, MP5 at I_B, MPB at the cascode bias
+    # MP5's drain is node A, one VSG of MP1 above Y
+    dict with choices source_p {}
+    set vsd5 [expr {$vdd - $vmid - $vgs2}]
+    set vsg5 [gmid::vgs_for $pmos $l $finger $vsd5 gm_id $gm_id]
+    set w5 [expr {$i_b / [gmid::at $pmos $l $finger $vsd5 $vsg5 id_w]}]
+    set unit_count [expr {round($i_b / $i_cascode)}]
+    set wf5 [snap [expr {$w5 / $unit_count}]]
+    dict set sizes MP5 [device sg13_hv_pmos $wf5 $l $unit_count]
+    dict set sizes MPR1 [device sg13_hv_pmos $wf5 $l [expr {round($i_ref / $i_cascode)}]]
+    dict set sizes MPR2 [device sg13_hv_pmos $wf5 $l [expr {round($i_ref / $i_cascode)}]]
+    dict set sizes MPB [device sg13_hv_pmos $wf5 $l 1]
+    dict set notes MP5 [list vgs $vsg5 vds $vsd5 gm_id $gm_id]
+
+    # mirrors at I_Q and their cascodes, one finger width, even finger counts
+    set casc_l [dict get $choices cascode l]
+    foreach {side model table prefix} {mirror_n sg13_hv_nmos nmos N mirror_p sg13_hv_pmos pmos P} {
+        dict with choices $side {}
+        set t [set $table]
+        set vgs [gmid::vgs_for $t $l $finger $mirror_lookup_vds gm_id $gm_id]
+        set w [expr {$i_q / [gmid::at $t $l $finger $mirror_lookup_vds $vgs id_w]}]
+        lassign [fingers $w $finger 2] wf nf
+        foreach name [list M${prefix}7 M${prefix}8] {
+            dict set sizes $name [device $model $wf $l $nf]
+        }
+        foreach name [list M${prefix}9 M${prefix}10] {
+            dict set sizes $name [device $model $wf $casc_l $nf]
+        }
+        set vgs_cascode [gmid::vgs_for $t $casc_l $finger 0.5 id_w [expr {$i_q / ($wf * $nf)}]]
+        dict set notes M${prefix}7 [list vgs $vgs vds $mirror_lookup_vds gm_id $gm_id]
+        dict set notes M${prefix}9 [list vgs $vgs_cascode]
+
+        # cascode gate: lower device's VDS plus the cascode's VGS, from a diode at I_CASCODE
+        set target [expr {$mirror_vds + $vgs_cascode + $body_allowance}]
+        set diode [bias_diode $t $target $i_cascode]
+        dict set sizes [expr {$prefix eq "N" ? "MNC" : "MPC"}] [device $model {*}$diode]
+        dict set notes [expr {$prefix eq "N" ? "MNC" : "MPC"}] [list vgs $target vds $target]
+    }
+
+    # start-up: two long diodes from VBP down to VBN, off once the reference runs
+    foreach name {MS1 MS2} {
+        dict set sizes $name [device sg13_hv_nmos 0.5 10 1]
+    }
+    return [list $sizes $notes]
+}
+
+# a diode-connected device at current i with VGS = target: shortest length of the list
+# whose width is at least the least width we draw and at most one table finger
+proc size::bias_diode {table target i} {
+    variable choices
+    variable least_w
+    foreach l [dict get $choices bias_l] {
+        set density [gmid::at $table $l 2 $target $target id_w]
+        set w [expr {$i / $density}]
+        if {$w >= $least_w && $w <= 10} {
+            return [list $w $l 1]
+        }
+    }
+    error "size: no length in [dict get $choices bias_l] um gives a diode of VGS $target V at [format %g $i] A"
+}
+
+# ngspice run in its own folder; returns the values the deck prints as "name = value"
+proc size::simulate {work name deck} {
+    global env
+    set dir [file join $work $name]
+    file delete -force $dir
+    file mkdir $dir
+    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
+    set f [open [file join $dir deck.spice] w]
+    puts $f $deck
+    close $f
+    set env(PDK) ihp-sg13g2
+    set back [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b deck.spice >& deck.log} message]
+    cd $back
+    if {$failed} {
+        error "size: ngspice failed in $dir: $message"
+    }
+    set f [open [file join $dir deck.log]]
+    set log [read $f]
+    close $f
+    set values [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+) = ([-+0-9.eE]+)$} [string trim $line] -> key value]} {
+            dict set values $key $value
+        }
+    }
+    return $values
+}
+
+# operating-point deck of the conveyor at one corner, X open and Z held at mid-rail
+proc size::op_deck {netlist process res temp} {
+    variable vdd
+    variable vmid
+    set probes {}
+    set mos {MP1 MN2 MN4 MP3 MP5 MN6 MP7 MP8 MP9 MP10 MN7 MN8 MN9 MN10 MNR1 MS1}
+    foreach name $mos {
+        set kind [expr {[string match MP* $name] ? "pmos" : "nmos"}]
+        set base "@n.xdut.x[string tolower $name].nsg13_hv_${kind}"
+        lappend probes "let [string tolower $name]_id = abs($base\[ids\])"
+        lappend probes "let [string tolower $name]_gm = $base\[gm\]"
+        lappend probes "let [string tolower $name]_vdsat = abs($base\[vdss\])"
+    }
+    set names {offset idd vx a b dp dn vcn vcp n7 n8 p7 p8 vbn vbp}
+    foreach name $mos {
+        set n [string tolower $name]
+        lappend names ${n}_id ${n}_gm ${n}_vdsat
+    }
+    return [join [list \
+        "* size: conveyor operating point, $process, rppd $res, $temp C" \
+        ".lib cornerMOShv.lib mos_$process" \
+        ".lib cornerRES.lib res_$res" \
+        ".temp $temp" \
+        ".options reltol=1e-6 vntol=1e-9" \
+        ".include [file normalize $netlist]" \
+        "VDD vdd 0 $vdd" \
+        "VY y 0 $vmid" \
+        "VZ z 0 $vmid" \
+        "XDUT vdd 0 y x z ccii" \
+        ".control" \
+        "set num_threads=1" \
+        "op" \
+        "let offset = v(x) - v(y)" \
+        "let idd = -i(VDD)" \
+        "let vx = v(x)" \
+        {*}[lmap node {a b dp dn vcn vcp n7 n8 p7 p8 vbn vbp} {string cat "let $node = v(xdut.$node)"}] \
+        {*}$probes \
+        "print [join $names]" \
+        ".endc" \
+        ".end"] \n]
+}
+
+proc size::write_sizes {file sizes rb offset extra_comment} {
+    variable i_ref
+    variable i_b
+    variable k
+    variable i_cascode
+    set lines {}
+    lappend lines "# generated by sizing/size.tcl from the gm/ID tables (make size); do not edit"
+    lappend lines "# $extra_comment"
+    lappend lines "set ccii_sizes {"
+    dict for {name size} $sizes {
+        lappend lines "    [format %-5s $name] {$size}"
+    }
+    lappend lines "}"
+    lappend lines "set ccii_rb {$rb}"
+    lappend lines "set ccii_currents {i_ref $i_ref i_b $i_b i_q [expr {$k * $i_b}] i_cascode $i_cascode}"
+    lappend lines "set ccii_offset [format %.4g $offset]"
+    file mkdir [file dirname $file]
+    set f [open $file w]
+    puts $f [join $lines \n]
+    close $f
+}
+
+# simulate the conveyor of a sizes file at tt, 27 C
+proc size::typical {work name file} {
+    set netlist [file join $work $name.spice]
+    set f [open $netlist w]
+    puts -nonewline $f [ccii::netlist $file]
+    close $f
+    set values [simulate $work $name [op_deck $netlist tt typ 27]]
+    foreach key {offset mnr1_id} {
+        if {![dict exists $values $key]} { error "size: the run $name printed no $key (see [file join $work $name deck.log])" }
+    }
+    return $values
+}
+
+# Bisection on a monotonic function given as a command prefix; returns {x value steps}.
+proc size::bisect {command low high goal} {
+    variable steps
+    set f_low [{*}$command $low]
+    set f_high [{*}$command $high]
+    if {$f_low * $f_high > 0} {
+        error "size: bisection bracket $low to $high does not hold a zero (values $f_low and $f_high)"
+    }
+    for {set n 1} {$n <= $steps} {incr n} {
+        set mid [snap [expr {($low + $high) / 2.0}]]
+        set f_mid [{*}$command $mid]
+        if {abs($f_mid) <= $goal || $mid == $low || $mid == $high} {
+            return [list $mid $f_mid $n]
+        }
+        if {$f_mid * $f_low > 0} {
+            set low $mid
+            set f_low $f_mid
+        } else {
+            set high $mid
+        }
+    }
+    error "size: bisection did not reach [format %g $goal] in $steps steps"
+}
+
+proc size::main {argv} {
+    global root
+    variable rb_units
+    variable rb_w
+    variable i_ref
+    variable rb_goal
+    variable offset_limit
+    variable offset_goal
+    set options [dict create -tables [file join $root sizing tables] -out [file join $root sizing ccii_sizes.tcl] \
+        -work [file join $root build sizing] -corners [file join $root sizing corners.tsv]]
+    foreach {key value} $argv {
+        if {![dict exists $options $key]} { error "usage: size.tcl ?-tables DIR? ?-out FILE? ?-work DIR? ?-corners FILE?" }
+        dict set options $key $value
+    }
+    dict with options {}
+    file mkdir ${-work}
+    set nmos [gmid::load [file join ${-tables} sg13_hv_nmos_tt_27.tsv]]
+    set pmos [gmid::load [file join ${-tables} sg13_hv_pmos_tt_27.tsv]]
+
+    lassign [from_tables $nmos $pmos] sizes notes
+    dict for {name note} $notes {
+        puts "size: table point of $name: [join [lmap {key value} $note {format "%s %.4g" $key $value}] {, }]"
+    }
+    set trial [file join ${-work} trial_sizes.tcl]
+
+    # R_B: unit length for I_REF at tt, 27 C
+    set rb_error [list apply {{work trial sizes units w target l} {
+        size::write_sizes $trial $sizes [list units $units w $w l $l] 0 "trial"
+        set values [size::typical $work rb $trial]
+        expr {[dict get $values mnr1_id] / $target - 1}
+    }} ${-work} $trial $sizes $rb_units $rb_w $i_ref]
+    lassign [bisect $rb_error 1.0 12.0 $rb_goal] rb_l rb_miss rb_steps
+    set rb [list units $rb_units w $rb_w l $rb_l]
+    puts "size: R_B = $rb_units x rppd w $rb_w l $rb_l um, reference current off by [format %.2f [expr {100 * $rb_miss}]] % after $rb_steps runs"
+
+    # follower trim: PMOS finger width of MP1 and MP3 for Vx = Vy
+    set start [dict get $sizes MP1 w]
+    set offset_at [list apply {{work trial sizes rb w} {
+        foreach name {MP1 MP3} { dict set sizes $name w $w }
+        size::write_sizes $trial $sizes $rb 0 "trial"
+        dict get [size::typical $work trim $trial] offset
+    }} ${-work} $trial $sizes $rb]
+    lassign [bisect $offset_at [snap [expr {0.5 * $start}]] [snap [expr {2.0 * $start}]] $offset_goal] wp offset trim_steps
+    if {abs($offset) >= $offset_limit} {
+        error "size: the trim left Vx - Vy = [format %.3f [expr {1e3 * $offset}]] mV, not below [expr {1e3 * $offset_limit}] mV"
+    }
+    foreach name {MP1 MP3} { dict set sizes $name w $wp }
+    puts "size: PMOS follower fingers [dict get $sizes MP1 w] um (tables gave $start um), Vx - Vy = [format %.4f [expr {1e3 * $offset}]] mV after $trim_steps runs"
+
+    write_sizes ${-out} $sizes $rb $offset \
+        "tt, 27 C: R_B trimmed to I_REF, PMOS followers trimmed to Vx - Vy = [format %.4f [expr {1e3 * $offset}]] mV"
+    puts "size: wrote ${-out}"
+
+    corners ${-work} ${-out} ${-corners} $notes
+}
+
+# predicted operating point at every corner of the specification
+proc size::corners {work sizes_file out notes} {
+    set netlist [file join $work corners.spice]
+    set f [open $netlist w]
+    puts -nonewline $f [ccii::netlist $sizes_file]
+    close $f
+    set rows {}
+    set columns {corner idd_ua iq_ua iref_ua istartup_ua rx_ohm gm_id_mn4 gm_id_mp3 offset_mv vgs_mn7 vsg_mp7 \
+        margin_mp5 margin_mn6 margin_mn4 margin_mp3 margin_mn7 margin_mn8 margin_mp7 margin_mp8}
+    # the specification's corners, then the two crossings with the most reference current
+    set runs {}
+    foreach process {tt ss ff sf fs} res {typ wcs bcs typ typ} {
+        foreach temp {-40 27 125} {
+            lappend runs [list ${process}_[expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}] $process $res $temp]
+        }
+    }
+    lappend runs {ss_125_bcs ss bcs 125} {sf_125_bcs sf bcs 125}
+    foreach run $runs {
+        lassign $run corner process res temp
+        set v [simulate $work $corner [op_deck $netlist $process $res $temp]]
+        if {![dict exists $v mp10_vdsat]} { error "size: the run $corner printed no operating point" }
+        dict with v {}
+        set rx [expr {1.0 / ($mn4_gm + $mp3_gm)}]
+        set row [list $corner [expr {1e6 * $idd}] [expr {1e6 * $mn4_id}] [expr {1e6 * $mnr1_id}] [expr {1e6 * $ms1_id}] $rx \
+            [expr {$mn4_gm / $mn4_id}] [expr {$mp3_gm / $mp3_id}] [expr {1e3 * $offset}] $dn [expr {3.3 - $dp}] \
+            [expr {3.3 - $a - $mp5_vdsat}] [expr {$b - $mn6_vdsat}] [expr {$dp - $vx - $mn4_vdsat}] \
+            [expr {$vx - $dn - $mp3_vdsat}] [expr {$n7 - $mn7_vdsat}] [expr {$n8 - $mn8_vdsat}] \
+            [expr {3.3 - $p7 - $mp7_vdsat}] [expr {3.3 - $p8 - $mp8_vdsat}]]
+        lappend rows [lmap value $row { expr {[string is double -strict $value] ? [format %.4g $value] : $value} }]
+    }
+    foreach {column mode} {idd_ua max rx_ohm max iq_ua max vgs_mn7 max vsg_mp7 max} {
+        lassign [pick $columns $rows $column $mode] value corner
+        puts "size: [expr {$mode eq "max" ? "greatest" : "least"}] $column $value at $corner"
+    }
+    set margins [lsearch -all -inline $columns margin_*]
+    lassign [pick_many $columns $rows $margins min] value corner column
+    puts "size: least saturation margin $value V ($column) at $corner"
+
+    set f [open $out w]
+    puts $f "# generated by sizing/size.tcl (make size); do not edit"
+    puts $f "# operating point of the sized conveyor at each corner: X open, Y and Z at 1.65 V; margins are VDS - VDSsat in V"
+    puts $f [join $columns \t]
+    foreach row $rows { puts $f [join $row \t] }
+    close $f
+    puts "size: wrote $out"
+}
+
+# Greatest (max) or least (min) value of a column over the rows, with the row's first field
+# (the corner). An equal value later in the rows does not displace the first.
+proc size::pick {columns rows column mode} {
+    set index [lsearch -exact $columns $column]
+    if {$index < 0} { error "size: no column $column" }
+    if {![llength $rows]} { error "size: no rows to pick $column from" }
+    set best ""
+    foreach row $rows {
+        set value [lindex $row $index]
+        if {![string is double -strict $value]} { error "size: $column of [lindex $row 0] is '$value', not a number" }
+        if {$best eq "" || ($mode eq "max" ? $value > $best : $value < $best)} {
+            set best $value
+            set corner [lindex $row 0]
+        }
+    }
+    return [list $best $corner]
+}
+
+# the same over several columns; returns value, corner and column
+proc size::pick_many {columns rows names mode} {
+    set best ""
+    foreach name $names {
+        lassign [pick $columns $rows $name $mode] value corner
+        if {$best eq "" || ($mode eq "max" ? $value > $best : $value < $best)} {
+            set best $value
+            set result [list $value $corner $name]
+        }
+    }
+    return $result
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {size::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

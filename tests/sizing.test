@@ -1,0 +1,167 @@
+# Sizing script, sizes file, and the netlist and layout that read it
+
+package require tcltest
+namespace import tcltest::*
+source [file join [file dirname [file normalize [info script]]] lib.tcl]
+source [file join $root sizing size.tcl]
+source [file join $root layout cells ccii_params.tcl]
+
+set sizes_file [file join $root sizing ccii_sizes.tcl]
+set tables [file join $root sizing tables]
+
+# a copy of the sizes file with one line changed by a regsub
+proc edited_sizes {name pattern replacement} {
+    set dir [scratch sizing_$name]
+    set f [open $::sizes_file]
+    set text [read $f]
+    close $f
+    if {![regsub -line $pattern $text $replacement text]} { error "edited_sizes: no '$pattern' in the sizes file" }
+    set copy [file join $dir ccii_sizes.tcl]
+    set f [open $copy w]
+    puts -nonewline $f $text
+    close $f
+    return $copy
+}
+
+proc device_line {netlist name} {
+    foreach line [split $netlist \n] {
+        if {[lindex $line 0] eq "X$name"} { return $line }
+    }
+    return ""
+}
+
+# single source
+
+test sizing-single-source "a width changed in the sizes file changes the netlist and the layout alike" -body {
+    set copy [edited_sizes single {^(\s+MN8\s+\{model sg13_hv_nmos w )[0-9.]+} {\1 7.950}]
+    set before [device_line [ccii::netlist $sizes_file] MN8]
+    set after [device_line [ccii::netlist $copy] MN8]
+    set nf [dict get [sizes::read $copy] sizes MN8 nf]
+    set layout_before [dict get [lindex [dict get [ccii_layout::params $sizes_file] z_mirror_n] 1] wout]
+    set layout_after [dict get [lindex [dict get [ccii_layout::params $copy] z_mirror_n] 1] wout]
+    list [expr {$before ne $after}] [string match "*w=[format %.6g [expr {7.95 * $nf}]]u *" $after] \
+        [expr {$layout_before != 7.95}] $layout_after
+} -result {1 1 1 7.950}
+
+test sizing-netlist-committed "the committed netlist is the one typed out from the committed sizes" -body {
+    set f [open [file join $root xschem ccii ccii.spice]]
+    set committed [read $f]
+    close $f
+    expr {$committed eq [ccii::netlist $sizes_file]}
+} -result 1
+
+# bad sizes files
+
+test sizing-sizes-missing "a missing sizes file fails" -body {
+    ccii::netlist [file join [scratch sizing_missing] none.tcl]
+} -returnCodes error -match glob -result "sizes: no sizes file *none.tcl"
+
+test sizing-sizes-garbled "a sizes file that is no Tcl fails" -body {
+    ccii::netlist [edited_sizes garbled {^set ccii_rb .*$} "set ccii_rb \{units 6"]
+} -returnCodes error -match glob -result "sizes: * does not read as a sizes file: *"
+
+test sizing-sizes-device-missing "a device without a size fails" -body {
+    ccii::netlist [edited_sizes device_missing {^\s+MN10 .*$} ""]
+} -returnCodes error -match glob -result "sizes: * has no size for MN10"
+
+test sizing-sizes-wrong-model "a device of the wrong kind fails" -body {
+    ccii::netlist [edited_sizes wrong_model {^(\s+MN10\s+\{model )sg13_hv_nmos} {\1sg13_hv_pmos}]
+} -returnCodes error -match glob -result "ccii: *: MN10 is a sg13_hv_nmos, the file says sg13_hv_pmos"
+
+test sizing-sizes-bad-width "a width that is no number fails" -body {
+    ccii::netlist [edited_sizes bad_width {^(\s+MN2\s+\{model sg13_hv_nmos w )[0-9.]+} {\1wide}]
+} -returnCodes error -match glob -result "sizes: *: MN2 has w 'wide', not a positive number in um"
+
+test sizing-sizes-extra "a size for a device the conveyor does not have fails" -body {
+    ccii::netlist [edited_sizes extra {^(\s+MN2 .*)$} "\\1\n    MX9 {model sg13_hv_nmos w 1 l 1 nf 1}"]
+} -returnCodes error -match glob -result "sizes: * sizes MX9, which the conveyor does not have"
+
+# tables and targets
+
+test sizing-table-missing "sizing from a folder without tables fails and writes nothing" -body {
+    set dir [scratch sizing_no_tables]
+    set out [file join $dir ccii_sizes.tcl]
+    list [catch {size::main [list -tables $dir -out $out -work $dir -corners [file join $dir c.tsv]]} message] \
+        [string match "gmid: *" $message] [file exists $out]
+} -result {1 1 0}
+
+test sizing-target-outside "a gm/ID target outside the table fails with the range" -setup {
+    set saved $size::choices
+    dict set size::choices core_n gm_id 40
+} -body {
+    size::from_tables [gmid::load [file join $tables sg13_hv_nmos_tt_27.tsv]] [gmid::load [file join $tables sg13_hv_pmos_tt_27.tsv]]
+} -cleanup {
+    set size::choices $saved
+} -returnCodes error -match glob -result "*40* outside *"
+
+test sizing-current-outside "a bias current no length of the list can carry fails" -setup {
+    set saved $size::choices
+    dict set size::choices bias_l {10}
+} -body {
+    size::bias_diode [gmid::load [file join $tables sg13_hv_nmos_tt_27.tsv]] 1.2 1e-3
+} -cleanup {
+    set size::choices $saved
+} -returnCodes error -match glob -result "size: no length in 10 um gives a diode of VGS 1.2 V at 0.001 A"
+
+test sizing-budget-ratio "a budget whose currents are no whole ratios of the cascode bias fails" -setup {
+    set saved_i $size::i_cascode
+    set size::i_cascode 3e-6
+} -body {
+    size::from_tables [gmid::load [file join $tables sg13_hv_nmos_tt_27.tsv]] [gmid::load [file join $tables sg13_hv_pmos_tt_27.tsv]]
+} -cleanup {
+    set size::i_cascode $saved_i
+} -returnCodes error -match glob -result "size: the budget needs I_B and I_REF to be whole multiples of I_CASCODE*"
+
+# picks across corners
+
+set columns {corner rx_ohm margin_a margin_b}
+set rows_ab {{ss_125 1740 0.30 0.21} {ff_m40 1290 0.18 0.25}}
+set rows_ba [lreverse $rows_ab]
+
+test sizing-pick-max "the greatest Rx is found in both orders" -body {
+    list [size::pick $columns $rows_ab rx_ohm max] [size::pick $columns $rows_ba rx_ohm max]
+} -result {{1740 ss_125} {1740 ss_125}}
+
+test sizing-pick-min "the least margin over two columns is found in both orders" -body {
+    list [size::pick_many $columns $rows_ab {margin_a margin_b} min] \
+        [size::pick_many $columns $rows_ba {margin_a margin_b} min] \
+        [size::pick_many $columns $rows_ab {margin_b margin_a} min]
+} -result {{0.18 ff_m40 margin_a} {0.18 ff_m40 margin_a} {0.18 ff_m40 margin_a}}
+
+test sizing-pick-garbled "a value that is no number fails the pick" -body {
+    size::pick $columns {{tt_27 1500 x 0.2}} margin_a min
+} -returnCodes error -result "size: margin_a of tt_27 is 'x', not a number"
+
+test sizing-pick-empty "a pick over no rows fails" -body {
+    size::pick $columns {} rx_ohm max
+} -returnCodes error -result "size: no rows to pick rx_ohm from"
+
+# the trimmed core (DR1)
+
+test sizing-trimmed-offset "a fresh simulation of the committed sizes gives the residual offset, below 0.3 mV" -body {
+    set values [size::typical [scratch sizing_fresh] fresh $sizes_file]
+    set fresh [dict get $values offset]
+    set recorded [dict get [sizes::read $sizes_file] offset]
+    puts [format "trimmed offset: fresh %.4f mV, recorded %.4f mV" [expr {1e3 * $fresh}] [expr {1e3 * $recorded}]]
+    list [expr {abs($fresh) < 0.3e-3}] [expr {abs($fresh - $recorded) < 1e-6}]
+} -result {1 1}
+
+test sizing-rx-table "Rx from the tables' gm agrees with the simulated 1/(gm3 + gm4) within 3 %" -body {
+    set values [size::typical [scratch sizing_rx] rx $sizes_file]
+    set sizes [dict get [sizes::read $sizes_file] sizes]
+    set nmos [gmid::load [file join $tables sg13_hv_nmos_tt_27.tsv]]
+    set pmos [gmid::load [file join $tables sg13_hv_pmos_tt_27.tsv]]
+    dict with values {}
+    # gm of a 10 um table finger, scaled to the drawn width
+    set w4 [expr {[dict get $sizes MN4 w] * [dict get $sizes MN4 nf]}]
+    set w3 [expr {[dict get $sizes MP3 w] * [dict get $sizes MP3 nf]}]
+    set gm4 [expr {[gmid::at $nmos 1 10 [expr {$dp - $vx}] [expr {$a - $vx}] gm] * $w4 / 10.0}]
+    set gm3 [expr {[gmid::at $pmos 1 10 [expr {$vx - $dn}] [expr {$vx - $b}] gm] * $w3 / 10.0}]
+    set hand [expr {1.0 / ($gm3 + $gm4)}]
+    set simulated [expr {1.0 / ($mn4_gm + $mp3_gm)}]
+    puts [format "Rx at tt, 27 C: table gm3 %.4g S, gm4 %.4g S, 1/(gm3 + gm4) %.1f Ohm; simulated %.1f Ohm" \
+        $gm3 $gm4 $hand $simulated]
+    expr {abs($hand / $simulated - 1) < 0.03 ? 1 : "table $hand Ohm, simulation $simulated Ohm"}
+} -result 1
+
+cleanupTests
