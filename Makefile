@@ -12,9 +12,9 @@ REGRESSION_CELLS = $(shell echo 'source layout/cells/regression_cells.tcl; puts 
 
 # tools the flow calls, and the Debian package that brings each where one does
 TOOLS := tclsh:tcl make:make patch:patch rsync:rsync git:git magic:magic netgen:netgen-lvs \
-         klayout:klayout ngspice:ngspice signoff:
+         klayout:klayout ngspice:ngspice xschem: signoff:
 
-.PHONY: all deps layout netlist check-structure signoff unit test clean gmid size size-check
+.PHONY: all deps layout netlist check-structure signoff unit test clean gmid size size-check pictures
 
 all: deps layout netlist check-structure signoff
 
@@ -40,9 +40,12 @@ layout:
 	$(MAGIC) layout/cells/regression.tcl </dev/null
 
 netlist:
-	rm -rf build/netlist/regression build/netlist/ccii
+	rm -rf build/netlist/regression build/netlist/ccii build/netlist/tb/ccii
 	tclsh xschem/regression/netlist.tcl build/netlist/regression
-	tclsh xschem/ccii/netlist.tcl build/netlist/ccii/ccii.spice
+	tclsh xschem/netlist.tcl -subckt xschem/ccii.sch build/netlist/ccii/ccii.spice
+	for bench in vxvy rx izix supply startup; do \
+	  tclsh xschem/netlist.tcl xschem/tb/ccii/$$bench.sch build/netlist/tb/ccii/$$bench.spice || exit 1; \
+	done
 
 check-structure: layout netlist
 	$(PYTHON_EXE) checks/structure.py --gds build/gds --schematic build/netlist/regression $(REGRESSION_CELLS)
@@ -63,13 +66,21 @@ gmid:
 # sizes from the committed tables: the sizes file, the corner table and the conveyor's netlist
 size:
 	tclsh sizing/size.tcl
-	tclsh xschem/ccii/netlist.tcl xschem/ccii/ccii.spice
+	tclsh xschem/netlist.tcl -subckt xschem/ccii.sch xschem/ccii.spice
 
 # the same into build/, which sign-off holds to the committed files
 size-check:
 	rm -rf build/size_check
 	tclsh sizing/size.tcl -out build/size_check/ccii_sizes.tcl -corners build/size_check/corners.tsv \
-	  -work build/size_check/work
+	  -oppoint build/size_check/oppoint.tsv -work build/size_check/work
+
+# schematic pictures of the design notes
+pictures:
+	mkdir -p $(HOME)/.xschem
+	for cell in ccii ccii_ref; do \
+	  xschem -q -x -r --rcfile xschem/xschemrc --tcl "set dark_colorscheme 0" --svg \
+	    --plotfile doc/$$cell.svg xschem/$$cell.sch </dev/null >/dev/null || exit 1; \
+	done
 
 clean:
 	rm -rf build

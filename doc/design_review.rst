@@ -22,23 +22,26 @@ until it exists.
      - major
      - Tables with VDS and finger-width axes; the sizing script trims the PMOS followers by
        simulation to below 0.3 mV
-     - tests/sizing.test, sizing-trimmed-offset (the trimmed core at -0.03 mV in a fresh
-       run, done); spec:offset_typical after extraction and the fault follower_l_doubled (not
-       built yet)
+     - tests/sizing.test, sizing-trimmed-offset (the trimmed core at -0.015 mV in a fresh
+       run, done); the fault follower_l_doubled, caught by spec:offset_typical on the
+       schematic at 27.3 mV (done); spec:offset_typical after extraction (not built yet)
    * - DR2
      - The Z-mirror cut by 5 % could not be drawn, since the mirror generator took one W
      - major
      - Separate reference and output widths in the mirror generator and the sizes file
      - mirror.tcl takes wref and wout, and mr_n_0p95 and mr_p_0p95 are drawn and measured
        (done; the nmos cell moves its current by only 2.8 % to 4.5 %); fault z_mirror_w_cut,
-       which must pass LVS and fail spec:iz_ix_gain (not built yet)
+       which fails spec:iz_ix_gain on the schematic at 0.973 (done) and must still pass LVS
+       (not built yet, no layout)
    * - DR3
      - The start-up bench could not fail: a threshold from the deck's own operating point can
        be 0 A, and the reference starts from leakage without its start-up circuit
      - critical
      - Threshold from the design current in the sizes file after 200 us, three ramps, and a
        loop-break sweep that must find one equilibrium
-     - spec:startup at every corner and fault startup_removed (not built yet)
+     - spec:startup at every corner on the schematic and the fault startup_removed, caught
+       with two equilibria (signoff run, done); the design current of each corner comes from
+       the sizing run and the loop is broken at the drain of MPR1 (The conveyor, Start-up)
    * - DR4
      - A range edge outside the vxvy sweep voids the whole run, with the gain and offset
        rows
@@ -60,8 +63,9 @@ until it exists.
      - major
      - A nullor bench with 10 kOhm into X and 100 kOhm on Z; gains printed as signed real
        parts, Iz as the current into Z, the supply current as a positive number
-     - tests of the nullor script against a hand calculation and a conveyor of the wrong
-       sense (not built yet)
+     - signed gain_1k in the vxvy and izix benches and a positive idd in the supply bench
+       (done, spec:iz_ix_gain reads +1.0001 at worst); tests of the nullor script against a
+       hand calculation and a conveyor of the wrong sense (not built yet)
    * - DR7
      - An exact centroid in one row is impossible for an odd number of fingers a side, or for
        1:N with N odd
@@ -108,7 +112,8 @@ calculation, so each becomes a rule in doc/inamp.md and an open row in signoff/p
      - major
      - Budget the output DC from the mirror difference and the input offset; print Iz at
        Ix = 0 and both output voltages in Monte Carlo, with room left for the signal swing
-     - own:review:z_offset_current (not built yet)
+     - iz_offset in the izix bench (done); the amplifier's output DC budget and its
+       zero-input Monte Carlo, own:review:z_offset_current (not built yet)
    * - R2.2
      - OUTP and OUTN are the bare 0.9 MOhm Z nodes. A 10 MOhm load on each output drops the
        gain from 100 to about 92 V/V, and no load is specified or simulated

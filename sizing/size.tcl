@@ -2,12 +2,12 @@
 # Sizes the CCII+ from the gm/ID tables, trims R_B and the PMOS followers by simulation and
 # writes sizing/ccii_sizes.tcl, then predicts the operating point at every corner.
 #
-# tclsh sizing/size.tcl ?-tables DIR? ?-out FILE? ?-work DIR? ?-corners FILE?
+# tclsh sizing/size.tcl ?-tables DIR? ?-out FILE? ?-work DIR? ?-corners FILE? ?-oppoint FILE?
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here tables.tcl]
-source [file join $root xschem ccii netlist.tcl]
+source [file join $root xschem netlist.tcl]
 
 namespace eval size {
     variable vdd 3.3
@@ -43,14 +43,20 @@ namespace eval size {
     # the cascode's source sits at the mirror's VDS, which raises its VGS over the table's
     variable body_allowance 0.1
 
+    # every MOS device, in the order of the operating-point table
+    variable devices {MP1 MN2 MN4 MP3 MP5 MN6 MP7 MP9 MP8 MP10 MN7 MN9 MN8 MN10
+        MPB MNC MNB MPC MNR1 MNR2 MPR1 MPR2 MS1 MS2}
+
     # trim targets
     variable offset_limit 0.3e-3
     variable offset_goal 0.05e-3
     variable rb_goal 0.002
     variable steps 40
 
-    # least finger width we draw (um) and the drawing grid
+    # least and greatest finger width (um; the kit's devices take fingers below 10 um) and
+    # the drawing grid
     variable least_w 0.5
+    variable widest 9.99
     variable grid 0.005
 }
 
@@ -61,7 +67,9 @@ proc size::snap {value} {
 
 # fingers of width near the table's finger width that make up a total width
 proc size::fingers {total finger {multiple 1}} {
+    variable widest
     set nf [expr {max($multiple, $multiple * round($total / $finger / $multiple))}]
+    while {$total / $nf > $widest} { incr nf $multiple }
     return [list [snap [expr {$total / $nf}]] $nf]
 }
 
@@ -82,6 +90,7 @@ proc size::from_tables {nmos pmos} {
     variable mirror_vds
     variable mirror_lookup_vds
     variable body_allowance
+    variable widest
     set sizes [dict create]
     set notes [dict create]
     foreach current [list $i_b $i_ref] {
@@ -137,11 +146,12 @@ proc size::from_tables {nmos pmos} {
     set vsg5 [gmid::vgs_for $pmos $l $finger $vsd5 gm_id $gm_id]
     set w5 [expr {$i_b / [gmid::at $pmos $l $finger $vsd5 $vsg5 id_w]}]
     set unit_count [expr {round($i_b / $i_cascode)}]
-    set wf5 [snap [expr {$w5 / $unit_count}]]
-    dict set sizes MP5 [device sg13_hv_pmos $wf5 $l $unit_count]
-    dict set sizes MPR1 [device sg13_hv_pmos $wf5 $l [expr {round($i_ref / $i_cascode)}]]
-    dict set sizes MPR2 [device sg13_hv_pmos $wf5 $l [expr {round($i_ref / $i_cascode)}]]
-    dict set sizes MPB [device sg13_hv_pmos $wf5 $l 1]
+    set per_unit [expr {int(ceil($w5 / $unit_count / $widest))}]
+    set wf5 [snap [expr {$w5 / $unit_count / $per_unit}]]
+    dict set sizes MP5 [device sg13_hv_pmos $wf5 $l [expr {$unit_count * $per_unit}]]
+    dict set sizes MPR1 [device sg13_hv_pmos $wf5 $l [expr {round($i_ref / $i_cascode) * $per_unit}]]
+    dict set sizes MPR2 [device sg13_hv_pmos $wf5 $l [expr {round($i_ref / $i_cascode) * $per_unit}]]
+    dict set sizes MPB [device sg13_hv_pmos $wf5 $l $per_unit]
     dict set notes MP5 [list vgs $vsg5 vds $vsd5 gm_id $gm_id]
 
     # mirrors at I_Q and their cascodes, one finger width, even finger counts
@@ -226,18 +236,20 @@ proc size::op_deck {netlist process res temp} {
     variable vdd
     variable vmid
     set probes {}
-    set mos {MP1 MN2 MN4 MP3 MP5 MN6 MP7 MP8 MP9 MP10 MN7 MN8 MN9 MN10 MNR1 MS1}
-    foreach name $mos {
+    variable devices
+    foreach name $devices {
         set kind [expr {[string match MP* $name] ? "pmos" : "nmos"}]
-        set base "@n.xdut.x[string tolower $name].nsg13_hv_${kind}"
-        lappend probes "let [string tolower $name]_id = abs($base\[ids\])"
-        lappend probes "let [string tolower $name]_gm = $base\[gm\]"
-        lappend probes "let [string tolower $name]_vdsat = abs($base\[vdss\])"
+        set path [expr {$name in {MNR1 MNR2 MPR1 MPR2 MS1 MS2} ? "xdut.xref" : "xdut"}]
+        set base "@n.$path.x[string tolower $name].nsg13_hv_${kind}"
+        set n [string tolower $name]
+        lappend probes "let ${n}_id = abs($base\[ids\])" "let ${n}_gm = $base\[gm\]" \
+            "let ${n}_vdsat = abs($base\[vdss\])" "let ${n}_vds = abs($base\[vds\])" \
+            "let ${n}_vgs = abs($base\[vgs\])"
     }
     set names {offset idd vx a b dp dn vcn vcp n7 n8 p7 p8 vbn vbp}
-    foreach name $mos {
+    foreach name $devices {
         set n [string tolower $name]
-        lappend names ${n}_id ${n}_gm ${n}_vdsat
+        lappend names ${n}_id ${n}_gm ${n}_vdsat ${n}_vds ${n}_vgs
     }
     return [join [list \
         "* size: conveyor operating point, $process, rppd $res, $temp C" \
@@ -263,7 +275,7 @@ proc size::op_deck {netlist process res temp} {
         ".end"] \n]
 }
 
-proc size::write_sizes {file sizes rb offset extra_comment} {
+proc size::write_sizes {file sizes rb offset extra_comment {iref_corners {}}} {
     variable i_ref
     variable i_b
     variable k
@@ -279,18 +291,33 @@ proc size::write_sizes {file sizes rb offset extra_comment} {
     lappend lines "set ccii_rb {$rb}"
     lappend lines "set ccii_currents {i_ref $i_ref i_b $i_b i_q [expr {$k * $i_b}] i_cascode $i_cascode}"
     lappend lines "set ccii_offset [format %.4g $offset]"
+    if {[llength $iref_corners]} {
+        lappend lines "# reference current that the sizing run predicts at each corner (A)"
+        lappend lines "set ccii_iref_corners {"
+        dict for {corner current} $iref_corners {
+            lappend lines "    [format %-10s $corner] [format %.4g $current]"
+        }
+        lappend lines "}"
+    }
     file mkdir [file dirname $file]
     set f [open $file w]
     puts $f [join $lines \n]
     close $f
 }
 
+# the conveyor's schematic netlisted with the sizes of a file
+proc size::write_netlist {sizes_file netlist} {
+    global root
+    set text [xnetlist::netlist [file join $root xschem ccii.sch] $sizes_file 1]
+    set f [open $netlist w]
+    puts -nonewline $f $text
+    close $f
+}
+
 # simulate the conveyor of a sizes file at tt, 27 C
 proc size::typical {work name file} {
     set netlist [file join $work $name.spice]
-    set f [open $netlist w]
-    puts -nonewline $f [ccii::netlist $file]
-    close $f
+    write_netlist $file $netlist
     set values [simulate $work $name [op_deck $netlist tt typ 27]]
     foreach key {offset mnr1_id} {
         if {![dict exists $values $key]} { error "size: the run $name printed no $key (see [file join $work $name deck.log])" }
@@ -331,9 +358,10 @@ proc size::main {argv} {
     variable offset_limit
     variable offset_goal
     set options [dict create -tables [file join $root sizing tables] -out [file join $root sizing ccii_sizes.tcl] \
-        -work [file join $root build sizing] -corners [file join $root sizing corners.tsv]]
+        -work [file join $root build sizing] -corners [file join $root sizing corners.tsv] \
+        -oppoint [file join $root sizing oppoint.tsv]]
     foreach {key value} $argv {
-        if {![dict exists $options $key]} { error "usage: size.tcl ?-tables DIR? ?-out FILE? ?-work DIR? ?-corners FILE?" }
+        if {![dict exists $options $key]} { error "usage: size.tcl ?-tables DIR? ?-out FILE? ?-work DIR? ?-corners FILE? ?-oppoint FILE?" }
         dict set options $key $value
     }
     dict with options {}
@@ -371,20 +399,22 @@ proc size::main {argv} {
     foreach name {MP1 MP3} { dict set sizes $name w $wp }
     puts "size: PMOS follower fingers [dict get $sizes MP1 w] um (tables gave $start um), Vx - Vy = [format %.4f [expr {1e3 * $offset}]] mV after $trim_steps runs"
 
-    write_sizes ${-out} $sizes $rb $offset \
-        "tt, 27 C: R_B trimmed to I_REF, PMOS followers trimmed to Vx - Vy = [format %.4f [expr {1e3 * $offset}]] mV"
-    puts "size: wrote ${-out}"
+    set comment "tt, 27 C: R_B trimmed to I_REF, PMOS followers trimmed to Vx - Vy = [format %.4f [expr {1e3 * $offset}]] mV"
+    write_sizes ${-out} $sizes $rb $offset $comment
 
-    corners ${-work} ${-out} ${-corners} $notes
+    # the corners' reference currents go into the sizes file, for the start-up bench
+    set iref_corners [corners ${-work} ${-out} ${-corners} ${-oppoint}]
+    write_sizes ${-out} $sizes $rb $offset $comment $iref_corners
+    puts "size: wrote ${-out}"
 }
 
 # predicted operating point at every corner of the specification
-proc size::corners {work sizes_file out notes} {
+proc size::corners {work sizes_file out oppoint} {
+    variable devices
     set netlist [file join $work corners.spice]
-    set f [open $netlist w]
-    puts -nonewline $f [ccii::netlist $sizes_file]
-    close $f
+    write_netlist $sizes_file $netlist
     set rows {}
+    set device_rows {}
     set columns {corner idd_ua iq_ua iref_ua istartup_ua rx_ohm gm_id_mn4 gm_id_mp3 offset_mv vgs_mn7 vsg_mp7 \
         margin_mp5 margin_mn6 margin_mn4 margin_mp3 margin_mn7 margin_mn8 margin_mp7 margin_mp8}
     # the specification's corners, then the two crossings with the most reference current
@@ -407,6 +437,13 @@ proc size::corners {work sizes_file out notes} {
             [expr {$vx - $dn - $mp3_vdsat}] [expr {$n7 - $mn7_vdsat}] [expr {$n8 - $mn8_vdsat}] \
             [expr {3.3 - $p7 - $mp7_vdsat}] [expr {3.3 - $p8 - $mp8_vdsat}]]
         lappend rows [lmap value $row { expr {[string is double -strict $value] ? [format %.4g $value] : $value} }]
+        foreach name $devices {
+            set n [string tolower $name]
+            set vds [set ${n}_vds]
+            set vdsat [set ${n}_vdsat]
+            lappend device_rows [list $corner $name [format %.4g [expr {1e6 * [set ${n}_id]}]] \
+                [format %.4f [set ${n}_vgs]] [format %.4f $vds] [format %.4f $vdsat] [format %.4f [expr {$vds - $vdsat}]]]
+        }
     }
     foreach {column mode} {idd_ua max rx_ohm max iq_ua max vgs_mn7 max vsg_mp7 max} {
         lassign [pick $columns $rows $column $mode] value corner
@@ -423,6 +460,21 @@ proc size::corners {work sizes_file out notes} {
     foreach row $rows { puts $f [join $row \t] }
     close $f
     puts "size: wrote $out"
+
+    set f [open $oppoint w]
+    puts $f "# generated by sizing/size.tcl (make size); do not edit"
+    puts $f "# every MOS device of the sized conveyor at each corner: X open, Y and Z at 1.65 V; magnitudes, margin = VDS - VDSsat in V"
+    puts $f [join {corner device id_ua vgs vds vdsat margin} \t]
+    foreach row $device_rows { puts $f [join $row \t] }
+    close $f
+    puts "size: wrote $oppoint"
+
+    set iref_corners [dict create]
+    set index [lsearch -exact $columns iref_ua]
+    foreach row $rows {
+        dict set iref_corners [lindex $row 0] [expr {1e-6 * [lindex $row $index]}]
+    }
+    return $iref_corners
 }
 
 # Greatest (max) or least (min) value of a column over the rows, with the row's first field

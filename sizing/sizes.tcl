@@ -2,8 +2,9 @@
 
 namespace eval sizes {}
 
-# A dict with keys sizes, rb, currents and offset. Each device size holds model, w (finger
-# width, um), l (um) and nf. With names given, exactly those devices must be sized.
+# A dict with keys sizes, rb, currents, offset and iref_corners (empty where the file has
+# none). Each device size holds model, w (finger width, um), l (um) and nf. With names given,
+# exactly those devices must be sized.
 proc sizes::read {file {names {}}} {
     if {![file readable $file]} { error "sizes: no sizes file $file" }
     set f [open $file]
@@ -21,6 +22,10 @@ proc sizes::read {file {names {}}} {
             error "sizes: $file sets no $var"
         }
         dict set result $key [$reader eval [list set $var]]
+    }
+    dict set result iref_corners {}
+    if {[$reader eval {info exists ccii_iref_corners}]} {
+        dict set result iref_corners [$reader eval {set ccii_iref_corners}]
     }
     interp delete $reader
 
@@ -47,6 +52,13 @@ proc sizes::read {file {names {}}} {
     if {[llength $names]} {
         foreach name [dict keys $sizes] {
             if {$name ni $names} { error "sizes: $file sizes $name, which the conveyor does not have" }
+        }
+    }
+    set corners [dict get $result iref_corners]
+    if {[catch {dict size $corners}]} { error "sizes: $file: ccii_iref_corners is not a list of corner and current" }
+    dict for {corner current} $corners {
+        if {![string is double -strict $current] || $current <= 0} {
+            error "sizes: $file: the reference current at $corner is '$current', not a positive number in A"
         }
     }
     foreach key {units w l} {

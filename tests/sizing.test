@@ -23,6 +23,10 @@ proc edited_sizes {name pattern replacement} {
     return $copy
 }
 
+proc conveyor_netlist {sizes} {
+    xnetlist::netlist [file join $::root xschem ccii.sch] $sizes 1
+}
+
 proc device_line {netlist name} {
     foreach line [split $netlist \n] {
         if {[lindex $line 0] eq "X$name"} { return $line }
@@ -34,8 +38,8 @@ proc device_line {netlist name} {
 
 test sizing-single-source "a width changed in the sizes file changes the netlist and the layout alike" -body {
     set copy [edited_sizes single {^(\s+MN8\s+\{model sg13_hv_nmos w )[0-9.]+} {\1 7.950}]
-    set before [device_line [ccii::netlist $sizes_file] MN8]
-    set after [device_line [ccii::netlist $copy] MN8]
+    set before [device_line [conveyor_netlist $sizes_file] MN8]
+    set after [device_line [conveyor_netlist $copy] MN8]
     set nf [dict get [sizes::read $copy] sizes MN8 nf]
     set layout_before [dict get [lindex [dict get [ccii_layout::params $sizes_file] z_mirror_n] 1] wout]
     set layout_after [dict get [lindex [dict get [ccii_layout::params $copy] z_mirror_n] 1] wout]
@@ -43,37 +47,37 @@ test sizing-single-source "a width changed in the sizes file changes the netlist
         [expr {$layout_before != 7.95}] $layout_after
 } -result {1 1 1 7.950}
 
-test sizing-netlist-committed "the committed netlist is the one typed out from the committed sizes" -body {
-    set f [open [file join $root xschem ccii ccii.spice]]
+test sizing-netlist-committed "the committed netlist is the one xschem writes with the committed sizes" -body {
+    set f [open [file join $root xschem ccii.spice]]
     set committed [read $f]
     close $f
-    expr {$committed eq [ccii::netlist $sizes_file]}
+    expr {$committed eq [conveyor_netlist $sizes_file]}
 } -result 1
 
 # bad sizes files
 
 test sizing-sizes-missing "a missing sizes file fails" -body {
-    ccii::netlist [file join [scratch sizing_missing] none.tcl]
-} -returnCodes error -match glob -result "sizes: no sizes file *none.tcl"
+    conveyor_netlist [file join [scratch sizing_missing] none.tcl]
+} -returnCodes error -match glob -result "netlist: no sizes file *none.tcl"
 
 test sizing-sizes-garbled "a sizes file that is no Tcl fails" -body {
-    ccii::netlist [edited_sizes garbled {^set ccii_rb .*$} "set ccii_rb \{units 6"]
+    conveyor_netlist [edited_sizes garbled {^set ccii_rb .*$} "set ccii_rb \{units 6"]
 } -returnCodes error -match glob -result "sizes: * does not read as a sizes file: *"
 
 test sizing-sizes-device-missing "a device without a size fails" -body {
-    ccii::netlist [edited_sizes device_missing {^\s+MN10 .*$} ""]
+    conveyor_netlist [edited_sizes device_missing {^\s+MN10 .*$} ""]
 } -returnCodes error -match glob -result "sizes: * has no size for MN10"
 
 test sizing-sizes-wrong-model "a device of the wrong kind fails" -body {
-    ccii::netlist [edited_sizes wrong_model {^(\s+MN10\s+\{model )sg13_hv_nmos} {\1sg13_hv_pmos}]
-} -returnCodes error -match glob -result "ccii: *: MN10 is a sg13_hv_nmos, the file says sg13_hv_pmos"
+    conveyor_netlist [edited_sizes wrong_model {^(\s+MN10\s+\{model )sg13_hv_nmos} {\1sg13_hv_pmos}]
+} -returnCodes error -match glob -result "netlist: *: MN10 is a sg13_hv_nmos, the sizes file says sg13_hv_pmos"
 
 test sizing-sizes-bad-width "a width that is no number fails" -body {
-    ccii::netlist [edited_sizes bad_width {^(\s+MN2\s+\{model sg13_hv_nmos w )[0-9.]+} {\1wide}]
+    conveyor_netlist [edited_sizes bad_width {^(\s+MN2\s+\{model sg13_hv_nmos w )[0-9.]+} {\1wide}]
 } -returnCodes error -match glob -result "sizes: *: MN2 has w 'wide', not a positive number in um"
 
 test sizing-sizes-extra "a size for a device the conveyor does not have fails" -body {
-    ccii::netlist [edited_sizes extra {^(\s+MN2 .*)$} "\\1\n    MX9 {model sg13_hv_nmos w 1 l 1 nf 1}"]
+    conveyor_netlist [edited_sizes extra {^(\s+MN2 .*)$} "\\1\n    MX9 {model sg13_hv_nmos w 1 l 1 nf 1}"]
 } -returnCodes error -match glob -result "sizes: * sizes MX9, which the conveyor does not have"
 
 # tables and targets
