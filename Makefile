@@ -3,6 +3,16 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
+# xschem wants a writable HOME and the kit's xschemrc reads PWD, so a bare environment
+# gets a HOME under build/ and the PWD of this folder
+ifneq ($(shell test -n "$$HOME" && test -d "$$HOME" && test -w "$$HOME" && echo writable),writable)
+export HOME := $(CURDIR)/build/home
+endif
+export PWD := $(CURDIR)
+
+# parallel runs of sign-off and of the gm/ID sweep (make JOBS=2 on a shared machine)
+JOBS ?= $(shell nproc 2>/dev/null || echo 2)
+
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON_EXE ?= python3
@@ -10,11 +20,14 @@ PYTHON_EXE ?= python3
 # cell names of the primitive regression set
 REGRESSION_CELLS = $(shell echo 'source layout/cells/regression_cells.tcl; puts [join [lmap e $$regression_cells {lindex $$e 0}]]' | tclsh)
 
+# the conveyor's testbenches
+CCII_BENCHES := vxvy rx izix supply startup
+
 # tools the flow calls, and the Debian package that brings each where one does
 TOOLS := tclsh:tcl make:make patch:patch rsync:rsync git:git magic:magic netgen:netgen-lvs \
          klayout:klayout ngspice:ngspice xschem: signoff:
 
-.PHONY: all deps layout netlist check-structure signoff unit test clean gmid size size-check pictures
+.PHONY: all deps layout netlist decks check-structure signoff unit test clean gmid size size-check pictures
 
 all: deps layout netlist check-structure signoff
 
@@ -41,17 +54,26 @@ layout:
 
 netlist:
 	rm -rf build/netlist/regression build/netlist/ccii build/netlist/tb/ccii
+	mkdir -p $(HOME)/.xschem
 	tclsh xschem/regression/netlist.tcl build/netlist/regression
 	tclsh xschem/netlist.tcl -subckt xschem/ccii.sch build/netlist/ccii/ccii.spice
-	for bench in vxvy rx izix supply startup; do \
+	for bench in $(CCII_BENCHES); do \
 	  tclsh xschem/netlist.tcl xschem/tb/ccii/$$bench.sch build/netlist/tb/ccii/$$bench.spice || exit 1; \
+	done
+
+# the committed netlists, written again after a change to a schematic
+decks:
+	mkdir -p $(HOME)/.xschem
+	tclsh xschem/netlist.tcl -subckt xschem/ccii.sch xschem/ccii.spice
+	for bench in $(CCII_BENCHES); do \
+	  tclsh xschem/netlist.tcl xschem/tb/ccii/$$bench.sch xschem/tb/ccii/$$bench.spice || exit 1; \
 	done
 
 check-structure: layout netlist
 	$(PYTHON_EXE) checks/structure.py --gds build/gds --schematic build/netlist/regression $(REGRESSION_CELLS)
 
 signoff: layout netlist gmid size-check
-	signoff run signoff/acamp.toml
+	signoff run signoff/acamp.toml -j $(JOBS)
 
 unit: deps
 	tclsh tests/all.tcl
@@ -61,7 +83,7 @@ test: unit check-structure signoff
 # gm/ID tables at every corner and temperature; tt at 27 C is committed, the rest stays in build/
 gmid:
 	rm -rf build/gmid
-	tclsh sizing/gmid.tcl -set full -out build/gmid -work build/gmid_work
+	tclsh sizing/gmid.tcl -set full -out build/gmid -work build/gmid_work -jobs $(JOBS)
 
 # sizes from the committed tables: the sizes file, the corner table and the conveyor's netlist
 size:

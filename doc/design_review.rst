@@ -121,3 +121,67 @@ calculation, so each becomes a rule in doc/inamp.md and an open row in signoff/p
      - Minimum load resistance and maximum load capacitance in the port table, the gain bench
        run with that load, and a buffer if the next stage needs more
      - own:review:output_load (not built yet)
+
+Third review
+------------
+
+The conveyor's first schematic was measured with a separate set of ngspice decks, and the
+architecture then gained targets for noise, supply rejection and bias margins. A third
+reading, with no part in writing those sections, broke them with cases on the committed
+schematic. The sections were fixed as below, and no row was eased. None of the covering benches exists yet, so each
+row stands open in signoff/pending as own:review:R3.1 to own:review:R3.5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - The noise row was referred from Y to X with X open, which cannot see the Z mirrors'
+       current noise. Two conveyors wired as the amplifier (R1 = 15 kOhm, R2 = 0.9 MOhm) give
+       16.7 uVrms from 0.5 Hz to 150 Hz against 12.95 uVrms from the two Y-referred figures,
+       the mirrors adding about 56 uV2 a conveyor. Four times the mirror area takes the
+       current bandwidth at ss_125 to 2.4 MHz
+     - critical
+     - noise_band_ecg is held on the conveyor in its amplifier half circuit (X through R1/2,
+       Z into R2); the mirrors' current noise is cut by degeneration, gm/ID or I_Q, not by
+       area
+     - vn_half of the noise bench and the own stretch row noise_band_ecg at every corner
+       (not built yet); the conveyor revision
+   * - R3.2
+     - The noise band started at 0.5 Hz while the system noise test of IEC 60601-2-25
+       (Particular requirements for electrocardiographs) starts at 0.05 Hz, which gives 1.20
+       times more noise at every corner (amplifier 20.6 uVrms against 16.7 uVrms)
+     - major
+     - vn_half integrates from 0.05 Hz to 150 Hz
+     - the noise bench (not built yet)
+   * - R3.3
+     - Area on the NMOS alone cannot meet the noise row. The worst corners are 1.21 times
+       tt_27, and the PMOS alone give 8.35 uV2 at tt_27 against about 4.8 uV2 for the whole
+       Y-referred part
+     - major
+     - Every device is budgeted at its worst corner; the PMOS core and bias devices get area
+       or a lower gm/ID too
+     - the noise budget of the conveyor revision at tt_27 and at the worst corner (not built
+       yet)
+   * - R3.4
+     - The supply path was put on MN6 and on MP1's drain. Cleaning MN2's drain alone gives
+       49 dB to 53 dB, and DP, which follows VDD through the PMOS mirror's diode, feeds MN4's
+       drain. A cascode on MP1's drain does nothing, because that drain goes to VSS
+     - major
+     - Drain cascodes on MN2 and MN4 (MP3 for symmetry), biased from a reference that does
+       not follow VDD
+     - the psrr bench and the own stretch row psrr_50 at every corner (not built yet); the
+       conveyor revision
+   * - R3.5
+     - zrange judged Iz/Ix within 1 % into a held Z, whose edges (0.31 V to 3.02 V at tt_27)
+       have Rz near 0.4 MOhm, below R2. vyrange could be read as the DC ratio, whose edges
+       the offset sets
+     - major
+     - The zrange edges also fall where Rz drops below 90 MOhm (0.66 V to 2.46 V at tt_27);
+       vyrange judges the incremental gain
+     - the zrange and vyrange benches (not built yet)

@@ -1,8 +1,5 @@
 #!/usr/bin/env tclsh
-# Sizes the CCII+ from the gm/ID tables, trims R_B and the PMOS followers by simulation and
-# writes sizing/ccii_sizes.tcl, then predicts the operating point at every corner.
-#
-# tclsh sizing/size.tcl ?-tables DIR? ?-out FILE? ?-work DIR? ?-corners FILE? ?-oppoint FILE?
+# CCII+ sizing from the gm/ID tables, trimmed by simulation
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -42,6 +39,9 @@ namespace eval size {
 
     # the cascode's source sits at the mirror's VDS, which raises its VGS over the table's
     variable body_allowance 0.1
+
+    # MN2's drain voltage before its VGS is known: VDD - Vy plus a first guess of 0.65 V
+    variable core_first_vds 2.3
 
     # every MOS device, in the order of the operating-point table
     variable devices {MP1 MN2 MN4 MP3 MP5 MN6 MP7 MP9 MP8 MP10 MN7 MN9 MN8 MN10
@@ -90,6 +90,7 @@ proc size::from_tables {nmos pmos} {
     variable mirror_vds
     variable mirror_lookup_vds
     variable body_allowance
+    variable core_first_vds
     variable widest
     set sizes [dict create]
     set notes [dict create]
@@ -102,7 +103,7 @@ proc size::from_tables {nmos pmos} {
 
     # core NMOS follower MN2 at I_B, its drain at VDD, its source at Y - VGS2
     dict with choices core_n {}
-    set vgs2 [gmid::vgs_for $nmos $l $finger 2.3 gm_id $gm_id]
+    set vgs2 [gmid::vgs_for $nmos $l $finger $core_first_vds gm_id $gm_id]
     set vds2 [expr {$vdd - $vmid + $vgs2}]
     set vgs2 [gmid::vgs_for $nmos $l $finger $vds2 gm_id $gm_id]
     set w2 [expr {$i_b / [gmid::at $nmos $l $finger $vds2 $vgs2 id_w]}]
@@ -411,12 +412,14 @@ proc size::main {argv} {
 # predicted operating point at every corner of the specification
 proc size::corners {work sizes_file out oppoint} {
     variable devices
+    variable vdd
     set netlist [file join $work corners.spice]
     write_netlist $sizes_file $netlist
     set rows {}
     set device_rows {}
     set columns {corner idd_ua iq_ua iref_ua istartup_ua rx_ohm gm_id_mn4 gm_id_mp3 offset_mv vgs_mn7 vsg_mp7 \
-        margin_mp5 margin_mn6 margin_mn4 margin_mp3 margin_mn7 margin_mn8 margin_mp7 margin_mp8}
+        margin_mp5 margin_mn6 margin_mn4 margin_mp3 margin_mn7 margin_mn8 margin_mp7 margin_mp8 \
+        margin_mn9 margin_mn10 margin_mp9 margin_mp10}
     # the specification's corners, then the two crossings with the most reference current
     set runs {}
     foreach process {tt ss ff sf fs} res {typ wcs bcs typ typ} {
@@ -432,10 +435,12 @@ proc size::corners {work sizes_file out oppoint} {
         dict with v {}
         set rx [expr {1.0 / ($mn4_gm + $mp3_gm)}]
         set row [list $corner [expr {1e6 * $idd}] [expr {1e6 * $mn4_id}] [expr {1e6 * $mnr1_id}] [expr {1e6 * $ms1_id}] $rx \
-            [expr {$mn4_gm / $mn4_id}] [expr {$mp3_gm / $mp3_id}] [expr {1e3 * $offset}] $dn [expr {3.3 - $dp}] \
-            [expr {3.3 - $a - $mp5_vdsat}] [expr {$b - $mn6_vdsat}] [expr {$dp - $vx - $mn4_vdsat}] \
+            [expr {$mn4_gm / $mn4_id}] [expr {$mp3_gm / $mp3_id}] [expr {1e3 * $offset}] $dn [expr {$vdd - $dp}] \
+            [expr {$vdd - $a - $mp5_vdsat}] [expr {$b - $mn6_vdsat}] [expr {$dp - $vx - $mn4_vdsat}] \
             [expr {$vx - $dn - $mp3_vdsat}] [expr {$n7 - $mn7_vdsat}] [expr {$n8 - $mn8_vdsat}] \
-            [expr {3.3 - $p7 - $mp7_vdsat}] [expr {3.3 - $p8 - $mp8_vdsat}]]
+            [expr {$vdd - $p7 - $mp7_vdsat}] [expr {$vdd - $p8 - $mp8_vdsat}] \
+            [expr {$mn9_vds - $mn9_vdsat}] [expr {$mn10_vds - $mn10_vdsat}] \
+            [expr {$mp9_vds - $mp9_vdsat}] [expr {$mp10_vds - $mp10_vdsat}]]
         lappend rows [lmap value $row { expr {[string is double -strict $value] ? [format %.4g $value] : $value} }]
         foreach name $devices {
             set n [string tolower $name]

@@ -132,13 +132,13 @@ test order-spread "the spread term prefers the reference pair in the middle of a
 
 # refusals of the order function
 set refusals {
-    {odd_row      {3 3 1}  "cannot centre 3 A and 3 B fingers in one row: with 6 fingers a mirror-symmetric row needs even counts of both devices; use an even number of fingers for each device"}
-    {odd_2d       {1 3 2}  "cannot centre 1 A and 3 B fingers in 2 rows: with 4 fingers a grid symmetric about its centre needs even counts*"}
-    {no_pairs     {1 4 1}  "cannot centre 1 A and 4 B fingers in one row: no symmetric order lets every finger share its drain*; use pattern 2d with rows 5 instead"}
-    {columns      {2 6 3}  "cannot centre 2 A and 6 B fingers in 3 rows: 8 fingers do not fill 3 rows evenly; use pattern row instead"}
+    {odd_row      {3 3 1}  "centroid: cannot centre 3 A and 3 B fingers in one row: with 6 fingers a mirror-symmetric row needs even counts of both devices; use an even number of fingers for each device"}
+    {odd_2d       {1 3 2}  "centroid: cannot centre 1 A and 3 B fingers in 2 rows: with 4 fingers a grid symmetric about its centre needs even counts*"}
+    {no_pairs     {1 4 1}  "centroid: cannot centre 1 A and 4 B fingers in one row: no symmetric order lets every finger share its drain*; use pattern 2d with rows 5 instead"}
+    {columns      {2 6 3}  "centroid: cannot centre 2 A and 6 B fingers in 3 rows: 8 fingers do not fill 3 rows evenly; use pattern row instead"}
     {too_long     {10 100 1} "centroid: the search over 3478761 symmetric orders*longer than the limit of 50000*"}
     {just_too_long {10 40 1} "centroid: the search over 53130 symmetric orders*"}
-    {odd_and_large {11 99 1} "cannot centre 11 A and 99 B fingers in one row: with 110 fingers a mirror-symmetric row needs even counts*"}
+    {odd_and_large {11 99 1} "centroid: cannot centre 11 A and 99 B fingers in one row: with 110 fingers a mirror-symmetric row needs even counts*"}
     {zero_a       {0 4 1}  "centroid: count of A must be a whole number of at least 1, got '0'"}
     {garbled_b    {2 x 1}  "centroid: count of B must be a whole number of at least 1, got 'x'"}
     {zero_rows    {2 2 0}  "centroid: rows must be a whole number of at least 1, got '0'"}

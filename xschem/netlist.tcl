@@ -1,7 +1,5 @@
 #!/usr/bin/env tclsh
-# Netlists one xschem schematic in batch mode into a SPICE file that says it is generated.
-#
-# tclsh xschem/netlist.tcl ?-sizes FILE? ?-subckt? SCHEMATIC OUTFILE
+# Batch netlist of one xschem schematic
 
 namespace eval xnetlist {
     variable here [file dirname [file normalize [info script]]]
@@ -26,11 +24,12 @@ proc xnetlist::netlist {schematic {sizes ""} {subckt 0}} {
     set sizes_file [expr {$sizes eq "" ? [file join $root sizing ccii_sizes.tcl] : $sizes}]
     if {$sized} { sizes::read $sizes_file }
 
-    # xschem wants a writable HOME with a .xschem folder
+    # xschem wants a writable HOME with a .xschem folder, and the kit's xschemrc reads PWD
     if {![info exists env(HOME)] || $env(HOME) eq "" || ![file writable $env(HOME)]} {
-        error "netlist: HOME is not a writable folder"
+        error "netlist: HOME is not a writable folder; set HOME to one (make uses build/home when it is not)"
     }
     file mkdir [file join $env(HOME) .xschem]
+    if {![info exists env(PWD)] || $env(PWD) eq ""} { set env(PWD) [pwd] }
 
     set name [file rootname [file tail $schematic]]
     set work [file join $root build xschem_work $name[pid]]

@@ -123,13 +123,14 @@ proc centroid::combinations {n k} {
 }
 
 # The best arrangement, or the reason why there is none (an error whose message starts
-# with "cannot centre").
-proc centroid::search {a b rows} {
+# with "WHO: cannot centre").
+proc centroid::search {a b rows words} {
     variable search_limit
+    dict with words {}
     set total [expr {$a + $b}]
-    set what "$a A and $b B fingers in [where $rows]"
+    set what "$a $name_a and $b $name_b fingers in [where $rows]"
     if {$total % $rows} {
-        error "cannot centre $what: $total fingers do not fill $rows rows evenly"
+        error "$who: cannot centre $what: $total fingers do not fill $rows rows evenly"
     }
     set columns [expr {$total / $rows}]
 
@@ -141,12 +142,12 @@ proc centroid::search {a b rows} {
         set centre [expr {$a % 2 ? "A" : "B"}]
     } elseif {$a % 2} {
         set shape [expr {$rows == 1 ? "a mirror-symmetric row" : "a grid symmetric about its centre"}]
-        error "cannot centre $what: with $total fingers $shape needs even counts of both devices"
+        error "$who: cannot centre $what: with $total fingers $shape needs even counts of both devices"
     }
     set picked [expr {$a / 2}]
     set size [binomial $half $picked]
     if {$size > $search_limit} {
-        error "centroid: the search over $size symmetric orders of $a A and $b B fingers is longer than the limit of $search_limit; use fewer fingers"
+        error "$who: the search over $size symmetric orders of $a $name_a and $b $name_b fingers is longer than the limit of $search_limit; use fewer fingers"
     }
 
     # Score: most neighbours of different devices first, then the least spread mismatch,
@@ -170,7 +171,7 @@ proc centroid::search {a b rows} {
         }
     }
     if {$best eq ""} {
-        error "cannot centre $what: no symmetric order lets every finger share its drain with a finger of its own device or an end dummy"
+        error "$who: cannot centre $what: no symmetric order lets every finger share its drain with a finger of its own device or an end dummy"
     }
     return $best
 }
@@ -197,26 +198,30 @@ proc centroid::compare {one two} {
 # Returns a list of rows from the bottom, each a dict of order (the letters A and B, left to
 # right) and nets (the region nets S, DA or DB, one more than there are fingers). A refusal
 # names the counts and the pattern, and suggests a pattern that works where there is one.
-proc centroid::arrange {a b rows} {
+# The caller may name itself and the two devices in words (keys who, name_a, name_b and
+# even, the fingers whose count should be even), so that a refusal reads in its own terms.
+proc centroid::arrange {a b rows {words {}}} {
+    set words [dict merge {who centroid name_a A name_b B even "fingers for each device"} $words]
+    set who [dict get $words who]
     foreach {name value} [list "count of A" $a "count of B" $b rows $rows] {
         if {![string is integer -strict $value] || $value < 1} {
-            error "centroid: $name must be a whole number of at least 1, got '$value'"
+            error "$who: $name must be a whole number of at least 1, got '$value'"
         }
     }
 
-    if {![catch {search $a $b $rows} found]} {
+    if {![catch {search $a $b $rows $words} found]} {
         return $found
     }
-    if {![string match "cannot centre*" $found]} {
+    if {![string match "$who: cannot centre*" $found]} {
         error $found
     }
     set total [expr {$a + $b}]
     for {set other 1} {$other <= min($total, 8)} {incr other} {
         if {$other == $rows || $total % $other} continue
-        if {![catch {search $a $b $other}]} {
+        if {![catch {search $a $b $other $words}]} {
             set advice [expr {$other == 1 ? "pattern row" : "pattern 2d with rows $other"}]
             error "$found; use $advice instead"
         }
     }
-    error "$found; use an even number of fingers for each device"
+    error "$found; use an even number of [dict get $words even]"
 }

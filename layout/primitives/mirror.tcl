@@ -54,14 +54,8 @@ proc mirror::params {args} {
     }
 
     set outputs [expr {$ratio * $fingers}]
-    if {[catch {centroid::arrange $fingers $outputs $count} arrangement]} {
-        regsub {^centroid: } $arrangement {} arrangement
-        set arrangement [string map [list \
-            "$fingers A and $outputs B fingers" "$fingers reference (A) and $outputs output (B) fingers" \
-            "fingers for each device" "reference fingers"] $arrangement]
-        error "mirror: $arrangement"
-    }
-    dict set p arrangement $arrangement
+    set words {who mirror name_a "reference (A)" name_b "output (B)" even "reference fingers"}
+    dict set p arrangement [centroid::arrange $fingers $outputs $count $words]
     return $p
 }
 

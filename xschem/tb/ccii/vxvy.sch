@@ -24,7 +24,7 @@ T {VIZ reads the current into Z} 380 160 0 0 0.2 0.2 {}
 C {vsource.sym} 400 100 0 0 {name=VIZ value=0}
 C {lab_pin.sym} 400 70 0 1 {name=l_viz_p lab=HOLD}
 C {lab_pin.sym} 400 130 0 1 {name=l_viz_m lab=Z}
-C {vsource.sym} 520 100 0 0 {name=VHOLD value=1.65}
+C {vsource.sym} 520 100 0 0 {name=VHOLD value="\{vdd/2\}"}
 C {lab_pin.sym} 520 70 0 1 {name=l_vhold lab=HOLD}
 C {gnd.sym} 520 130 0 0 {name=l_vhold_0 lab=GND}
 C {code_shown.sym} -200 240 0 0 {name=control only_toplevel=true value="

@@ -24,28 +24,34 @@ The reference block brings the drain of MPR1 out as its own pin, RET, which the 
 
 ## Operating point
 
-From `make size` of this commit (sizing/oppoint.tsv), with X open and Y and Z at 1.65 V. Margin is VDS - VDSsat, in magnitudes. The least margin of all corners is at ss, -40 C, so that corner is given beside tt, 27 C.
+From `make size` of this commit (sizing/oppoint.tsv), with X open and Y and Z at 1.65 V. Margin is VDS - VDSsat, in magnitudes. The least margin of each device is taken over the 15 corners of the specification and the two crossings ss_125_bcs and sf_125_bcs, and the corner where it falls is given beside it.
 
-| Device | Role | ID at tt_27 (uA) | VDS (V) | VDSsat (V) | Margin tt_27 (V) | Margin ss_m40 (V) |
-|---|---|---|---|---|---|---|
-| MP1 | input follower, up | 9.96 | 2.301 | 0.114 | 2.187 | 2.328 |
-| MN2 | input follower, down | 10.53 | 2.297 | 0.125 | 2.172 | 2.276 |
-| MN4 | output follower, pull-up | 18.24 | 0.699 | 0.124 | 0.576 | 0.518 |
-| MP3 | output follower, pull-down | 18.24 | 0.768 | 0.113 | 0.654 | 0.681 |
-| MP5 | bias of MP1 | 9.96 | 0.999 | 0.187 | 0.813 | 0.738 |
-| MN6 | bias of MN2 | 10.53 | 1.003 | 0.126 | 0.877 | 0.824 |
-| MP7, MP8 | PMOS mirror | 18.24 | 0.442 | 0.226 | 0.216 | 0.173 |
-| MP9 | PMOS mirror cascode, input side | 18.24 | 0.509 | 0.151 | 0.358 | 0.535 |
-| MP10 | PMOS mirror cascode, to Z | 18.24 | 1.207 | 0.151 | 1.057 | 1.187 |
-| MN7, MN8 | NMOS mirror | 18.24 | 0.487 | 0.267 | 0.220 | 0.185 |
-| MN9 | NMOS mirror cascode, input side | 18.24 | 0.395 | 0.135 | 0.260 | 0.407 |
-| MN10 | NMOS mirror cascode, to Z | 18.24 | 1.157 | 0.134 | 1.023 | 1.136 |
-| MPB | source of the NMOS cascode bias | 2.50 | 2.001 | 0.187 | 1.814 | 1.891 |
-| MNB | sink of the PMOS cascode bias | 2.95 | 1.901 | 0.128 | 1.773 | 1.848 |
-| MNR2 | reference, K = 4 | 4.96 | 2.370 | 0.109 | 2.261 | 2.223 |
-| MPR1 | reference mirror | 5.00 | 2.644 | 0.187 | 2.457 | 2.418 |
+| Device | Role | ID at tt_27 (uA) | VDS at tt_27 (V) | VDSsat at tt_27 (V) | Margin at tt_27 (V) | Least margin (V) | At |
+|---|---|---|---|---|---|---|---|
+| MP1 | input follower, up | 9.96 | 2.301 | 0.114 | 2.187 | 1.991 | ff_125 |
+| MN2 | input follower, down | 10.53 | 2.297 | 0.125 | 2.172 | 2.027 | ff_125 |
+| MN4 | output follower, pull-up | 18.24 | 0.699 | 0.124 | 0.576 | 0.486 | fs_m40 |
+| MP3 | output follower, pull-down | 18.24 | 0.767 | 0.113 | 0.654 | 0.455 | sf_125_bcs |
+| MP5 | bias of MP1 | 9.96 | 0.999 | 0.187 | 0.813 | 0.738 | ss_m40 |
+| MN6 | bias of MN2 | 10.53 | 1.003 | 0.126 | 0.877 | 0.824 | ss_m40 |
+| MP7 | PMOS mirror, input side | 18.24 | 0.442 | 0.226 | 0.216 | 0.173 | ss_m40 |
+| MP8 | PMOS mirror, to Z | 18.24 | 0.443 | 0.226 | 0.217 | 0.173 | ss_m40 |
+| MP9 | PMOS mirror cascode, input side | 18.24 | 0.509 | 0.151 | 0.358 | 0.088 | ff_125 |
+| MP10 | PMOS mirror cascode, to Z | 18.24 | 1.207 | 0.151 | 1.056 | 0.820 | ff_125 |
+| MN7 | NMOS mirror, input side | 18.24 | 0.487 | 0.267 | 0.220 | 0.185 | ss_m40 |
+| MN8 | NMOS mirror, to Z | 18.24 | 0.493 | 0.267 | 0.226 | 0.191 | ss_m40 |
+| MN9 | NMOS mirror cascode, input side | 18.24 | 0.395 | 0.135 | 0.260 | 0.022 | ff_125 |
+| MN10 | NMOS mirror cascode, to Z | 18.24 | 1.157 | 0.134 | 1.023 | 0.772 | ss_125_bcs |
+| MPB | source of the NMOS cascode bias | 2.50 | 2.001 | 0.187 | 1.814 | 1.475 | ss_125_bcs |
+| MNB | sink of the PMOS cascode bias | 2.94 | 1.901 | 0.128 | 1.773 | 1.476 | ss_125_bcs |
+| MNR2 | reference, K = 4 | 4.96 | 2.370 | 0.109 | 2.261 | 2.185 | ss_125_bcs |
+| MPR1 | reference mirror | 5.00 | 2.644 | 0.187 | 2.457 | 2.402 | ss_125_bcs |
 
-The diode-connected devices (MNC, MPC, MNR1, MPR2, MS1, MS2) are saturated by construction and are left out. MP7 and MP8 carry the two smallest margins, 0.173 V at ss_m40, and the cascode devices MN9 and MP9 keep 0.26 V or more at every corner. The supply current at tt and 27 C is 72.4 uA: the reference (10 uA), the cascode bias (5.4 uA), the input followers (20.5 uA) and the output branch with its copy to Z (36.5 uA).
+The diode-connected devices (MNC, MPC, MNR1, MPR2, MS1, MS2) are saturated by construction and are left out.
+
+The input cascodes of the two low-voltage mirrors are the weak point. MN9 keeps only 0.022 V at ff_125 (VDS 0.206 V against a VDSsat of 0.183 V), and less than 0.1 V at tt_125 (0.076 V), sf_125 (0.094 V), fs_125 (0.056 V), ss_125_bcs (0.095 V) and sf_125_bcs (0.078 V). MP9 keeps 0.088 V at ff_125. Both cascode gates come from diodes at a fixed 2.5 uA (MNC and MPC), so VCN and VCP do not rise with the VDSsat of the mirror devices when the output branch carries more current hot, and the mirror's lower device takes the room. Iz/Ix still lies between 1.00004 and 1.0001 at every corner, because MN7 and MN8 are 10 um long and their drain voltages stay close, but a cascode at the edge of triode leaves no room for a bias fault. The weakness is listed in the open items, and the revision of the conveyor mends the bias. The smallest margins elsewhere are those of the mirror devices MP7 and MP8 (0.173 V at ss_m40).
+
+The supply current at tt and 27 C is 72.4 uA: the reference (10 uA), the cascode bias (5.4 uA), the input followers (20.5 uA) and the output branch with its copy to Z (36.5 uA).
 
 ## Results on the schematic
 
@@ -79,7 +85,7 @@ The equilibrium that the loop-break sweep finds lies at the closed loop's own cu
 
 ## Benches
 
-The benches are xschem testbenches in xschem/tb/ccii, netlisted by `make netlist` into the decks that sign-off runs. The supply is {vdd}, Y is at {vdd/2}, X has 1 pF to ground and a zero-volt source holds Z at 1.65 V and measures the current into it.
+The benches are xschem testbenches in xschem/tb/ccii. `make netlist` netlists them into build/, where sign-off holds the committed decks to them, and `make decks` writes the committed decks again. The supply is {vdd}, Y and Z are both held at mid-rail, {vdd/2}, X has 1 pF to ground, and a zero-volt source in series with Z measures the current into it.
 
 | Bench | Analyses | Prints |
 |---|---|---|

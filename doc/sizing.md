@@ -1,11 +1,19 @@
 # Sizing of the conveyor
 
-The CCII+ is sized from gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, and then trimmed in simulation. The tables give each device its width at the gm/ID we chose for it, looked up at its own drain voltage. Two trims follow, both by bisection on ngspice runs of the whole conveyor at tt and 27 C: the length of the rppd units of R_B, for the reference current, and the finger width of the PMOS followers MP1 and MP3, for Vx = Vy. The result is the sizes file, sizing/ccii_sizes.tcl, which is the only place a size is written. The conveyor's xschem schematic reads it through tcleval() attributes, and the layout generators read it too. The trims simulate the netlist that xschem writes from the schematic, so they see the real reference and mirrors.
+The CCII+ is sized from gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, and then trimmed in simulation. The tables give each device its width at the gm/ID we chose for it, looked up at its own drain voltage. Two trims follow, both by bisection on ngspice runs of the whole conveyor at tt and 27 C: the length of the rppd units of R_B, for the reference current, and the finger width of the PMOS followers MP1 and MP3, for Vx = Vy. The result is the sizes file, sizing/ccii_sizes.tcl, which is the only place a size is kept, and only the sizing script writes it. The conveyor's xschem schematic reads it through tcleval() attributes, and the layout generators read it too. The trims simulate the netlist that xschem writes from the schematic, so they see the real reference and mirrors.
 
 ```
 make gmid     # tables at 15 corners and temperatures into build/gmid
 make size     # sizes file, corner table and the conveyor's netlist, from the committed tt, 27 C tables
 ```
+
+## Resizing a device
+
+The sizes file says that it is generated, and it is never edited. A device is resized by changing the budget and choices at the top of sizing/size.tcl and running `make size`. The budget holds the currents of each branch (i_ref, i_b, k and i_cascode), and the choices hold the length, table finger width and gm/ID of each group of devices, with the planned mirror headroom and the trim targets. `make size` writes the sizes file, the corner table sizing/corners.tsv, the operating-point table sizing/oppoint.tsv and the conveyor's netlist xschem/ccii.spice, all of which are committed together with the change to size.tcl.
+
+For example, to run the NMOS mirror MN7, MN8 at a lower gm/ID we change `mirror_n {l 10 finger 10 gm_id 6}` to `gm_id 5`, run `make size`, read the new margins and currents in its printout and in the corner table, and run the benches (`make signoff`). A size typed into the sizes file by hand would be thrown away by the next `make size`.
+
+`make size-check` runs the same sizing into build/size_check, and sign-off holds the committed sizes file and both corner tables to what it gives (and the committed xschem/ccii.spice to the netlist that `make netlist` writes from them), so a hand edit or a change of size.tcl that was not followed by `make size` fails sign-off as a stale generated file.
 
 ## Budget and choices
 
@@ -62,29 +70,29 @@ R_B came out at 3.730 um a unit, 0.19 % off the reference current after 9 runs. 
 
 ## Operating point at every corner
 
-From `make size` of this commit, with X open and Y and Z held at 1.65 V. The 15 corners of the specification run rppd at typ for tt, sf and fs, at wcs for ss and at bcs for ff. The last two rows are the crossings that DR5 asked for, ss and sf at 125 C with rppd at bcs, where the reference current is highest for a slow NMOS. The margin is the least VDS - VDSsat over MP5, MN6, MN4, MP3 and the four mirror devices.
+From `make size` of this commit, with X open and Y and Z held at 1.65 V. The 15 corners of the specification run rppd at typ for tt, sf and fs, at wcs for ss and at bcs for ff. The last two rows are the crossings that DR5 asked for, ss and sf at 125 C with rppd at bcs, where the reference current is highest for a slow NMOS. The margin is the least VDS - VDSsat over MP5, MN6, MN4, MP3, the four mirror devices and their four cascodes, with the device that has it.
 
 | Corner | Idd (uA) | I_Q (uA) | I_REF (uA) | Start-up chain (uA) | Rx (Ohm) | gm/ID MN4 / MP3 | Vx - Vy (mV) | VGS MN7 / VSG MP7 (V) | Least margin (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_m40 | 60.04 | 14.82 | 4.222 | 0.001 | 1478 | 22.09 / 23.56 | 28.60 | 0.883 / 0.959 | 0.182 |
-| tt_27 | 72.39 | 18.24 | 5.009 | 0.013 | 1509 | 17.93 / 18.41 | -0.01 | 0.882 / 0.951 | 0.216 |
-| tt_125 | 94.21 | 24.22 | 6.435 | 0.069 | 1542 | 13.30 / 13.47 | -48.52 | 0.895 / 0.938 | 0.281 |
-| ss_m40 | 52.74 | 12.94 | 3.750 | 0.000 | 1664 | 22.57 / 23.89 | 36.15 | 0.917 / 0.998 | 0.173 |
-| ss_27 | 63.62 | 15.96 | 4.435 | 0.002 | 1697 | 18.28 / 18.65 | 6.88 | 0.913 / 0.986 | 0.204 |
-| ss_125 | 82.31 | 21.09 | 5.636 | 0.029 | 1741 | 13.58 / 13.66 | -42.56 | 0.919 / 0.965 | 0.264 |
-| ff_m40 | 69.71 | 17.33 | 4.855 | 0.015 | 1295 | 21.49 / 23.07 | 22.94 | 0.850 / 0.923 | 0.193 |
-| ff_27 | 84.29 | 21.35 | 5.805 | 0.049 | 1319 | 17.45 / 18.05 | -5.00 | 0.853 / 0.920 | 0.227 |
-| ff_125 | 109.8 | 28.33 | 7.490 | 0.136 | 1349 | 12.95 / 13.21 | -52.48 | 0.872 / 0.916 | 0.303 |
-| sf_m40 | 60.25 | 14.90 | 4.240 | 0.000 | 1471 | 21.91 / 23.71 | -21.05 | 0.910 / 0.931 | 0.180 |
-| sf_27 | 72.42 | 18.27 | 5.012 | 0.007 | 1506 | 17.80 / 18.55 | -49.03 | 0.909 / 0.923 | 0.214 |
-| sf_125 | 93.86 | 24.15 | 6.407 | 0.053 | 1545 | 13.22 / 13.58 | -96.64 | 0.921 / 0.909 | 0.278 |
-| fs_m40 | 59.89 | 14.76 | 4.209 | 0.003 | 1484 | 22.27 / 23.39 | 79.23 | 0.856 / 0.986 | 0.184 |
-| fs_27 | 72.49 | 18.24 | 5.018 | 0.021 | 1510 | 18.04 / 18.26 | 50.01 | 0.855 / 0.979 | 0.216 |
-| fs_125 | 94.75 | 24.34 | 6.479 | 0.088 | 1537 | 13.37 / 13.35 | 0.66 | 0.867 / 0.968 | 0.286 |
-| ss_125_bcs | 102.8 | 26.34 | 7.055 | 0.021 | 1473 | 12.76 / 13.01 | -42.67 | 0.968 / 1.015 | 0.298 |
-| sf_125_bcs | 105.3 | 27.08 | 7.190 | 0.047 | 1418 | 12.80 / 13.24 | -96.84 | 0.947 / 0.935 | 0.295 |
+| tt_m40 | 60.04 | 14.82 | 4.222 | 0.001 | 1478 | 22.09 / 23.56 | 28.60 | 0.883 / 0.959 | 0.182 (MP7) |
+| tt_27 | 72.39 | 18.24 | 5.009 | 0.013 | 1509 | 17.93 / 18.41 | -0.01 | 0.882 / 0.951 | 0.216 (MP7) |
+| tt_125 | 94.21 | 24.22 | 6.435 | 0.069 | 1542 | 13.30 / 13.47 | -48.52 | 0.895 / 0.938 | 0.076 (MN9) |
+| ss_m40 | 52.74 | 12.94 | 3.750 | 0.000 | 1664 | 22.57 / 23.89 | 36.15 | 0.917 / 0.998 | 0.173 (MP7) |
+| ss_27 | 63.62 | 15.96 | 4.435 | 0.002 | 1697 | 18.28 / 18.65 | 6.88 | 0.913 / 0.986 | 0.204 (MP7) |
+| ss_125 | 82.31 | 21.09 | 5.636 | 0.029 | 1741 | 13.58 / 13.66 | -42.56 | 0.919 / 0.965 | 0.126 (MN9) |
+| ff_m40 | 69.71 | 17.33 | 4.855 | 0.015 | 1295 | 21.49 / 23.07 | 22.94 | 0.850 / 0.923 | 0.193 (MN7) |
+| ff_27 | 84.29 | 21.35 | 5.805 | 0.049 | 1319 | 17.45 / 18.05 | -5.00 | 0.853 / 0.920 | 0.209 (MN9) |
+| ff_125 | 109.8 | 28.33 | 7.490 | 0.136 | 1349 | 12.95 / 13.21 | -52.48 | 0.872 / 0.916 | 0.022 (MN9) |
+| sf_m40 | 60.25 | 14.90 | 4.240 | 0.000 | 1471 | 21.91 / 23.71 | -21.05 | 0.910 / 0.931 | 0.180 (MP7) |
+| sf_27 | 72.42 | 18.27 | 5.012 | 0.007 | 1506 | 17.80 / 18.55 | -49.03 | 0.909 / 0.923 | 0.214 (MP7) |
+| sf_125 | 93.86 | 24.15 | 6.407 | 0.053 | 1545 | 13.22 / 13.58 | -96.64 | 0.921 / 0.909 | 0.094 (MN9) |
+| fs_m40 | 59.89 | 14.76 | 4.209 | 0.003 | 1484 | 22.27 / 23.39 | 79.23 | 0.856 / 0.986 | 0.184 (MP7) |
+| fs_27 | 72.49 | 18.24 | 5.018 | 0.021 | 1510 | 18.04 / 18.26 | 50.01 | 0.855 / 0.979 | 0.216 (MN7) |
+| fs_125 | 94.75 | 24.34 | 6.479 | 0.088 | 1537 | 13.37 / 13.35 | 0.66 | 0.867 / 0.968 | 0.056 (MN9) |
+| ss_125_bcs | 102.8 | 26.34 | 7.055 | 0.021 | 1473 | 12.76 / 13.01 | -42.67 | 0.968 / 1.015 | 0.095 (MN9) |
+| sf_125_bcs | 105.3 | 27.08 | 7.190 | 0.047 | 1418 | 12.80 / 13.24 | -96.84 | 0.947 / 0.935 | 0.078 (MN9) |
 
-The greatest supply current is 109.8 uA at ff_125, against the 150 uA row, and the greatest Rx is 1741 Ohm at ss_125, against 3 kOhm. The mirror gates are highest at ss_125_bcs (0.968 V and 1.015 V), which is where the headroom for Y is least. The least saturation margin over all corners is 0.173 V, on MP7 at ss_m40. These are operating-point predictions; the rows themselves are measured by the conveyor's benches. The reference current of each corner also goes into the sizes file, where the start-up bench reads it as the design current of that corner.
+The greatest supply current is 109.8 uA at ff_125, against the 150 uA row, and the greatest Rx is 1741 Ohm at ss_125, against 3 kOhm. The mirror gates are highest at ss_125_bcs (0.968 V and 1.015 V), which is where the headroom for Y is least. The least saturation margin over all corners is 0.022 V, on the NMOS mirror's input cascode MN9 at ff_125, and MN9 keeps less than 0.1 V at tt_125, sf_125, fs_125 and both crossings too. Its gate voltage VCN comes from the diode MNC at a fixed 2.5 uA, so it does not follow the rise of VDSsat when the output branch carries more current hot. This is an open weakness of the design, listed in the open items, and the revision of the conveyor mends the bias. These are operating-point predictions; the rows themselves are measured by the conveyor's benches. The reference current of each corner also goes into the sizes file, where the start-up bench reads it as the design current of that corner.
 
 Note that I_Q runs 9 % under k I_B at tt and 27 C. MN4 sits at a much lower VDS than MN2, so the translinear loop MP1, MN2, MN4, MP3 does not give exactly k times the bias current. The trim sets Vx = Vy, not I_Q, and Rx and the supply current above are taken at the current that flows.
 
