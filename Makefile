@@ -9,6 +9,7 @@ ifneq ($(shell test -n "$$HOME" && test -d "$$HOME" && test -w "$$HOME" && echo 
 export HOME := $(CURDIR)/build/home
 endif
 export PWD := $(CURDIR)
+xschem_folder := $(shell mkdir -p "$(HOME)/.xschem" && echo made)
 
 # parallel runs of sign-off and of the gm/ID sweep (make JOBS=2 on a shared machine)
 JOBS ?= $(shell nproc 2>/dev/null || echo 2)
@@ -54,7 +55,6 @@ layout:
 
 netlist:
 	rm -rf build/netlist/regression build/netlist/ccii build/netlist/tb/ccii
-	mkdir -p $(HOME)/.xschem
 	tclsh xschem/regression/netlist.tcl build/netlist/regression
 	tclsh xschem/netlist.tcl -subckt xschem/ccii.sch build/netlist/ccii/ccii.spice
 	for bench in $(CCII_BENCHES); do \
@@ -63,7 +63,6 @@ netlist:
 
 # the committed netlists, written again after a change to a schematic
 decks:
-	mkdir -p $(HOME)/.xschem
 	tclsh xschem/netlist.tcl -subckt xschem/ccii.sch xschem/ccii.spice
 	for bench in $(CCII_BENCHES); do \
 	  tclsh xschem/netlist.tcl xschem/tb/ccii/$$bench.sch xschem/tb/ccii/$$bench.spice || exit 1; \
@@ -98,7 +97,6 @@ size-check:
 
 # schematic pictures of the design notes
 pictures:
-	mkdir -p $(HOME)/.xschem
 	for cell in ccii ccii_ref; do \
 	  xschem -q -x -r --rcfile xschem/xschemrc --tcl "set dark_colorscheme 0" --svg \
 	    --plotfile doc/$$cell.svg xschem/$$cell.sch </dev/null >/dev/null || exit 1; \
