@@ -22,13 +22,13 @@ PYTHON_EXE ?= python3
 REGRESSION_CELLS = $(shell echo 'source layout/cells/regression_cells.tcl; puts [join [lmap e $$regression_cells {lindex $$e 0}]]' | tclsh)
 
 # the conveyor's testbenches
-CCII_BENCHES := vxvy rx izix supply startup
+CCII_BENCHES := vxvy rx izix supply startup vyrange ixrange zrange noise psrr nullor
 
 # tools the flow calls, and the Debian package that brings each where one does
 TOOLS := tclsh:tcl make:make patch:patch rsync:rsync git:git magic:magic netgen:netgen-lvs \
          klayout:klayout ngspice:ngspice xschem: signoff:
 
-.PHONY: all deps layout netlist decks check-structure signoff unit test clean gmid size size-check pictures
+.PHONY: all deps layout netlist decks check-structure signoff cross-checks unit test clean gmid size size-check pictures
 
 all: deps layout netlist check-structure signoff
 
@@ -77,7 +77,12 @@ signoff: layout netlist gmid size-check
 unit: deps
 	tclsh tests/all.tcl
 
-test: unit check-structure signoff
+test: unit check-structure signoff cross-checks
+
+# Rx from the DC slope and the nullor equivalent, on the figures of the last sign-off run
+cross-checks:
+	tclsh analysis/rx_slope.tcl
+	tclsh analysis/nullor.tcl
 
 # gm/ID tables at every corner and temperature; tt at 27 C is committed, the rest stays in build/
 gmid:

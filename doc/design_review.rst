@@ -48,7 +48,10 @@ until it exists.
      - major
      - The range moves to its own bench, vyrange, swept 0.6 V to 2.7 V, with its measures in
        may_fail
-     - the vyrange bench and the stretch row input_range (not built yet)
+     - the vyrange bench, swept 0.6 V to 2.7 V with its edges and span in may_fail, and the
+       stretch row input_range at every corner on the schematic (done); a shortened sweep
+       that loses an edge keeps the other figures of vyrange, ixrange and zrange
+       (tests/benches.test, done)
    * - DR5
      - Headroom judged at ss, -40 C, where the reference current is highest at ss, 125 C with
        rppd at bcs
@@ -64,8 +67,9 @@ until it exists.
      - A nullor bench with 10 kOhm into X and 100 kOhm on Z; gains printed as signed real
        parts, Iz as the current into Z, the supply current as a positive number
      - signed gain_1k in the vxvy and izix benches and a positive idd in the supply bench
-       (done, spec:iz_ix_gain reads +1.0001 at worst); tests of the nullor script against a
-       hand calculation and a conveyor of the wrong sense (not built yet)
+       (done, spec:iz_ix_gain reads +1.0001 at worst); the nullor bench and
+       analysis/nullor.tcl at every corner, with tests against a hand-solved case and a
+       conveyor of the wrong sense (tests/nullor.test, done)
    * - DR7
      - An exact centroid in one row is impossible for an odd number of fingers a side, or for
        1:N with N odd
@@ -128,8 +132,8 @@ Third review
 The conveyor's first schematic was measured with a separate set of ngspice decks, and the
 architecture then gained targets for noise, supply rejection and bias margins. A third
 reading, with no part in writing those sections, broke them with cases on the committed
-schematic. The sections were fixed as below, and no row was eased. None of the covering benches exists yet, so each
-row stands open in signoff/pending as own:review:R3.1 to own:review:R3.5.
+schematic. The sections were fixed as below, and no row was eased. Each row stands open in
+signoff/pending as an own:review row until its covering test exists.
 
 .. list-table::
    :header-rows: 1
@@ -151,14 +155,14 @@ row stands open in signoff/pending as own:review:R3.1 to own:review:R3.5.
        Z into R2); the mirrors' current noise is cut by degeneration, gm/ID or I_Q, not by
        area
      - vn_half of the noise bench and the own stretch row noise_band_ecg at every corner
-       (not built yet); the conveyor revision
+       (done, 14.64 uVrms at tt_27, missed); the conveyor revision (not built yet)
    * - R3.2
      - The noise band started at 0.5 Hz while the system noise test of IEC 60601-2-25
        (Particular requirements for electrocardiographs) starts at 0.05 Hz, which gives 1.20
        times more noise at every corner (amplifier 20.6 uVrms against 16.7 uVrms)
      - major
      - vn_half integrates from 0.05 Hz to 150 Hz
-     - the noise bench (not built yet)
+     - the noise bench (done)
    * - R3.3
      - Area on the NMOS alone cannot meet the noise row. The worst corners are 1.21 times
        tt_27, and the PMOS alone give 8.35 uV2 at tt_27 against about 4.8 uV2 for the whole
@@ -166,8 +170,9 @@ row stands open in signoff/pending as own:review:R3.1 to own:review:R3.5.
      - major
      - Every device is budgeted at its worst corner; the PMOS core and bias devices get area
        or a lower gm/ID too
-     - the noise budget of the conveyor revision at tt_27 and at the worst corner (not built
-       yet)
+     - the per-device budget of vn_half at tt_27 and at the worst corner
+       (analysis/noise_budget.tcl, done for the first schematic); the revision's budget (not
+       built yet)
    * - R3.4
      - The supply path was put on MN6 and on MP1's drain. Cleaning MN2's drain alone gives
        49 dB to 53 dB, and DP, which follows VDD through the PMOS mirror's diode, feeds MN4's
@@ -175,8 +180,8 @@ row stands open in signoff/pending as own:review:R3.1 to own:review:R3.5.
      - major
      - Drain cascodes on MN2 and MN4 (MP3 for symmetry), biased from a reference that does
        not follow VDD
-     - the psrr bench and the own stretch row psrr_50 at every corner (not built yet); the
-       conveyor revision
+     - the psrr bench and the own stretch row psrr_50 at every corner (done, 42.4 dB to
+       45.0 dB on the schematic, missed); the conveyor revision (not built yet)
    * - R3.5
      - zrange judged Iz/Ix within 1 % into a held Z, whose edges (0.31 V to 3.02 V at tt_27)
        have Rz near 0.4 MOhm, below R2. vyrange could be read as the DC ratio, whose edges
@@ -184,4 +189,5 @@ row stands open in signoff/pending as own:review:R3.1 to own:review:R3.5.
      - major
      - The zrange edges also fall where Rz drops below 90 MOhm (0.66 V to 2.46 V at tt_27);
        vyrange judges the incremental gain
-     - the zrange and vyrange benches (not built yet)
+     - the zrange bench (edges 0.659 V and 2.464 V at tt_27, set by Rz) and the vyrange
+       bench on the incremental gain, at every corner on the schematic (done)

@@ -1,0 +1,311 @@
+#!/usr/bin/env tclsh
+# Noise budget of the conveyor in its amplifier half circuit, device by device
+
+source [file join [file dirname [file normalize [info script]]] values.tcl]
+
+namespace eval budget {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable processes {tt ss ff sf fs}
+    variable temperatures {m40 27 125}
+
+    # the half circuit: R1/2 on X, R2 on Z, band of the ECG row
+    variable r_x 7.5k
+    variable r_z 0.9meg
+    variable band {0.05 150}
+    variable points 3000
+
+    # the device shares must add up to ngspice's total, and the total must match the bench
+    variable sum_tolerance 0.001
+    variable bench_tolerance 0.01
+}
+
+# process, temperature and rppd corner of a corner name such as tt_27 or ss_m40
+proc budget::corner {name} {
+    if {![regexp {^(tt|ss|ff|sf|fs)_(m?)(\d+)$} $name -> process minus degrees]} {
+        error "budget: '$name' is not a corner name (tt_27, ss_m40, ...)"
+    }
+    set res [dict get {tt typ sf typ fs typ ss wcs ff bcs} $process]
+    set temp [expr {$minus eq "m" ? -$degrees : $degrees}]
+    return [dict create process $process temp $temp res $res]
+}
+
+proc budget::corners {} {
+    variable processes
+    variable temperatures
+    set names {}
+    foreach process $processes {
+        foreach temp $temperatures { lappend names ${process}_$temp }
+    }
+    return $names
+}
+
+proc budget::deck {name netlist} {
+    global env
+    variable r_x
+    variable r_z
+    variable band
+    variable points
+    set corner [corner $name]
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    lassign $band low high
+
+    # CR keeps the conveyor's offset from driving DC current through RX, as in the amplifier.
+    # The last argument of noise asks for the per-device summary, without which ngspice
+    # keeps only the totals.
+    return [join [list \
+        "* noise budget of the conveyor in its amplifier half circuit, $name" \
+        ".lib [file join $models cornerMOShv.lib] mos_[dict get $corner process]" \
+        ".lib [file join $models cornerRES.lib] res_[dict get $corner res]" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=3.3" \
+        ".include [file normalize $netlist]" \
+        ".options reltol=1e-6 vntol=1e-9" \
+        "VDD VDD 0 {vdd}" \
+        "VY Y 0 dc {vdd/2} ac 1" \
+        "XDUT VDD 0 Y X Z ccii" \
+        "RX X XR $r_x noisy=0" \
+        "CR XR MID 1" \
+        "RZ Z MID $r_z noisy=0" \
+        "VMID MID 0 {vdd/2}" \
+        ".control" \
+        "set num_threads=1" \
+        "set filetype=ascii" \
+        "noise v(Z) VY lin $points $low $high 1" \
+        "setplot noise2" \
+        "write integrated.raw all" \
+        ".endc" \
+        ".end"] \n]\n
+}
+
+# ngspice in its own folder; returns the integrated noise file it wrote
+proc budget::simulate {dir deck} {
+    global env
+    file delete -force $dir
+    file mkdir $dir
+    file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
+    set f [open [file join $dir deck.spice] w]
+    puts -nonewline $f $deck
+    close $f
+
+    set env(PDK) ihp-sg13g2
+    set back [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b deck.spice >& deck.log} message]
+    cd $back
+    if {$failed} { error "budget: ngspice failed in $dir: $message" }
+
+    # ngspice -b exits 0 after most errors of a control block, so the log is read as well
+    set f [open [file join $dir deck.log]]
+    set log [read $f]
+    close $f
+    foreach line [split $log \n] {
+        if {[regexp -nocase {^\s*error} $line]} { error "budget: ngspice in $dir: [string trim $line]" }
+    }
+    set raw [file join $dir integrated.raw]
+    if {![file exists $raw]} { error "budget: ngspice wrote no integrated.raw in $dir" }
+    return $raw
+}
+
+# Vectors of a one-point ASCII raw file as a list of name and value pairs, in file order.
+# ngspice gives both flicker sources of a PSP device the same name, so names may repeat.
+proc budget::read_raw {file} {
+    if {![file readable $file]} { error "budget: no noise output [file tail $file]" }
+    set f [open $file]
+    set text [read $f]
+    close $f
+    set lines [split $text \n]
+    set name [file tail $file]
+
+    set count ""
+    set points ""
+    set start ""
+    set values_at ""
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [lindex $lines $i]
+        regexp {^No\. Variables:\s*(\d+)\s*$} $line -> count
+        regexp {^No\. Points:\s*(\d+)\s*$} $line -> points
+        if {$line eq "Variables:"} { set start [expr {$i + 1}] }
+        if {$line eq "Values:"} { set values_at [expr {$i + 1}]; break }
+    }
+    if {$count eq "" || $points eq "" || $start eq "" || $values_at eq ""} {
+        error "budget: $name is not an ASCII raw file of ngspice"
+    }
+    if {$points != 1} { error "budget: $name holds $points points, not the one of an integrated noise plot" }
+
+    set names {}
+    for {set i $start} {$i < $values_at - 1} {incr i} {
+        set fields [split [lindex $lines $i] \t]
+        if {[llength $fields] != 4 || [lindex $fields 2] eq ""} {
+            error "budget: $name: unparsed variable line '[lindex $lines $i]'"
+        }
+        set vector [lindex $fields 2]
+        regexp {^v\((.*)\)$} $vector -> vector
+        lappend names $vector
+    }
+    if {[llength $names] != $count} {
+        error "budget: $name lists [llength $names] variables, its header says $count"
+    }
+
+    set values [regexp -all -inline {\S+} [join [lrange $lines $values_at end] " "]]
+    if {[llength $values] != $count + 1 || [lindex $values 0] ne "0"} {
+        error "budget: $name holds [expr {[llength $values] - 1}] values for $count variables"
+    }
+    set pairs {}
+    foreach vector $names value [lrange $values 1 end] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "budget: $name: '$value' of $vector is not a number"
+        }
+        lappend pairs $vector $value
+    }
+    return $pairs
+}
+
+# schematic name of a device from its flattened path (n.xdut.xref.xmnr1.nsg13_hv_nmos is MNR1)
+proc budget::device_name {path} {
+    set parts [split $path .]
+    if {[llength $parts] == 1} { return [string toupper $path] }
+    set instance [lindex $parts end-1]
+    if {[string index $instance 0] ne "x"} { error "budget: no schematic device in '$path'" }
+    return [string toupper [string range $instance 1 end]]
+}
+
+# Input-referred total (V^2) and each device's share (V^2) from the integrated noise vectors.
+# A device's vector is inoise_total_PATH; its sources are PATH_SOURCE and are skipped.
+proc budget::shares {pairs} {
+    variable sum_tolerance
+    set total ""
+    set paths {}
+    foreach {vector value} $pairs {
+        if {$vector eq "inoise_total"} { set total $value; continue }
+        if {[string match inoise_total_* $vector]} {
+            dict lappend paths [string range $vector 13 end] $value
+        }
+    }
+    if {$total eq ""} { error "budget: no inoise_total in the noise output" }
+
+    set devices [dict create]
+    dict for {path values} $paths {
+        set source 0
+        foreach other [dict keys $paths] {
+            if {[string first ${other}_ $path] == 0} { set source 1; break }
+        }
+        if {$source} continue
+        if {[llength $values] != 1} { error "budget: device vector $path appears [llength $values] times" }
+        set name [device_name $path]
+        set power [expr {[lindex $values 0] ** 2}]
+        if {[dict exists $devices $name]} { set power [expr {$power + [dict get $devices $name]}] }
+        dict set devices $name $power
+    }
+    if {![dict size $devices]} { error "budget: no device vectors in the noise output" }
+
+    set sum 0.0
+    foreach power [dict values $devices] { set sum [expr {$sum + $power}] }
+    set square [expr {$total ** 2}]
+    if {$square <= 0 || abs($sum / $square - 1) > $sum_tolerance} {
+        error "budget: the devices add up to [format %.4g $sum] V^2, inoise_total is [format %.4g $square] V^2"
+    }
+    return [dict create total $square devices $devices]
+}
+
+# device names and powers, greatest first
+proc budget::sorted {devices} {
+    set pairs {}
+    dict for {name power} $devices { lappend pairs [list $name $power] }
+    return [lsort -real -decreasing -index 1 [lsort -index 0 $pairs]]
+}
+
+# the corner of the greatest value
+proc budget::worst {figures} {
+    if {![dict size $figures]} { error "budget: no corners to choose from" }
+    set best ""
+    dict for {corner value} $figures {
+        if {$best eq "" || $value > [dict get $figures $best]} { set best $corner }
+    }
+    return $best
+}
+
+# vn_half of each corner from the values file of a sign-off run (row noise_band_ecg)
+proc budget::bench {file} {
+    if {![file readable $file]} { error "budget: no values file $file (run signoff sim on the noise bench)" }
+    set all [values::load $file]
+    if {![dict exists $all noise_band_ecg schematic]} { error "budget: [file tail $file] has no noise_band_ecg figures" }
+    set figures [dict create]
+    dict for {where value} [dict get $all noise_band_ecg schematic] {
+        if {$value eq "" || $value <= 0} { error "budget: [file tail $file] gives '$value' at $where, not a noise figure" }
+        dict set figures $where $value
+    }
+    return $figures
+}
+
+# ratio of the budget's total to the bench's vn_half^2, within the tolerance
+proc budget::compare {corner total vn_half} {
+    variable bench_tolerance
+    set ratio [expr {$total / $vn_half ** 2}]
+    if {abs($ratio - 1) > $bench_tolerance} {
+        error "budget: at $corner the budget gives [format %.4g $total] V^2, the bench vn_half^2 is [format %.4g [expr {$vn_half ** 2}]] V^2"
+    }
+    return $ratio
+}
+
+proc budget::table {corner result vn_half title} {
+    set total [dict get $result total]
+    set lines [list "" "$title: [format %.2f [expr {$total * 1e12}]] uV^2\
+        ([format %.3f [expr {sqrt($total) * 1e6}]] uVrms), bench vn_half^2 [format %.2f [expr {$vn_half ** 2 * 1e12}]] uV^2"]
+    lappend lines [format "%-8s %10s %9s" device uV^2 "per cent"]
+    foreach pair [sorted [dict get $result devices]] {
+        lassign $pair name power
+        lappend lines [format "%-8s %10.3f %9.2f" $name [expr {$power * 1e12}] [expr {100.0 * $power / $total}]]
+    }
+    return [join $lines \n]
+}
+
+proc budget::main {argv} {
+    variable root
+    set values [file join $root build signoff acamp spec values.csv]
+    set out [file join $root build noise_budget]
+    while {[string match -* [lindex $argv 0]]} {
+        set argv [lassign $argv option]
+        switch -- $option {
+            -values { set argv [lassign $argv values] }
+            -out { set argv [lassign $argv out] }
+            default { error "budget: unknown option '$option'" }
+        }
+    }
+    set names [expr {[llength $argv] ? $argv : [corners]}]
+    foreach name $names { corner $name }
+    set bench [bench $values]
+    set netlist [file join $root xschem ccii.spice]
+
+    set results [dict create]
+    set totals [dict create]
+    foreach name $names {
+        if {![dict exists $bench $name]} { error "budget: [file tail $values] has no vn_half at $name" }
+        set raw [simulate [file join $out $name] [deck $name $netlist]]
+        set result [shares [read_raw $raw]]
+        dict set results $name $result
+        dict set totals $name [dict get $result total]
+    }
+    set worst [worst $totals]
+    set ratios [dict create]
+    foreach name $names {
+        dict set ratios $name [compare $name [dict get $totals $name] [dict get $bench $name]]
+    }
+
+    puts "# generated by analysis/noise_budget.tcl from ngspice noise runs of the half circuit; do not edit"
+    puts [format "%-8s %12s %12s %8s" corner "budget uV" "bench uV" ratio]
+    foreach name $names {
+        puts [format "%-8s %12.3f %12.3f %8.4f" $name [expr {sqrt([dict get $totals $name]) * 1e6}] \
+            [expr {[dict get $bench $name] * 1e6}] [dict get $ratios $name]]
+    }
+    if {"tt_27" in $names && $worst ne "tt_27"} {
+        puts [table tt_27 [dict get $results tt_27] [dict get $bench tt_27] "budget at tt_27"]
+    }
+    puts [table $worst [dict get $results $worst] [dict get $bench $worst] "budget at $worst, the worst corner"]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {budget::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,74 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {noise: input-referred noise of the CCII+ with X open and in the amplifier half circuit} -200 -240 0 0 0.4 0.4 {}
+T {XDUT2 sits as in the amplifier: X to mid-rail through R1/2, Z loaded by R2. Both resistors are noiseless.} -200 -200 0 0 0.25 0.25 {}
+T {CR2 blocks DC, so the systematic offset drives no current into X2 and Z2 stays near mid-rail.
+In the amplifier both conveyors have the same offset and R1 carries none of it.} -200 -170 0 0 0.25 0.25 {}
+C {vsource.sym} -160 0 0 0 {name=VDD value="\{vdd\}"}
+C {lab_pin.sym} -160 -30 0 0 {name=l_vdd lab=VDD}
+C {gnd.sym} -160 30 0 0 {name=l_vdd_0 lab=GND}
+C {vsource.sym} -40 0 0 0 {name=VY value="dc \{vdd/2\} ac 1"}
+C {lab_pin.sym} -40 -30 0 0 {name=l_vy lab=Y}
+C {gnd.sym} -40 30 0 0 {name=l_vy_0 lab=GND}
+C {ccii.sym} 200 0 0 0 {name=XDUT}
+C {lab_pin.sym} 200 -80 0 1 {name=l_dut_vdd lab=VDD}
+C {gnd.sym} 200 80 0 0 {name=l_dut_vss lab=GND}
+C {lab_pin.sym} 120 -20 0 0 {name=l_dut_y lab=Y}
+C {lab_pin.sym} 120 20 0 0 {name=l_dut_x lab=X}
+C {lab_pin.sym} 280 0 0 1 {name=l_dut_z lab=Z}
+C {capa.sym} 60 100 0 0 {name=CX value=1p m=1}
+C {lab_pin.sym} 60 70 0 0 {name=l_cx lab=X}
+C {gnd.sym} 60 130 0 0 {name=l_cx_0 lab=GND}
+C {vsource.sym} 400 100 0 0 {name=VIZ value=0}
+C {lab_pin.sym} 400 70 0 1 {name=l_viz_p lab=HOLD}
+C {lab_pin.sym} 400 130 0 1 {name=l_viz_m lab=Z}
+C {vsource.sym} 520 100 0 0 {name=VHOLD value="\{vdd/2\}"}
+C {lab_pin.sym} 520 70 0 1 {name=l_vhold lab=HOLD}
+C {gnd.sym} 520 130 0 0 {name=l_vhold_0 lab=GND}
+T {half circuit} 700 -120 0 0 0.3 0.3 {}
+C {vsource.sym} 720 0 0 0 {name=VY2 value="dc \{vdd/2\} ac 1"}
+C {lab_pin.sym} 720 -30 0 0 {name=l_vy2 lab=Y2}
+C {gnd.sym} 720 30 0 0 {name=l_vy2_0 lab=GND}
+C {ccii.sym} 960 0 0 0 {name=XDUT2}
+C {lab_pin.sym} 960 -80 0 1 {name=l_dut2_vdd lab=VDD}
+C {gnd.sym} 960 80 0 0 {name=l_dut2_vss lab=GND}
+C {lab_pin.sym} 880 -20 0 0 {name=l_dut2_y lab=Y2}
+C {lab_pin.sym} 880 20 0 0 {name=l_dut2_x lab=X2}
+C {lab_pin.sym} 1040 0 0 1 {name=l_dut2_z lab=Z2}
+C {res.sym} 820 100 0 0 {name=RX2 value="7.5k noisy=0" m=1}
+C {lab_pin.sym} 820 70 0 0 {name=l_rx2_p lab=X2}
+C {lab_pin.sym} 820 130 0 0 {name=l_rx2_m lab=XR}
+C {capa.sym} 820 220 0 0 {name=CR2 value=1 m=1}
+C {lab_pin.sym} 820 190 0 0 {name=l_cr2_p lab=XR}
+C {lab_pin.sym} 820 250 0 0 {name=l_cr2_m lab=MID}
+C {res.sym} 1120 100 0 0 {name=RZ2 value="0.9meg noisy=0" m=1}
+C {lab_pin.sym} 1120 70 0 1 {name=l_rz2_p lab=Z2}
+C {lab_pin.sym} 1120 130 0 1 {name=l_rz2_m lab=MID}
+C {vsource.sym} 1240 100 0 0 {name=VMID value="\{vdd/2\}"}
+C {lab_pin.sym} 1240 70 0 1 {name=l_vmid lab=MID}
+C {gnd.sym} 1240 130 0 0 {name=l_vmid_0 lab=GND}
+C {code_shown.sym} -200 320 0 0 {name=control only_toplevel=true value="
+.options reltol=1e-6 vntol=1e-9
+.control
+set num_threads=1
+
+* A one-point noise run keeps its spectrum as a scalar and makes no integrated plot.
+noise v(X) VY lin 1 1k 1k
+let vn_1k = inoise_spectrum
+print vn_1k
+
+* A dec sweep stops at its last point below the stop frequency, so the bands are swept
+* linearly in 0.05 Hz steps to end at 150 Hz exactly. inoise_total is in V rms.
+noise v(X) VY lin 2991 0.5 150
+let vn_band = inoise_total
+print vn_band
+
+noise v(Z2) VY2 lin 3000 0.05 150
+let vn_half = inoise_total
+print vn_half
+.endc
+"}

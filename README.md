@@ -12,7 +12,7 @@ On a fresh machine, from a clone:
 
 ```
 make          # installs what is missing, builds every netlist and layout, runs the structure check and sign-off
-make test     # the same, plus the unit tests
+make test     # the same, plus the unit tests and the cross-checks of Rx and of the nullor equivalent
 ```
 
 Both work with HOME unset, empty or not writable, in which case make gives the tools build/home as HOME, and without PWD. `make JOBS=2` caps the parallel runs of sign-off and of the gm/ID sweep on a shared machine. JOBS defaults to the number of cores.
@@ -41,7 +41,8 @@ A device is resized in sizing/size.tcl, never in the sizes file: change the budg
 | `make check-structure` | both, then the structure check (centroids, end dummies, rings) on every regression cell |
 | `make signoff` | layout, netlists, tables and size check, then `signoff run signoff/acamp.toml -j $(JOBS)` |
 | `make unit` | the tcltest suites under tests/ |
-| `make test` | unit tests, the structure check and sign-off |
+| `make cross-checks` | Rx from the DC slope against the AC bench, and the nodal solution of the nullor equivalent against the nullor and izix benches, on the figures of the last sign-off run |
+| `make test` | unit tests, the structure check, sign-off and the cross-checks |
 | `make clean` | removes build/ |
 
 ## Layout
@@ -54,7 +55,8 @@ A device is resized in sizing/size.tcl, never in the sizes file: change the budg
 | checks | the structure check (structure.py, KLayout Python) |
 | sizing | gm/ID sweep (gmid.tcl), table reader (tables.tcl), sizing script (size.tcl), sizes file reader (sizes.tcl), the committed tt, 27 C tables and the generated sizes file, corner table and operating-point table |
 | xschem | the conveyor's schematics and symbols (ccii, ccii_ref), its committed netlist ccii.spice, the project's xschemrc and the batch netlist driver netlist.tcl |
-| xschem/tb/ccii | the conveyor's testbenches (vxvy, rx, izix, supply, startup) and the decks netlisted from them |
+| xschem/tb/ccii | the conveyor's testbenches (vxvy, rx, izix, supply, startup, vyrange, ixrange, zrange, noise, psrr, nullor) and the decks netlisted from them |
+| analysis | the cross-checks (rx_slope.tcl, nullor.tcl) with their reader of sign-off's figures (values.tcl), and the noise budget of the conveyor (noise_budget.tcl) |
 | xschem/regression | schematic netlists of the regression set and the script that types them out |
 | xschem/tb | testbench decks of the primitives, which sign-off runs on the extracted cells |
 | signoff | sign-off configuration, the locked limits and the open items |

@@ -11,7 +11,7 @@ make size     # sizes file, corner table and the conveyor's netlist, from the co
 
 The sizes file says that it is generated, and it is never edited. A device is resized by changing the budget and choices at the top of sizing/size.tcl and running `make size`. The budget holds the currents of each branch (i_ref, i_b, k and i_cascode), and the choices hold the length, table finger width and gm/ID of each group of devices, with the planned mirror headroom and the trim targets. `make size` writes the sizes file, the corner table sizing/corners.tsv, the operating-point table sizing/oppoint.tsv and the conveyor's netlist xschem/ccii.spice, all of which are committed together with the change to size.tcl.
 
-For example, to run the NMOS mirror MN7, MN8 at a lower gm/ID we change `mirror_n {l 10 finger 10 gm_id 6}` to `gm_id 5`, run `make size`, read the new margins and currents in its printout and in the corner table, and run the benches (`make signoff`). A size typed into the sizes file by hand would be thrown away by the next `make size`.
+For example, to run the NMOS mirror MN7, MN8 at a lower gm/ID we change `mirror_n {l 10 finger 10 gm_id 6}` to `gm_id 5`, run `make size`, read the new margins and currents in its printout and in the corner table, and run the benches (`make signoff`). A size typed into the sizes file would be thrown away by the next `make size`.
 
 `make size-check` runs the same sizing into build/size_check, and sign-off holds the committed sizes file and both corner tables to what it gives (and the committed xschem/ccii.spice to the netlist that `make netlist` writes from them), so a hand edit or a change of size.tcl that was not followed by `make size` fails sign-off as a stale generated file.
 
