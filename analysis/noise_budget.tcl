@@ -2,6 +2,7 @@
 # Noise budget of the conveyor in its amplifier half circuit, device by device
 
 source [file join [file dirname [file normalize [info script]]] values.tcl]
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 namespace eval budget {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -79,25 +80,9 @@ proc budget::deck {name netlist} {
 
 # ngspice in its own folder; returns the integrated noise file it wrote
 proc budget::simulate {dir deck} {
-    global env
-    file delete -force $dir
-    file mkdir $dir
-    file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
-    set f [open [file join $dir deck.spice] w]
-    puts -nonewline $f $deck
-    close $f
-
-    set env(PDK) ihp-sg13g2
-    set back [pwd]
-    cd $dir
-    set failed [catch {exec ngspice -b deck.spice >& deck.log} message]
-    cd $back
-    if {$failed} { error "budget: ngspice failed in $dir: $message" }
+    set log [spice::run $dir $deck budget]
 
     # ngspice -b exits 0 after most errors of a control block, so the log is read as well
-    set f [open [file join $dir deck.log]]
-    set log [read $f]
-    close $f
     foreach line [split $log \n] {
         if {[regexp -nocase {^\s*error} $line]} { error "budget: ngspice in $dir: [string trim $line]" }
     }

@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here tables.tcl]
+source [file join $root analysis spice.tcl]
 source [file join $root xschem netlist.tcl]
 
 namespace eval size {
@@ -204,25 +205,7 @@ proc size::bias_diode {table target i} {
 
 # ngspice run in its own folder; returns the values the deck prints as "name = value"
 proc size::simulate {work name deck} {
-    global env
-    set dir [file join $work $name]
-    file delete -force $dir
-    file mkdir $dir
-    file copy -force [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
-    set f [open [file join $dir deck.spice] w]
-    puts $f $deck
-    close $f
-    set env(PDK) ihp-sg13g2
-    set back [pwd]
-    cd $dir
-    set failed [catch {exec ngspice -b deck.spice >& deck.log} message]
-    cd $back
-    if {$failed} {
-        error "size: ngspice failed in $dir: $message"
-    }
-    set f [open [file join $dir deck.log]]
-    set log [read $f]
-    close $f
+    set log [spice::run [file join $work $name] $deck size]
     set values [dict create]
     foreach line [split $log \n] {
         if {[regexp {^(\w+) = ([-+0-9.eE]+)$} [string trim $line] -> key value]} {

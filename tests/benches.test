@@ -3,6 +3,7 @@
 package require tcltest
 namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
+source [file join $root analysis spice.tcl]
 
 # may_fail names of a bench in the sign-off configuration
 proc may_fail {bench} {
@@ -19,8 +20,6 @@ proc may_fail {bench} {
 # printed figures and the names of the failed measures, or an error naming any other
 # ngspice error.
 proc run_bench {bench replace} {
-    set dir [scratch bench_$bench]
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
     set f [open [file join $::root xschem tb ccii $bench.spice]]
     set deck [read $f]
     close $f
@@ -31,17 +30,7 @@ proc run_bench {bench replace} {
     set header [join [list "* $bench with a shortened sweep" ".lib cornerMOShv.lib mos_tt" ".lib cornerRES.lib res_typ" \
         ".temp 27" ".param vdd=3.3" ".include [file join $::root xschem ccii.spice]"] \n]
     regsub {^[^\n]*\n} $deck "$header\n" deck
-    set f [open [file join $dir run.sp] w]
-    puts $f $deck
-    close $f
-    set back [pwd]
-    cd $dir
-    set ::env(PDK) ihp-sg13g2
-    catch {exec ngspice -b run.sp >& run.log}
-    cd $back
-    set f [open [file join $dir run.log]]
-    set log [read $f]
-    close $f
+    set log [spice::run [file join $::root build test bench_$bench] $deck $bench]
     set printed {}
     set failed {}
     foreach line [split $log \n] {

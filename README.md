@@ -56,7 +56,7 @@ A device is resized in sizing/size.tcl, never in the sizes file: change the budg
 | sizing | gm/ID sweep (gmid.tcl), table reader (tables.tcl), sizing script (size.tcl), sizes file reader (sizes.tcl), the committed tt, 27 C tables and the generated sizes file, corner table and operating-point table |
 | xschem | the conveyor's schematics and symbols (ccii, ccii_ref), its committed netlist ccii.spice, the project's xschemrc and the batch netlist driver netlist.tcl |
 | xschem/tb/ccii | the conveyor's testbenches (vxvy, rx, izix, supply, startup, vyrange, ixrange, zrange, noise, psrr, nullor) and the decks netlisted from them |
-| analysis | the cross-checks (rx_slope.tcl, nullor.tcl) with their reader of sign-off's figures (values.tcl), and the noise budget of the conveyor (noise_budget.tcl) |
+| analysis | the cross-checks (rx_slope.tcl, nullor.tcl) with their reader of sign-off's figures (values.tcl), the noise budget of the conveyor (noise_budget.tcl) and the ngspice runner that it and the sizing script share (spice.tcl) |
 | xschem/regression | schematic netlists of the regression set and the script that types them out |
 | xschem/tb | testbench decks of the primitives, which sign-off runs on the extracted cells |
 | signoff | sign-off configuration, the locked limits and the open items |
