@@ -9,25 +9,25 @@ namespace eval budget {
     variable processes {tt ss ff sf fs}
     variable temperatures {m40 27 125}
 
-    # the half circuit: R1/2 on X, R2 on Z, band of the ECG row
+    # half circuit and ECG band
     variable r_x 7.5k
     variable r_z 0.9meg
     variable band {0.05 150}
     variable points 3000
 
-    # the device shares must add up to ngspice's total, and the total must match the bench
+    # sum and bench tolerances
     variable sum_tolerance 0.001
     variable bench_tolerance 0.01
 }
 
-# process, temperature and rppd corner of a corner name such as tt_27 or ss_m40
+# parse a corner name
 proc budget::corner {name} {
     if {![regexp {^(tt|ss|ff|sf|fs)_(m?)(\d+)$} $name -> process minus degrees]} {
         error "budget: '$name' is not a corner name (tt_27, ss_m40, ...)"
     }
-    set res [dict get {tt typ sf typ fs typ ss wcs ff bcs} $process]
+    set resistor [dict get {tt typ sf typ fs typ ss wcs ff bcs} $process]
     set temp [expr {$minus eq "m" ? -$degrees : $degrees}]
-    return [dict create process $process temp $temp res $res]
+    return [dict create process $process temp $temp res $resistor]
 }
 
 proc budget::corners {} {
@@ -50,9 +50,8 @@ proc budget::deck {name netlist} {
     set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     lassign $band low high
 
-    # CR keeps the conveyor's offset from driving DC current through RX, as in the amplifier.
-    # The last argument of noise asks for the per-device summary, without which ngspice
-    # keeps only the totals.
+    # CR blocks the offset's DC current through RX, as in the amplifier. The trailing 1 on
+    # the noise line makes ngspice keep the per-device summary and not only the totals.
     return [join [list \
         "* noise budget of the conveyor in its amplifier half circuit, $name" \
         ".lib [file join $models cornerMOShv.lib] mos_[dict get $corner process]" \
@@ -78,11 +77,11 @@ proc budget::deck {name netlist} {
         ".end"] \n]\n
 }
 
-# ngspice in its own folder; returns the integrated noise file it wrote
+# integrated noise run
 proc budget::simulate {dir deck} {
     set log [spice::run $dir $deck budget]
 
-    # ngspice -b exits 0 after most errors of a control block, so the log is read as well
+    # We scan the log because ngspice -b exits 0 after most errors in a control block.
     foreach line [split $log \n] {
         if {[regexp -nocase {^\s*error} $line]} { error "budget: ngspice in $dir: [string trim $line]" }
     }
@@ -91,8 +90,8 @@ proc budget::simulate {dir deck} {
     return $raw
 }
 
-# Vectors of a one-point ASCII raw file as a list of name and value pairs, in file order.
-# ngspice gives both flicker sources of a PSP device the same name, so names may repeat.
+# Name and value pairs of a one-point ASCII raw file. They are kept as a list, not a dict,
+# because ngspice gives both flicker sources of a PSP device the same name.
 proc budget::read_raw {file} {
     if {![file readable $file]} { error "budget: no noise output [file tail $file]" }
     set f [open $file]
@@ -145,7 +144,7 @@ proc budget::read_raw {file} {
     return $pairs
 }
 
-# schematic name of a device from its flattened path (n.xdut.xref.xmnr1.nsg13_hv_nmos is MNR1)
+# schematic name from flat path
 proc budget::device_name {path} {
     set parts [split $path .]
     if {[llength $parts] == 1} { return [string toupper $path] }
@@ -154,8 +153,8 @@ proc budget::device_name {path} {
     return [string toupper [string range $instance 1 end]]
 }
 
-# Input-referred total (V^2) and each device's share (V^2) from the integrated noise vectors.
-# A device's vector is inoise_total_PATH; its sources are PATH_SOURCE and are skipped.
+# Input-referred shares (V^2). A device's vector is inoise_total_PATH, which already holds
+# its sources (inoise_total_PATH_SOURCE), so these are skipped.
 proc budget::shares {pairs} {
     variable sum_tolerance
     set total ""
@@ -192,14 +191,14 @@ proc budget::shares {pairs} {
     return [dict create total $square devices $devices]
 }
 
-# device names and powers, greatest first
+# devices by power, greatest first
 proc budget::sorted {devices} {
     set pairs {}
     dict for {name power} $devices { lappend pairs [list $name $power] }
     return [lsort -real -decreasing -index 1 [lsort -index 0 $pairs]]
 }
 
-# the corner of the greatest value
+# corner of greatest value
 proc budget::worst {figures} {
     if {![dict size $figures]} { error "budget: no corners to choose from" }
     set best ""
@@ -209,7 +208,7 @@ proc budget::worst {figures} {
     return $best
 }
 
-# vn_half of each corner from the values file of a sign-off run (row noise_band_ecg)
+# bench vn_half per corner
 proc budget::bench {file} {
     if {![file readable $file]} { error "budget: no values file $file (run signoff sim on the noise bench)" }
     set all [values::load $file]
@@ -222,7 +221,7 @@ proc budget::bench {file} {
     return $figures
 }
 
-# ratio of the budget's total to the bench's vn_half^2, within the tolerance
+# budget over bench ratio
 proc budget::compare {corner total vn_half} {
     variable bench_tolerance
     set ratio [expr {$total / $vn_half ** 2}]
@@ -261,6 +260,7 @@ proc budget::main {argv} {
     set bench [bench $values]
     set netlist [file join $root xschem ccii.spice]
 
+    # simulate each corner
     set results [dict create]
     set totals [dict create]
     foreach name $names {
@@ -276,6 +276,7 @@ proc budget::main {argv} {
         dict set ratios $name [compare $name [dict get $totals $name] [dict get $bench $name]]
     }
 
+    # print the tables
     puts "# generated by analysis/noise_budget.tcl from ngspice noise runs of the half circuit; do not edit"
     puts [format "%-8s %12s %12s %8s" corner "budget uV" "bench uV" ratio]
     foreach name $names {

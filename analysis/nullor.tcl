@@ -7,22 +7,20 @@ namespace eval complex {}
 namespace eval nullor {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # test circuit of the nullor bench
+    # nullor bench circuit
     variable source_resistance 10e3
     variable load_resistance 100e3
     variable frequency 1e3
 
-    # The specification lets Iz/Ix stray 1 % from the nullor's exact +1, and we allow as
-    # much again for Rx and Rz, which come from conveyors of their own.
+    # We allow twice the 1 % that Iz/Ix may stray from +1, because Rx and Rz come from
+    # conveyors of their own.
     variable vz_tolerance 0.02
 
-    # Measured over predicted vz/vs must equal the izix bench's Iz/Ix. On the schematic they
-    # part by 1.4e-4 at most, at sf_125, where the offset drives 8.4 uA through Rs and sets
-    # Z 0.84 V below mid-rail in the nullor bench, while izix holds Z at mid-rail.
+    # ratio against Iz/Ix
     variable gain_tolerance 1e-3
 }
 
-# complex numbers as {re im}
+# complex numbers {re im}
 
 proc complex::add {a b} {
     lassign $a ar ai
@@ -45,9 +43,9 @@ proc complex::mul {a b} {
 proc complex::div {a b} {
     lassign $a ar ai
     lassign $b br bi
-    set d [expr {$br * $br + $bi * $bi}]
-    if {$d == 0} { error "complex: division by zero" }
-    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
+    set denominator [expr {$br * $br + $bi * $bi}]
+    if {$denominator == 0} { error "complex: division by zero" }
+    list [expr {($ar * $br + $ai * $bi) / $denominator}] [expr {($ai * $br - $ar * $bi) / $denominator}]
 }
 
 proc complex::abs {a} {
@@ -55,10 +53,10 @@ proc complex::abs {a} {
     expr {hypot($ar, $ai)}
 }
 
-# Nodal analysis of a circuit of passive elements, current sources, nullators and
-# norators, as Design and Applications of CMOS Current Conveyors, section 3.3.2, does it.
-# Elements: {resistor A B OHMS}, {admittance A B {RE IM}}, {current NODE {RE IM}} (into
-# NODE), {nullator A B}, {norator A B}. Node 0 is ground. Returns node -> voltage.
+# Nodal analysis with nullators and norators after Design and Applications of CMOS
+# Current Conveyors, section 3.3.2. The elements are {resistor A B OHMS}, {admittance A B
+# {RE IM}}, {current NODE {RE IM}} into NODE, {nullator A B} and {norator A B}, with node 0
+# as ground.
 proc nullor::solve {circuit} {
     set nodes {}
     set nullators {}
@@ -106,10 +104,10 @@ proc nullor::solve {circuit} {
                 } else {
                     set y $value
                 }
-                foreach {p q sign} [list $a $a 1 $b $b 1 $a $b -1 $b $a -1] {
-                    if {$p eq "0" || $q eq "0"} continue
-                    set i [dict get $index $p]
-                    set j [dict get $index $q]
+                foreach {row_node column_node sign} [list $a $a 1 $b $b 1 $a $b -1 $b $a -1] {
+                    if {$row_node eq "0" || $column_node eq "0"} continue
+                    set i [dict get $index $row_node]
+                    set j [dict get $index $column_node]
                     set entry [lindex $matrix $i $j]
                     set entry [expr {$sign > 0 ? [complex::add $entry $y] : [complex::sub $entry $y]}]
                     lset matrix $i $j $entry
@@ -124,8 +122,8 @@ proc nullor::solve {circuit} {
         }
     }
 
-    # Nullators tie columns and norators tie rows. A group that holds ground drops out: its
-    # voltage is zero, or its current law says nothing.
+    # Nullators merge columns and norators merge rows. A group that holds ground drops
+    # out, because its voltage is zero or its current law says nothing.
     set columns [groups $nodes $nullators]
     set rows [groups $nodes $norators]
     set column_names [lsort -unique [lmap node $nodes { dict get $columns $node }]]
@@ -164,7 +162,7 @@ proc nullor::solve {circuit} {
     return $voltages
 }
 
-# node -> group name, the nodes joined by the pairs sharing one name; ground keeps 0
+# node groups, ground stays 0
 proc nullor::groups {nodes pairs} {
     set group [dict create 0 0]
     foreach node $nodes { dict set group $node $node }
@@ -179,7 +177,7 @@ proc nullor::groups {nodes pairs} {
     return $group
 }
 
-# Gaussian elimination with partial pivoting on complex entries
+# complex Gaussian elimination
 proc nullor::eliminate {matrix vector} {
     set size [llength $vector]
     set largest 0.0
@@ -222,29 +220,27 @@ proc nullor::eliminate {matrix vector} {
     return $solution
 }
 
-# Elements of one CCII+: nullator Y to Xi, norator Xi to M, nullator M to P, norator Z
-# to P and equal resistors from M and P to ground copy the X current into Z. Rx sits
-# between Xi and X, Rz and Cz from Z to ground. Internal nodes are prefixed with the name.
+# CCII+ as nullors and norators
 proc nullor::ccii {name y x z rx rz cz frequency} {
     set omega [expr {2 * acos(-1) * $frequency}]
-    set xi $name.xi
-    set m $name.m
-    set p $name.p
+    set node_xi $name.xi
+    set node_m $name.m
+    set node_p $name.p
 
-    # any value will do, the copy depends only on the two being equal
+    # Any value works because the current copy needs only the two resistors to be equal.
     set copy 1e3
     list \
-        [list nullator $y $xi] \
-        [list norator $xi $m] \
-        [list resistor $m 0 $copy] \
-        [list nullator $m $p] \
-        [list resistor $p 0 $copy] \
-        [list norator $z $p] \
-        [list resistor $x $xi $rx] \
+        [list nullator $y $node_xi] \
+        [list norator $node_xi $node_m] \
+        [list resistor $node_m 0 $copy] \
+        [list nullator $node_m $node_p] \
+        [list resistor $node_p 0 $copy] \
+        [list norator $z $node_p] \
+        [list resistor $x $node_xi $rx] \
         [list admittance $z 0 [list [expr {1.0 / $rz}] [expr {$omega * $cz}]]]
 }
 
-# vz/vs of the nullor bench's circuit, complex: vs through Rs into X, Y on ground, RL on Z
+# nullor bench vz/vs, complex
 proc nullor::predict {rx rz cz {rs ""} {rl ""} {frequency ""}} {
     foreach {name default} [list rs $nullor::source_resistance rl $nullor::load_resistance frequency $nullor::frequency] {
         if {[set $name] eq ""} { set $name $default }
@@ -254,13 +250,13 @@ proc nullor::predict {rx rz cz {rs ""} {rl ""} {frequency ""}} {
     }
     if {$rz <= 0} { error "nullor: Rz $rz is not positive" }
 
-    # vs = 1 V as its Norton equivalent
+    # 1 V source, Norton form
     set circuit [list [list current x [list [expr {1.0 / $rs}] 0.0]] [list resistor x 0 $rs] [list resistor z 0 $rl]]
     lappend circuit {*}[ccii dut 0 x z $rx $rz $cz $frequency]
     dict get [solve $circuit] z
 }
 
-# Both comparisons at one corner and netlist; returns a dict of the figures and verdicts
+# both comparisons at one corner
 proc nullor::check {figures corner netlist} {
     variable vz_tolerance
     variable gain_tolerance
@@ -281,7 +277,7 @@ proc nullor::check {figures corner netlist} {
         gain_pass [expr {abs($gain_difference) <= $gain_tolerance}]
 }
 
-# the check whose KEY lies farthest from zero; the first one wins a tie
+# worst check, first wins ties
 proc nullor::worst {checks key} {
     set found ""
     foreach check $checks {
@@ -292,8 +288,7 @@ proc nullor::worst {checks key} {
 
 proc nullor::verdict {pass} { expr {$pass ? "pass" : "FAIL"} }
 
-# Every corner on every netlist the rows hold. Returns the lines to print and whether all
-# passed; a corner that cannot be checked fails.
+# all corners and netlists
 proc nullor::report {figures corners} {
     variable vz_tolerance
     variable gain_tolerance

@@ -5,14 +5,13 @@ namespace eval rx_slope {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
 
-    # The two differ by the curvature over the +-1 uA of the sweep and by the capacitive
-    # part at 1 kHz, both below 0.01 % on the schematic.
+    # The two differ by the curvature over the +-1 uA sweep and by the capacitive part
+    # at 1 kHz.
     variable tolerance 0.005
 }
 source [file join $rx_slope::here values.tcl]
 
-# One line a corner and netlist, the worst difference and the counts. Returns
-# {lines passed failed}; anything that cannot be read is an error.
+# per-corner lines and counts
 proc rx_slope::compare {figures corners} {
     variable tolerance
     set lines {}

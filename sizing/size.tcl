@@ -11,19 +11,18 @@ namespace eval size {
     variable vdd 3.3
     variable vmid 1.65
 
-    # budget at tt, 27 C (A): reference branch, follower bias, output branch, cascode bias
+    # current budget (A)
     variable i_ref 5e-6
     variable i_b 10e-6
     variable k 2
     variable i_cascode 2.5e-6
 
-    # beta-multiplier ratio and the string of rppd units for R_B
+    # beta multiplier and R_B
     variable ratio_k 4
     variable rb_units 6
     variable rb_w 0.5
 
-    # Choices: channel length and table finger width in um, and the gm/ID the device is
-    # sized for. The core runs in moderate inversion, mirrors and sources in strong.
+    # lengths, finger widths and gm/ID
     variable choices {
         core_n   {l 1 finger 10 gm_id 18}
         source_p {l 4 finger 10 gm_id 8}
@@ -33,18 +32,18 @@ namespace eval size {
         bias_l   {1 2 4 10}
     }
 
-    # Headroom planned for the drain of each mirror's lower device (V). The tables start at
-    # 0.5 V, so the mirror devices are looked up there.
+    # Planned headroom of the lower mirror devices (V). They are looked up at 0.5 V
+    # because the tables start there.
     variable mirror_vds 0.5
     variable mirror_lookup_vds 0.5
 
-    # the cascode's source sits at the mirror's VDS, which raises its VGS over the table's
+    # cascode body effect (V)
     variable body_allowance 0.1
 
-    # MN2's drain voltage before its VGS is known: VDD - Vy plus a first guess of 0.65 V
+    # MN2's VDS before its VGS is known, taken as VDD - Vy plus a first guess of 0.65 V
     variable core_first_vds 2.3
 
-    # every MOS device, in the order of the operating-point table
+    # operating-point table order
     variable devices {MP1 MN2 MN4 MP3 MP5 MN6 MP7 MP9 MP8 MP10 MN7 MN9 MN8 MN10
         MPB MNC MNB MPC MNR1 MNR2 MPR1 MPR2 MS1 MS2}
 
@@ -54,8 +53,8 @@ namespace eval size {
     variable rb_goal 0.002
     variable steps 40
 
-    # least and greatest finger width (um; the kit's devices take fingers below 10 um) and
-    # the drawing grid
+    # Finger width limits and drawing grid (um). Fingers stay below 10 um because the
+    # kit's devices take no wider.
     variable least_w 0.5
     variable widest 9.99
     variable grid 0.005
@@ -66,19 +65,19 @@ proc size::snap {value} {
     return [format %.3f [expr {$grid * round($value / $grid)}]]
 }
 
-# fingers of width near the table's finger width that make up a total width
+# split a width into fingers
 proc size::fingers {total finger {multiple 1}} {
     variable widest
-    set nf [expr {max($multiple, $multiple * round($total / $finger / $multiple))}]
-    while {$total / $nf > $widest} { incr nf $multiple }
-    return [list [snap [expr {$total / $nf}]] $nf]
+    set count [expr {max($multiple, $multiple * round($total / $finger / $multiple))}]
+    while {$total / $count > $widest} { incr count $multiple }
+    return [list [snap [expr {$total / $count}]] $count]
 }
 
 proc size::device {model w l nf} {
     return [dict create model $model w [snap $w] l $l nf $nf]
 }
 
-# One sizing pass from the tables: every device at its own drain voltage. Returns the sizes dict.
+# sizing pass from the tables
 proc size::from_tables {nmos pmos} {
     variable choices
     variable i_ref
@@ -102,94 +101,92 @@ proc size::from_tables {nmos pmos} {
         }
     }
 
-    # core NMOS follower MN2 at I_B, its drain at VDD, its source at Y - VGS2
+    # NMOS follower MN2 at I_B
     dict with choices core_n {}
-    set vgs2 [gmid::vgs_for $nmos $l $finger $core_first_vds gm_id $gm_id]
-    set vds2 [expr {$vdd - $vmid + $vgs2}]
-    set vgs2 [gmid::vgs_for $nmos $l $finger $vds2 gm_id $gm_id]
-    set w2 [expr {$i_b / [gmid::at $nmos $l $finger $vds2 $vgs2 id_w]}]
-    lassign [fingers $w2 $finger 2] wf2 nf2
-    dict set sizes MN2 [device sg13_hv_nmos $wf2 $l $nf2]
-    dict set sizes MN4 [device sg13_hv_nmos $wf2 $l [expr {$k * $nf2}]]
-    dict set notes MN2 [list vgs $vgs2 vds $vds2 gm_id $gm_id]
+    set vgs_mn2 [gmid::vgs_for $nmos $l $finger $core_first_vds gm_id $gm_id]
+    set vds_mn2 [expr {$vdd - $vmid + $vgs_mn2}]
+    set vgs_mn2 [gmid::vgs_for $nmos $l $finger $vds_mn2 gm_id $gm_id]
+    set width_mn2 [expr {$i_b / [gmid::at $nmos $l $finger $vds_mn2 $vgs_mn2 id_w]}]
+    lassign [fingers $width_mn2 $finger 2] finger_width_mn2 fingers_mn2
+    dict set sizes MN2 [device sg13_hv_nmos $finger_width_mn2 $l $fingers_mn2]
+    dict set sizes MN4 [device sg13_hv_nmos $finger_width_mn2 $l [expr {$k * $fingers_mn2}]]
+    dict set notes MN2 [list vgs $vgs_mn2 vds $vds_mn2 gm_id $gm_id]
 
-    # PMOS follower MP1: same gate voltage as MN2 at I_B, its source at Y + VSG1
-    set vsd1 [expr {$vmid + $vgs2}]
-    set w1 [expr {$i_b / [gmid::at $pmos $l $finger $vsd1 $vgs2 id_w]}]
-    lassign [fingers $w1 $finger 2] wf1 nf1
-    dict set sizes MP1 [device sg13_hv_pmos $wf1 $l $nf1]
-    dict set sizes MP3 [device sg13_hv_pmos $wf1 $l [expr {$k * $nf1}]]
-    dict set notes MP1 [list vgs $vgs2 vds $vsd1 gm_id [gmid::at $pmos $l $finger $vsd1 $vgs2 gm_id]]
+    # PMOS follower MP1 at MN2's VGS
+    set vsd_mp1 [expr {$vmid + $vgs_mn2}]
+    set width_mp1 [expr {$i_b / [gmid::at $pmos $l $finger $vsd_mp1 $vgs_mn2 id_w]}]
+    lassign [fingers $width_mp1 $finger 2] finger_width_mp1 fingers_mp1
+    dict set sizes MP1 [device sg13_hv_pmos $finger_width_mp1 $l $fingers_mp1]
+    dict set sizes MP3 [device sg13_hv_pmos $finger_width_mp1 $l [expr {$k * $fingers_mp1}]]
+    dict set notes MP1 [list vgs $vgs_mn2 vds $vsd_mp1 gm_id [gmid::at $pmos $l $finger $vsd_mp1 $vgs_mn2 gm_id]]
 
-    # output pair at I_Q: MN4 from DP (VDD - VSG of the PMOS mirror) to X
+    # output pair at I_Q
     set i_q [expr {$k * $i_b}]
     dict with choices mirror_p {}
-    set vsg7 [gmid::vgs_for $pmos $l $finger $mirror_lookup_vds gm_id $gm_id]
-    set vds4 [expr {$vdd - $vsg7 - $vmid}]
-    set vgs4 [gmid::vgs_for $nmos [dict get $choices core_n l] [dict get $choices core_n finger] $vds4 id_w \
-        [expr {$i_q / ($wf2 * $k * $nf2)}]]
-    dict set notes MN4 [list vgs $vgs4 vds $vds4 \
-        gm_id [gmid::at $nmos [dict get $choices core_n l] [dict get $choices core_n finger] $vds4 $vgs4 gm_id]]
+    set vsg_mp7 [gmid::vgs_for $pmos $l $finger $mirror_lookup_vds gm_id $gm_id]
+    set vds_mn4 [expr {$vdd - $vsg_mp7 - $vmid}]
+    set vgs_mn4 [gmid::vgs_for $nmos [dict get $choices core_n l] [dict get $choices core_n finger] $vds_mn4 id_w \
+        [expr {$i_q / ($finger_width_mn2 * $k * $fingers_mn2)}]]
+    dict set notes MN4 [list vgs $vgs_mn4 vds $vds_mn4 \
+        gm_id [gmid::at $nmos [dict get $choices core_n l] [dict get $choices core_n finger] $vds_mn4 $vgs_mn4 gm_id]]
 
-    # reference NMOS at the output pair's current density, K = 4; MN6 and MNB mirror MNR1
-    set density [expr {$i_q / ($wf2 * $k * $nf2)}]
-    set wr [expr {$i_ref / $density}]
-    lassign [fingers $wr [dict get $choices core_n finger] 2] wfr nfr
-    set lr [dict get $choices core_n l]
-    dict set sizes MNR1 [device sg13_hv_nmos $wfr $lr $nfr]
-    dict set sizes MNR2 [device sg13_hv_nmos $wfr $lr [expr {$ratio_k * $nfr}]]
-    dict set sizes MN6 [device sg13_hv_nmos $wfr $lr [expr {$nfr * round($i_b / $i_ref)}]]
-    dict set sizes MNB [device sg13_hv_nmos $wfr $lr [expr {max(1, round($nfr * $i_cascode / $i_ref))}]]
+    # reference NMOS and its mirrors
+    set density [expr {$i_q / ($finger_width_mn2 * $k * $fingers_mn2)}]
+    set width_mnr1 [expr {$i_ref / $density}]
+    lassign [fingers $width_mnr1 [dict get $choices core_n finger] 2] finger_width_mnr1 fingers_mnr1
+    set length_mnr1 [dict get $choices core_n l]
+    dict set sizes MNR1 [device sg13_hv_nmos $finger_width_mnr1 $length_mnr1 $fingers_mnr1]
+    dict set sizes MNR2 [device sg13_hv_nmos $finger_width_mnr1 $length_mnr1 [expr {$ratio_k * $fingers_mnr1}]]
+    dict set sizes MN6 [device sg13_hv_nmos $finger_width_mnr1 $length_mnr1 [expr {$fingers_mnr1 * round($i_b / $i_ref)}]]
+    dict set sizes MNB [device sg13_hv_nmos $finger_width_mnr1 $length_mnr1 [expr {max(1, round($fingers_mnr1 * $i_cascode / $i_ref))}]]
 
-    # PMOS sources: MPR1 and MPR2 at I_REF, MP5 at I_B, MPB at the cascode bias
-    # MP5's drain is node A, one VSG of MP1 above Y
+    # PMOS current sources
     dict with choices source_p {}
-    set vsd5 [expr {$vdd - $vmid - $vgs2}]
-    set vsg5 [gmid::vgs_for $pmos $l $finger $vsd5 gm_id $gm_id]
-    set w5 [expr {$i_b / [gmid::at $pmos $l $finger $vsd5 $vsg5 id_w]}]
+    set vsd_mp5 [expr {$vdd - $vmid - $vgs_mn2}]
+    set vsg_mp5 [gmid::vgs_for $pmos $l $finger $vsd_mp5 gm_id $gm_id]
+    set width_mp5 [expr {$i_b / [gmid::at $pmos $l $finger $vsd_mp5 $vsg_mp5 id_w]}]
     set unit_count [expr {round($i_b / $i_cascode)}]
-    set per_unit [expr {int(ceil($w5 / $unit_count / $widest))}]
-    set wf5 [snap [expr {$w5 / $unit_count / $per_unit}]]
-    dict set sizes MP5 [device sg13_hv_pmos $wf5 $l [expr {$unit_count * $per_unit}]]
-    dict set sizes MPR1 [device sg13_hv_pmos $wf5 $l [expr {round($i_ref / $i_cascode) * $per_unit}]]
-    dict set sizes MPR2 [device sg13_hv_pmos $wf5 $l [expr {round($i_ref / $i_cascode) * $per_unit}]]
-    dict set sizes MPB [device sg13_hv_pmos $wf5 $l $per_unit]
-    dict set notes MP5 [list vgs $vsg5 vds $vsd5 gm_id $gm_id]
+    set per_unit [expr {int(ceil($width_mp5 / $unit_count / $widest))}]
+    set finger_width_mp5 [snap [expr {$width_mp5 / $unit_count / $per_unit}]]
+    dict set sizes MP5 [device sg13_hv_pmos $finger_width_mp5 $l [expr {$unit_count * $per_unit}]]
+    dict set sizes MPR1 [device sg13_hv_pmos $finger_width_mp5 $l [expr {round($i_ref / $i_cascode) * $per_unit}]]
+    dict set sizes MPR2 [device sg13_hv_pmos $finger_width_mp5 $l [expr {round($i_ref / $i_cascode) * $per_unit}]]
+    dict set sizes MPB [device sg13_hv_pmos $finger_width_mp5 $l $per_unit]
+    dict set notes MP5 [list vgs $vsg_mp5 vds $vsd_mp5 gm_id $gm_id]
 
-    # mirrors at I_Q and their cascodes, one finger width, even finger counts
-    set casc_l [dict get $choices cascode l]
-    foreach {side model table prefix} {mirror_n sg13_hv_nmos nmos N mirror_p sg13_hv_pmos pmos P} {
+    # cascoded mirrors at I_Q
+    set cascode_length [dict get $choices cascode l]
+    foreach {side model table_name prefix} {mirror_n sg13_hv_nmos nmos N mirror_p sg13_hv_pmos pmos P} {
         dict with choices $side {}
-        set t [set $table]
-        set vgs [gmid::vgs_for $t $l $finger $mirror_lookup_vds gm_id $gm_id]
-        set w [expr {$i_q / [gmid::at $t $l $finger $mirror_lookup_vds $vgs id_w]}]
-        lassign [fingers $w $finger 2] wf nf
+        set table [set $table_name]
+        set vgs [gmid::vgs_for $table $l $finger $mirror_lookup_vds gm_id $gm_id]
+        set width [expr {$i_q / [gmid::at $table $l $finger $mirror_lookup_vds $vgs id_w]}]
+        lassign [fingers $width $finger 2] finger_width finger_count
         foreach name [list M${prefix}7 M${prefix}8] {
-            dict set sizes $name [device $model $wf $l $nf]
+            dict set sizes $name [device $model $finger_width $l $finger_count]
         }
         foreach name [list M${prefix}9 M${prefix}10] {
-            dict set sizes $name [device $model $wf $casc_l $nf]
+            dict set sizes $name [device $model $finger_width $cascode_length $finger_count]
         }
-        set vgs_cascode [gmid::vgs_for $t $casc_l $finger 0.5 id_w [expr {$i_q / ($wf * $nf)}]]
+        set vgs_cascode [gmid::vgs_for $table $cascode_length $finger 0.5 id_w [expr {$i_q / ($finger_width * $finger_count)}]]
         dict set notes M${prefix}7 [list vgs $vgs vds $mirror_lookup_vds gm_id $gm_id]
         dict set notes M${prefix}9 [list vgs $vgs_cascode]
 
-        # cascode gate: lower device's VDS plus the cascode's VGS, from a diode at I_CASCODE
+        # cascode bias diode
         set target [expr {$mirror_vds + $vgs_cascode + $body_allowance}]
-        set diode [bias_diode $t $target $i_cascode]
+        set diode [bias_diode $table $target $i_cascode]
         dict set sizes [expr {$prefix eq "N" ? "MNC" : "MPC"}] [device $model {*}$diode]
         dict set notes [expr {$prefix eq "N" ? "MNC" : "MPC"}] [list vgs $target vds $target]
     }
 
-    # start-up: two long diodes from VBP down to VBN, off once the reference runs
+    # start-up diodes
     foreach name {MS1 MS2} {
         dict set sizes $name [device sg13_hv_nmos 0.5 10 1]
     }
     return [list $sizes $notes]
 }
 
-# a diode-connected device at current i with VGS = target: shortest length of the list
-# whose width is at least the least width we draw and at most one table finger
+# shortest bias diode that fits
 proc size::bias_diode {table target i} {
     variable choices
     variable least_w
@@ -203,7 +200,7 @@ proc size::bias_diode {table target i} {
     error "size: no length in [dict get $choices bias_l] um gives a diode of VGS $target V at [format %g $i] A"
 }
 
-# ngspice run in its own folder; returns the values the deck prints as "name = value"
+# ngspice run and printed values
 proc size::simulate {work name deck} {
     set log [spice::run [file join $work $name] $deck size]
     set values [dict create]
@@ -215,8 +212,8 @@ proc size::simulate {work name deck} {
     return $values
 }
 
-# operating-point deck of the conveyor at one corner, X open and Z held at mid-rail
-proc size::op_deck {netlist process res temp} {
+# operating-point deck, one corner
+proc size::op_deck {netlist process resistor temp} {
     variable vdd
     variable vmid
     set probes {}
@@ -225,20 +222,20 @@ proc size::op_deck {netlist process res temp} {
         set kind [expr {[string match MP* $name] ? "pmos" : "nmos"}]
         set path [expr {$name in {MNR1 MNR2 MPR1 MPR2 MS1 MS2} ? "xdut.xref" : "xdut"}]
         set base "@n.$path.x[string tolower $name].nsg13_hv_${kind}"
-        set n [string tolower $name]
-        lappend probes "let ${n}_id = abs($base\[ids\])" "let ${n}_gm = $base\[gm\]" \
-            "let ${n}_vdsat = abs($base\[vdss\])" "let ${n}_vds = abs($base\[vds\])" \
-            "let ${n}_vgs = abs($base\[vgs\])"
+        set lower [string tolower $name]
+        lappend probes "let ${lower}_id = abs($base\[ids\])" "let ${lower}_gm = $base\[gm\]" \
+            "let ${lower}_vdsat = abs($base\[vdss\])" "let ${lower}_vds = abs($base\[vds\])" \
+            "let ${lower}_vgs = abs($base\[vgs\])"
     }
     set names {offset idd vx a b dp dn vcn vcp n7 n8 p7 p8 vbn vbp}
     foreach name $devices {
-        set n [string tolower $name]
-        lappend names ${n}_id ${n}_gm ${n}_vdsat ${n}_vds ${n}_vgs
+        set lower [string tolower $name]
+        lappend names ${lower}_id ${lower}_gm ${lower}_vdsat ${lower}_vds ${lower}_vgs
     }
     return [join [list \
-        "* size: conveyor operating point, $process, rppd $res, $temp C" \
+        "* size: conveyor operating point, $process, rppd $resistor, $temp C" \
         ".lib cornerMOShv.lib mos_$process" \
-        ".lib cornerRES.lib res_$res" \
+        ".lib cornerRES.lib res_$resistor" \
         ".temp $temp" \
         ".options reltol=1e-6 vntol=1e-9" \
         ".include [file normalize $netlist]" \
@@ -289,7 +286,7 @@ proc size::write_sizes {file sizes rb offset extra_comment {iref_corners {}}} {
     close $f
 }
 
-# the conveyor's schematic netlisted with the sizes of a file
+# netlist with given sizes
 proc size::write_netlist {sizes_file netlist} {
     global root
     set text [xnetlist::netlist [file join $root xschem ccii.sch] $sizes_file 1]
@@ -298,7 +295,7 @@ proc size::write_netlist {sizes_file netlist} {
     close $f
 }
 
-# simulate the conveyor of a sizes file at tt, 27 C
+# operating point at tt_27
 proc size::typical {work name file} {
     set netlist [file join $work $name.spice]
     write_netlist $file $netlist
@@ -309,7 +306,7 @@ proc size::typical {work name file} {
     return $values
 }
 
-# Bisection on a monotonic function given as a command prefix; returns {x value steps}.
+# bisection, returns {x value steps}
 proc size::bisect {command low high goal} {
     variable steps
     set f_low [{*}$command $low]
@@ -359,7 +356,7 @@ proc size::main {argv} {
     }
     set trial [file join ${-work} trial_sizes.tcl]
 
-    # R_B: unit length for I_REF at tt, 27 C
+    # R_B unit length
     set rb_error [list apply {{work trial sizes units w target l} {
         size::write_sizes $trial $sizes [list units $units w $w l $l] 0 "trial"
         set values [size::typical $work rb $trial]
@@ -369,30 +366,31 @@ proc size::main {argv} {
     set rb [list units $rb_units w $rb_w l $rb_l]
     puts "size: R_B = $rb_units x rppd w $rb_w l $rb_l um, reference current off by [format %.2f [expr {100 * $rb_miss}]] % after $rb_steps runs"
 
-    # follower trim: PMOS finger width of MP1 and MP3 for Vx = Vy
+    # PMOS follower trim
     set start [dict get $sizes MP1 w]
     set offset_at [list apply {{work trial sizes rb w} {
         foreach name {MP1 MP3} { dict set sizes $name w $w }
         size::write_sizes $trial $sizes $rb 0 "trial"
         dict get [size::typical $work trim $trial] offset
     }} ${-work} $trial $sizes $rb]
-    lassign [bisect $offset_at [snap [expr {0.5 * $start}]] [snap [expr {2.0 * $start}]] $offset_goal] wp offset trim_steps
+    lassign [bisect $offset_at [snap [expr {0.5 * $start}]] [snap [expr {2.0 * $start}]] $offset_goal] trimmed_width offset trim_steps
     if {abs($offset) >= $offset_limit} {
         error "size: the trim left Vx - Vy = [format %.3f [expr {1e3 * $offset}]] mV, not below [expr {1e3 * $offset_limit}] mV"
     }
-    foreach name {MP1 MP3} { dict set sizes $name w $wp }
+    foreach name {MP1 MP3} { dict set sizes $name w $trimmed_width }
     puts "size: PMOS follower fingers [dict get $sizes MP1 w] um (tables gave $start um), Vx - Vy = [format %.4f [expr {1e3 * $offset}]] mV after $trim_steps runs"
 
     set comment "tt, 27 C: R_B trimmed to I_REF, PMOS followers trimmed to Vx - Vy = [format %.4f [expr {1e3 * $offset}]] mV"
     write_sizes ${-out} $sizes $rb $offset $comment
 
-    # the corners' reference currents go into the sizes file, for the start-up bench
+    # We write the sizes file twice. The corner runs netlist from the first one, and their
+    # reference currents go into the second for the start-up bench.
     set iref_corners [corners ${-work} ${-out} ${-corners} ${-oppoint}]
     write_sizes ${-out} $sizes $rb $offset $comment $iref_corners
     puts "size: wrote ${-out}"
 }
 
-# predicted operating point at every corner of the specification
+# operating point per corner
 proc size::corners {work sizes_file out oppoint} {
     variable devices
     variable vdd
@@ -403,19 +401,22 @@ proc size::corners {work sizes_file out oppoint} {
     set columns {corner idd_ua iq_ua iref_ua istartup_ua rx_ohm gm_id_mn4 gm_id_mp3 offset_mv vgs_mn7 vsg_mp7 \
         margin_mp5 margin_mn6 margin_mn4 margin_mp3 margin_mn7 margin_mn8 margin_mp7 margin_mp8 \
         margin_mn9 margin_mn10 margin_mp9 margin_mp10}
-    # the specification's corners, then the two crossings with the most reference current
+
+    # After the specification's corners we add ss and sf at 125 C with bcs resistors,
+    # which give the most reference current.
     set runs {}
-    foreach process {tt ss ff sf fs} res {typ wcs bcs typ typ} {
+    foreach process {tt ss ff sf fs} resistor {typ wcs bcs typ typ} {
         foreach temp {-40 27 125} {
-            lappend runs [list ${process}_[expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}] $process $res $temp]
+            lappend runs [list ${process}_[expr {$temp < 0 ? "m[expr {-$temp}]" : $temp}] $process $resistor $temp]
         }
     }
     lappend runs {ss_125_bcs ss bcs 125} {sf_125_bcs sf bcs 125}
+
     foreach run $runs {
-        lassign $run corner process res temp
-        set v [simulate $work $corner [op_deck $netlist $process $res $temp]]
-        if {![dict exists $v mp10_vdsat]} { error "size: the run $corner printed no operating point" }
-        dict with v {}
+        lassign $run corner process resistor temp
+        set values [simulate $work $corner [op_deck $netlist $process $resistor $temp]]
+        if {![dict exists $values mp10_vdsat]} { error "size: the run $corner printed no operating point" }
+        dict with values {}
         set rx [expr {1.0 / ($mn4_gm + $mp3_gm)}]
         set row [list $corner [expr {1e6 * $idd}] [expr {1e6 * $mn4_id}] [expr {1e6 * $mnr1_id}] [expr {1e6 * $ms1_id}] $rx \
             [expr {$mn4_gm / $mn4_id}] [expr {$mp3_gm / $mp3_id}] [expr {1e3 * $offset}] $dn [expr {$vdd - $dp}] \
@@ -426,13 +427,15 @@ proc size::corners {work sizes_file out oppoint} {
             [expr {$mp9_vds - $mp9_vdsat}] [expr {$mp10_vds - $mp10_vdsat}]]
         lappend rows [lmap value $row { expr {[string is double -strict $value] ? [format %.4g $value] : $value} }]
         foreach name $devices {
-            set n [string tolower $name]
-            set vds [set ${n}_vds]
-            set vdsat [set ${n}_vdsat]
-            lappend device_rows [list $corner $name [format %.4g [expr {1e6 * [set ${n}_id]}]] \
-                [format %.4f [set ${n}_vgs]] [format %.4f $vds] [format %.4f $vdsat] [format %.4f [expr {$vds - $vdsat}]]]
+            set lower [string tolower $name]
+            set vds [set ${lower}_vds]
+            set vdsat [set ${lower}_vdsat]
+            lappend device_rows [list $corner $name [format %.4g [expr {1e6 * [set ${lower}_id]}]] \
+                [format %.4f [set ${lower}_vgs]] [format %.4f $vds] [format %.4f $vdsat] [format %.4f [expr {$vds - $vdsat}]]]
         }
     }
+
+    # extremes over the corners
     foreach {column mode} {idd_ua max rx_ohm max iq_ua max vgs_mn7 max vsg_mp7 max} {
         lassign [pick $columns $rows $column $mode] value corner
         puts "size: [expr {$mode eq "max" ? "greatest" : "least"}] $column $value at $corner"
@@ -465,8 +468,8 @@ proc size::corners {work sizes_file out oppoint} {
     return $iref_corners
 }
 
-# Greatest (max) or least (min) value of a column over the rows, with the row's first field
-# (the corner). An equal value later in the rows does not displace the first.
+# Greatest (max) or least (min) of a column, with its corner. The first of equal values
+# is kept.
 proc size::pick {columns rows column mode} {
     set index [lsearch -exact $columns $column]
     if {$index < 0} { error "size: no column $column" }
@@ -483,7 +486,7 @@ proc size::pick {columns rows column mode} {
     return [list $best $corner]
 }
 
-# the same over several columns; returns value, corner and column
+# extreme over several columns
 proc size::pick_many {columns rows names mode} {
     set best ""
     foreach name $names {

@@ -19,11 +19,11 @@ namespace eval mirror {
     }
 }
 
-# checked parameters with the finger arrangement added, or an error that says what is wrong
+# checked parameters and arrangement
 proc mirror::params {args} {
     variable spec
-    set p [draw::params mirror $spec $args]
-    dict with p {}
+    set parameters [draw::params mirror $spec $args]
+    dict with parameters {}
 
     rules::check_size mirror l $device l $l
     rules::check_size mirror wref $device w $wref
@@ -55,27 +55,27 @@ proc mirror::params {args} {
 
     set outputs [expr {$ratio * $fingers}]
     set words {who mirror name_a "reference (A)" name_b "output (B)" even "reference fingers"}
-    dict set p arrangement [centroid::arrange $fingers $outputs $count $words]
-    return $p
+    dict set parameters arrangement [centroid::arrange $fingers $outputs $count $words]
+    return $parameters
 }
 
-# Draw the mirror with the lower-left corner of its bottom row's diffusion at (x, y).
-# Returns a dict with the bounding box (bbox), the terminal shapes (terminals: net ->
-# {layer x0 y0 x1 y1}), and per row from the bottom the gate order and the region nets.
+# The lower-left corner of the bottom row's diffusion is placed at (x, y). The result
+# holds bbox, terminals (net -> {layer x0 y0 x1 y1}), and per row from the bottom the gate
+# order and the region nets.
 proc mirror::draw {args} {
-    set p [params {*}$args]
-    dict with p {}
+    set parameters [params {*}$args]
+    dict with parameters {}
     set nmos [expr {$device eq "sg13_hv_nmos"}]
-    lassign [draw::mos_layers $device] diff dcont
+    lassign [draw::mos_layers $device] diffusion contact_layer
 
-    # gate edges and region centres, the same in every row
-    set cnt [rule Cnt.a]
+    # gate and region columns
+    set contact_size [rule Cnt.a]
     set columns [llength [dict get [lindex $arrangement 0] order]]
     set gates [expr {$columns + 2 * $dummies}]
     set strip [draw::strip $x $l $gates]
     dict with strip {}
 
-    # finger widths; every channel is centred on its row's centre line
+    # channels on one centre line
     set width(A) $wref
     set width(B) $wout
     set wide [expr {max($wref, $wout)}]
@@ -83,10 +83,11 @@ proc mirror::draw {args} {
         set inset($kind) [expr {($wide - $width($kind)) / 2.0}]
     }
 
-    # vertical stack of a row, from the bottom of its widest diffusion
+    # vertical stack of a row
     set stack [draw::gate_stack 0 $wide]
     dict with stack {}
 
+    # metal2 track heights
     set track_step [expr {$pad + [rule M2.b]}]
     set low_top [expr {$poly_y0 - [rule M2.b]}]
     set track(S)  [list [expr {$low_top - $pad}] $low_top]
@@ -96,25 +97,26 @@ proc mirror::draw {args} {
     set row_pitch [expr {[lindex $track(G) 1] - [lindex $track(DB) 0] + [rule M2.b]}]
     set row_count [llength $arrangement]
 
-    # straps left of the array, S nearest, one per net
-    set nets_out {S DA DB G}
+    # straps left of the array
+    set track_nets {S DA DB G}
     set strap_x1 [expr {[lindex $centre 0] - $pad / 2.0 - [rule M1.b]}]
-    foreach net $nets_out {
+    foreach net $track_nets {
         set strap($net) [list [expr {$strap_x1 - $pad}] $strap_x1]
         set strap_x1 [expr {$strap_x1 - $pad - [rule M1.b]}]
     }
 
-    set tx0 [expr {[lindex $centre 0] - $pad / 2.0}]
-    set tx1 [expr {[lindex $centre end] + $pad / 2.0}]
-    set gx0 [expr {[lindex $gate_x0 $dummies] + $l / 2.0 - $pad / 2.0}]
-    set gx1 [expr {[lindex $gate_x0 [expr {$gates - $dummies - 1}]] + $l / 2.0 + $pad / 2.0}]
+    # track ends
+    set track_x0 [expr {[lindex $centre 0] - $pad / 2.0}]
+    set track_x1 [expr {[lindex $centre end] + $pad / 2.0}]
+    set gate_track_x0 [expr {[lindex $gate_x0 $dummies] + $l / 2.0 - $pad / 2.0}]
+    set gate_track_x1 [expr {[lindex $gate_x0 [expr {$gates - $dummies - 1}]] + $l / 2.0 + $pad / 2.0}]
     if {$row_count > 1} {
-        foreach net $nets_out {
+        foreach net $track_nets {
             set reach($net) [lindex $strap($net) 0]
         }
     } else {
-        foreach net {S DA DB} { set reach($net) $tx0 }
-        set reach(G) $gx0
+        foreach net {S DA DB} { set reach($net) $track_x0 }
+        set reach(G) $gate_track_x0
     }
 
     set orders {}
@@ -123,17 +125,17 @@ proc mirror::draw {args} {
     for {set r 0} {$r < $row_count} {incr r} {
         set row [lindex $arrangement $r]
         set core [dict get $row order]
-        set yb [expr {$y + $r * $row_pitch}]
+        set row_y [expr {$y + $r * $row_pitch}]
         set order [concat [lrepeat $dummies D] $core [lrepeat $dummies D]]
         set nets [concat [lrepeat $dummies S] [dict get $row nets] [lrepeat $dummies S]]
         lappend orders $order
         lappend region_nets $nets
 
-        # dummies take the width of the finger next to them
+        # dummies match neighbouring fingers
         set kinds [concat [lrepeat $dummies [lindex $core 0]] $core [lrepeat $dummies [lindex $core end]]]
 
-        # Diffusion, one piece a gate. Between fingers of unequal width the wider piece
-        # reaches Act.c past its gate, which puts the step inside the contact column.
+        # Diffusion is drawn one piece per gate. Where fingers of unequal width meet, the
+        # wider piece reaches Act.c past its gate to put the step inside the contact column.
         set joins [list $x]
         for {set k 1} {$k < $gates} {incr k} {
             set left [lindex $kinds [expr {$k - 1}]]
@@ -151,83 +153,83 @@ proc mirror::draw {args} {
             set kind [lindex $kinds $i]
             set x0 [lindex $joins $i]
             set x1 [lindex $joins [expr {$i + 1}]]
-            set bottom [expr {$yb + $inset($kind)}]
-            draw::rect $diff $x0 $bottom $x1 [expr {$bottom + $width($kind)}]
-            set g0 [lindex $gate_x0 $i]
-            draw::rect poly $g0 [expr {$yb + $poly_y0}] [expr {$g0 + $l}] [expr {$yb + $poly_y1}]
+            set bottom [expr {$row_y + $inset($kind)}]
+            draw::rect $diffusion $x0 $bottom $x1 [expr {$bottom + $width($kind)}]
+            set gate_left [lindex $gate_x0 $i]
+            draw::rect poly $gate_left [expr {$row_y + $poly_y0}] [expr {$gate_left + $l}] [expr {$row_y + $poly_y1}]
         }
 
-        # source and drain contacts over the narrower side, stripes down to their tracks
+        # source and drain contacts
         for {set k 0} {$k <= $gates} {incr k} {
             set left [lindex $kinds [expr {max($k - 1, 0)}]]
             set right [lindex $kinds [expr {min($k, $gates - 1)}]]
             set inner [expr {max($inset($left), $inset($right))}]
-            set xc [lindex $centre $k]
+            set centre_x [lindex $centre $k]
             set net [lindex $nets $k]
-            draw::rect $dcont [expr {$xc - $cnt / 2.0}] [expr {$yb + $inner + [rule Cnt.c]}] \
-                [expr {$xc + $cnt / 2.0}] [expr {$yb + $wide - $inner - [rule Cnt.c]}]
-            lassign $track($net) t0 t1
-            draw::rect m1 [expr {$xc - $stripe_half}] [expr {$yb + $t0}] \
-                [expr {$xc + $stripe_half}] [expr {$yb + $stripe_y1}]
-            draw::via1 $xc [expr {$yb + ($t0 + $t1) / 2.0}]
+            draw::rect $contact_layer [expr {$centre_x - $contact_size / 2.0}] [expr {$row_y + $inner + [rule Cnt.c]}] \
+                [expr {$centre_x + $contact_size / 2.0}] [expr {$row_y + $wide - $inner - [rule Cnt.c]}]
+            lassign $track($net) track_y0 track_y1
+            draw::rect m1 [expr {$centre_x - $stripe_half}] [expr {$row_y + $track_y0}] \
+                [expr {$centre_x + $stripe_half}] [expr {$row_y + $stripe_y1}]
+            draw::via1 $centre_x [expr {$row_y + ($track_y0 + $track_y1) / 2.0}]
         }
 
-        # gate contacts, columns up to the gate track
-        lassign $track(G) g0 g1
+        # gate contacts
+        lassign $track(G) gate_track_y0 gate_track_y1
         foreach role $order x0 $gate_x0 {
-            set xc [expr {$x0 + $l / 2.0}]
-            draw::rect poly [expr {$xc - $cnt / 2.0 - [rule Cnt.d]}] [expr {$yb + $pc_y0 - [rule Cnt.d]}] \
-                [expr {$xc + $cnt / 2.0 + [rule Cnt.d]}] [expr {$yb + $poly_y1}]
-            draw::rect pc [expr {$xc - $cnt / 2.0}] [expr {$yb + $pc_y0}] \
-                [expr {$xc + $cnt / 2.0}] [expr {$yb + $pc_y1}]
+            set centre_x [expr {$x0 + $l / 2.0}]
+            draw::rect poly [expr {$centre_x - $contact_size / 2.0 - [rule Cnt.d]}] [expr {$row_y + $pc_y0 - [rule Cnt.d]}] \
+                [expr {$centre_x + $contact_size / 2.0 + [rule Cnt.d]}] [expr {$row_y + $poly_y1}]
+            draw::rect pc [expr {$centre_x - $contact_size / 2.0}] [expr {$row_y + $pc_y0}] \
+                [expr {$centre_x + $contact_size / 2.0}] [expr {$row_y + $pc_y1}]
             if {$role eq "D"} {
-                draw::rect m1 [expr {$xc - $pad / 2.0}] [expr {$yb + $pad_y0}] \
-                    [expr {$xc + $pad / 2.0}] [expr {$yb + $pad_y1}]
+                draw::rect m1 [expr {$centre_x - $pad / 2.0}] [expr {$row_y + $pad_y0}] \
+                    [expr {$centre_x + $pad / 2.0}] [expr {$row_y + $pad_y1}]
                 continue
             }
-            draw::rect m1 [expr {$xc - $pad / 2.0}] [expr {$yb + $pad_y0}] \
-                [expr {$xc + $pad / 2.0}] [expr {$yb + $g1}]
-            draw::via1 $xc [expr {$yb + ($g0 + $g1) / 2.0}]
+            draw::rect m1 [expr {$centre_x - $pad / 2.0}] [expr {$row_y + $pad_y0}] \
+                [expr {$centre_x + $pad / 2.0}] [expr {$row_y + $gate_track_y1}]
+            draw::via1 $centre_x [expr {$row_y + ($gate_track_y0 + $gate_track_y1) / 2.0}]
         }
 
-        # dummy gates tied to the outer source stripes by a bar at pad height
+        # dummy gates tied to source
         set left_x0 [expr {[lindex $centre 0] - $stripe_half}]
         set left_x1 [expr {[lindex $gate_x0 [expr {$dummies - 1}]] + $l / 2.0 + $pad / 2.0}]
         set right_x0 [expr {[lindex $gate_x0 [expr {$gates - $dummies}]] + $l / 2.0 - $pad / 2.0}]
         set right_x1 [expr {[lindex $centre end] + $stripe_half}]
-        draw::rect m1 $left_x0 [expr {$yb + $pad_y0}] $left_x1 [expr {$yb + $pad_y1}]
-        draw::rect m1 $right_x0 [expr {$yb + $pad_y0}] $right_x1 [expr {$yb + $pad_y1}]
+        draw::rect m1 $left_x0 [expr {$row_y + $pad_y0}] $left_x1 [expr {$row_y + $pad_y1}]
+        draw::rect m1 $right_x0 [expr {$row_y + $pad_y0}] $right_x1 [expr {$row_y + $pad_y1}]
         for {set k 0} {$k < $dummies} {incr k} {
             foreach index [list $k [expr {$gates - $k}]] {
-                set xc [lindex $centre $index]
-                draw::rect m1 [expr {$xc - $stripe_half}] [expr {$yb + $stripe_y0}] \
-                    [expr {$xc + $stripe_half}] [expr {$yb + $pad_y1}]
+                set centre_x [lindex $centre $index]
+                draw::rect m1 [expr {$centre_x - $stripe_half}] [expr {$row_y + $stripe_y0}] \
+                    [expr {$centre_x + $stripe_half}] [expr {$row_y + $pad_y1}]
             }
         }
 
-        # Metal2 tracks, reaching the straps in a 2d pattern
-        foreach net $nets_out {
-            lassign $track($net) t0 t1
-            set end_x [expr {$net eq "G" ? $gx1 : $tx1}]
-            set shape [list m2 $reach($net) [expr {$yb + $t0}] $end_x [expr {$yb + $t1}]]
+        # metal2 tracks and strap vias
+        foreach net $track_nets {
+            lassign $track($net) track_y0 track_y1
+            set end_x [expr {$net eq "G" ? $gate_track_x1 : $track_x1}]
+            set shape [list m2 $reach($net) [expr {$row_y + $track_y0}] $end_x [expr {$row_y + $track_y1}]]
             draw::rect {*}$shape
             if {$r == 0} {
                 dict set terminals $net $shape
             }
             if {$row_count > 1} {
-                lassign $strap($net) s0 s1
-                draw::via1 [expr {($s0 + $s1) / 2.0}] [expr {$yb + ($t0 + $t1) / 2.0}]
+                lassign $strap($net) strap_left strap_right
+                draw::via1 [expr {($strap_left + $strap_right) / 2.0}] [expr {$row_y + ($track_y0 + $track_y1) / 2.0}]
             }
         }
     }
 
-    # straps from the bottom row's track to the top row's
+    # vertical straps
     set top [expr {$y + ($row_count - 1) * $row_pitch}]
     if {$row_count > 1} {
-        foreach net $nets_out {
-            lassign $strap($net) s0 s1
-            lassign $track($net) t0 t1
-            draw::rect m1 $s0 [expr {$y + $t0}] $s1 [expr {$top + $t1}]
+        foreach net $track_nets {
+            lassign $strap($net) strap_left strap_right
+            lassign $track($net) track_y0 track_y1
+            draw::rect m1 $strap_left [expr {$y + $track_y0}] $strap_right [expr {$top + $track_y1}]
         }
     }
 
@@ -235,7 +237,7 @@ proc mirror::draw {args} {
     set bbox [list $left_edge [expr {$y + [lindex $track(DB) 0]}] \
         [expr {$x + $length}] [expr {$top + [lindex $track(G) 1]}]]
 
-    # pmos: n+ tap ring inside its own n-well, around every row
+    # PMOS n-well and tap ring
     if {!$nmos} {
         set well [draw::pmos_well {*}$bbox]
         dict set terminals B [dict get $well terminal]
