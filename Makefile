@@ -58,14 +58,14 @@ netlist:
 	tclsh xschem/regression/netlist.tcl build/netlist/regression
 	tclsh xschem/netlist.tcl -subckt xschem/ccii.sch build/netlist/ccii/ccii.spice
 	for bench in $(CCII_BENCHES); do \
-	  tclsh xschem/netlist.tcl xschem/tb/ccii/$$bench.sch build/netlist/tb/ccii/$$bench.spice || exit 1; \
+	  tclsh xschem/netlist.tcl -deck xschem/tb/ccii/$$bench.sch build/netlist/tb/ccii/$$bench.spice || exit 1; \
 	done
 
 # the committed netlists, written again after a change to a schematic
 decks:
 	tclsh xschem/netlist.tcl -subckt xschem/ccii.sch xschem/ccii.spice
 	for bench in $(CCII_BENCHES); do \
-	  tclsh xschem/netlist.tcl xschem/tb/ccii/$$bench.sch xschem/tb/ccii/$$bench.spice || exit 1; \
+	  tclsh xschem/netlist.tcl -deck xschem/tb/ccii/$$bench.sch xschem/tb/ccii/$$bench.spice || exit 1; \
 	done
 
 check-structure: layout netlist

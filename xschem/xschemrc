@@ -28,3 +28,35 @@ proc ccii_ng {name} { return [dict get [acamp_sizes] sizes $name nf] }
 
 # one rppd unit of R_B
 proc ccii_rb {key} { return [dict get [acamp_sizes] rb $key]u }
+
+# netlists and simulator output of the Netlist and Simulate buttons
+set netlist_dir [file normalize [file join $acamp_dir .. build simulations]]
+file mkdir $netlist_dir
+
+# Simulate starts ngspice in netlist_dir, which therefore gets the kit's .spiceinit. The copy
+# goes through a temporary name, so that a run from another xschem never reads half a file.
+proc acamp_spiceinit {} {
+    global env netlist_dir
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    set copy [file join $netlist_dir .spiceinit]
+    set f [open $kit]
+    set text [read $f]
+    close $f
+    if {[file exists $copy]} {
+        set f [open $copy]
+        set old [read $f]
+        close $f
+        if {$old eq $text} return
+    }
+    set temporary $copy.[pid]
+    set f [open $temporary w]
+    puts -nonewline $f $text
+    close $f
+    file rename -force $temporary $copy
+}
+acamp_spiceinit
+
+# true while netlist.tcl -deck writes a sign-off deck, which leaves each bench's corner block out
+proc acamp_writing_deck {} {
+    return [expr {[info exists ::acamp_deck] && $::acamp_deck ? "true" : "false"}]
+}

@@ -51,6 +51,13 @@ C {lab_pin.sym} 1120 130 0 1 {name=l_rz2_m lab=MID}
 C {vsource.sym} 1240 100 0 0 {name=VMID value="\{vdd/2\}"}
 C {lab_pin.sym} 1240 70 0 1 {name=l_vmid lab=MID}
 C {gnd.sym} 1240 130 0 0 {name=l_vmid_0 lab=GND}
+T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck)} 800 250 0 0 0.2 0.2 {}
+C {code_shown.sym} 800 320 0 0 {name=corner only_toplevel=true spice_ignore="tcleval([acamp_writing_deck])" value="
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.temp 27
+.param vdd=3.3
+"}
 C {code_shown.sym} -200 320 0 0 {name=control only_toplevel=true value="
 .options reltol=1e-6 vntol=1e-9
 .control

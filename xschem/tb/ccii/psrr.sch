@@ -53,6 +53,13 @@ T {VSS2 moves the second conveyor's VSS} 620 440 0 0 0.2 0.2 {}
 C {vsource.sym} 640 500 0 0 {name=VSS2 value="dc 0 ac 1"}
 C {lab_pin.sym} 640 470 0 1 {name=l_vss2 lab=VSS2}
 C {gnd.sym} 640 530 0 0 {name=l_vss2_0 lab=GND}
+T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck)} 600 930 0 0 0.2 0.2 {}
+C {code_shown.sym} 600 1000 0 0 {name=corner only_toplevel=true spice_ignore="tcleval([acamp_writing_deck])" value="
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.temp 27
+.param vdd=3.3
+"}
 C {code_shown.sym} -200 1000 0 0 {name=control only_toplevel=true value="
 .options reltol=1e-6 vntol=1e-9
 .control

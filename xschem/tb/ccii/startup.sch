@@ -92,6 +92,13 @@ C {gnd.sym} 660 520 0 0 {name=l83 lab=0}
 C {ammeter.sym} 850 500 0 0 {name=VRET savecurrent=false}
 C {lab_pin.sym} 850 470 0 1 {name=l85 lab=ret}
 C {lab_pin.sym} 850 530 0 1 {name=l86 lab=rc}
+T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck)} 1000 490 0 0 0.2 0.2 {}
+C {code_shown.sym} 1000 560 0 0 {name=corner only_toplevel=true spice_ignore="tcleval([acamp_writing_deck])" value="
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.temp 27
+.param vdd=3.3
+"}
 C {code_shown.sym} 1000 300 0 0 {name=CONTROL only_toplevel=false value=".control
 set num_threads=1
 save @n.xdut1.xref.xmnr1.nsg13_hv_nmos[ids] @n.xdut2.xref.xmnr1.nsg13_hv_nmos[ids] @n.xdut3.xref.xmnr1.nsg13_hv_nmos[ids] i(VRET)
