@@ -28,7 +28,7 @@ CCII_BENCHES := vxvy rx izix supply startup vyrange ixrange zrange noise psrr nu
 TOOLS := tclsh:tcl make:make patch:patch rsync:rsync git:git magic:magic netgen:netgen-lvs \
          klayout:klayout ngspice:ngspice xschem: signoff:
 
-.PHONY: all deps layout netlist decks check-structure signoff cross-checks unit test clean gmid size size-check pictures
+.PHONY: all deps layout netlist decks check-structure signoff cross-checks unit test clean gmid size size-check pictures results
 
 all: deps layout netlist check-structure signoff
 
@@ -40,11 +40,13 @@ deps:
 	  if [ -z "$$package" ]; then echo "deps: $$tool is not installed and no package provides it"; exit 1; fi; \
 	  missing="$$missing $$package"; \
 	done; \
+	echo 'package require csv' | tclsh >/dev/null 2>&1 || missing="$$missing tcllib"; \
 	if [ -n "$$missing" ]; then \
 	  echo "deps: installing$$missing"; \
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $$missing || exit 1; \
 	fi; \
 	echo 'package require tcltest' | tclsh || { echo "deps: tclsh has no tcltest"; exit 1; }; \
+	echo 'package require csv' | tclsh || { echo "deps: tclsh has no tcllib (package csv)"; exit 1; }; \
 	test -f $(MAGICRC) || { echo "deps: no $(PDK) kit under $(PDK_ROOT)"; exit 1; }
 	@$(PYTHON_EXE) -c 'import klayout.db' 2>/dev/null || $(PYTHON_EXE) -m pip install -q klayout || \
 	  { echo "deps: $(PYTHON_EXE) has no klayout module"; exit 1; }
@@ -83,6 +85,10 @@ test: unit check-structure signoff cross-checks
 cross-checks:
 	tclsh analysis/rx_slope.tcl
 	tclsh analysis/nullor.tcl
+
+# the conveyor's results table in README.md, from the figures of the last sign-off run
+results:
+	tclsh analysis/results.tcl -values build/signoff/acamp/spec/values.csv
 
 # gm/ID tables at every corner and temperature; tt at 27 C is committed, the rest stays in build/
 gmid:

@@ -1,12 +1,39 @@
 # ACAMP
 
-ACAMP is a positive second-generation current conveyor (CCII+) for the input stage of ECG and EEG front ends, on the IHP SG13G2 open PDK with thick-oxide devices at 3.3 V. A class-AB voltage follower copies Y onto X, and two low-voltage cascode mirrors convey the X current to Z. Two conveyors and an rppd gain network make a current-mode instrumentation amplifier. Every block is drawn from a small library of matched layout primitives written as Magic Tcl generators, which later blocks can reuse.
+ACAMP is a positive second-generation current conveyor (CCII+) for the input stage of ECG and EEG front ends, on the IHP SG13G2 open PDK with thick-oxide devices at 3.3 V. A class-AB voltage follower copies Y onto X, and two low-voltage cascode mirrors convey the X current to Z. Two conveyors and an rppd gain network will make a current-mode instrumentation amplifier, and every block is drawn from a small library of matched layout primitives written as Magic Tcl generators.
 
-The conveyor is trimmed for low offset at the typical corner, where Vx - Vy is 0.015 mV on the schematic. Away from tt and 27 C the systematic offset follows the NMOS and PMOS thresholds apart and reaches 96.6 mV at sf_125, so the stretch row for the offset at every corner is open. Its random offset is 1.54 mV (sigma, 30 samples at tt_27).
+## Results
 
-What is built and what is still open is listed, a row each with its reason and figure, in signoff/pending, which CI prints on every run.
+The table gives the worst figure of each conveyor row of the specification over its corners. A binding row must be met for `SIGNOFF PASS`. A stretch row (stretch = true) is measured and printed, and listed in signoff/pending when missed, but it gates nothing. Every row is judged on the schematic only, because the conveyor has no layout yet.
 
-## Set-up and use
+<!-- begin results table, written by analysis/results.tcl -->
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| `vx_vy_gain` | at least 0.98 V/V | 0.98711 V/V | fs_m40 | met (binding, schematic only) |
+| `iz_ix_gain` | 0.99 to 1.01 A/A | 1.0001 A/A | fs_m40 | met (binding, schematic only) |
+| `rx` | at most 3000 Ohm | 1757 Ohm | ss_125 | met (binding, schematic only) |
+| `offset_sigma` | at most 2 mV | 1.543 mV | tt_27, sigma of 30 samples | met (binding, schematic only) |
+| `iz_ix_sigma` | at most 0.005 | 0.0012541 | tt_27, sigma/mean of 30 samples | met (binding, schematic only) |
+| `supply_current` | at most 150 uA | 109.8 uA | ff_125 | met (binding, schematic only) |
+| `offset_typical` | at most 2 mV | 14.71 uV | tt_27 | met (binding, schematic only) |
+| `startup` | at least 1 | 1 | tt_27 | met (binding, schematic only) |
+| `offset_corners` | at most 2 mV | 96.64 mV | sf_125 | missed (stretch, schematic only) |
+| `bw_voltage` | at least 5 MHz | 57.47 MHz | ss_125 | met (stretch, schematic only) |
+| `bw_current` | at least 5 MHz | 9.294 MHz | ss_125 | met (stretch, schematic only) |
+| `area` | at most 40000 um2 |  |  | not measured (stretch) |
+| `noise_band_ecg` | at most 3.2 uV | 18.11 uV | ff_125 | missed (stretch, schematic only) |
+| `psrr_50` | at least 60 dB | 42.41 dB | ss_m40 | missed (stretch, schematic only) |
+
+Figures of `env HOME= bash .ci/run` at commit 717ebd0 (table written by analysis/results.tcl).
+
+<!-- end results table -->
+
+We trim the conveyor for low offset at the typical corner, where the vxvy bench prints Vx - Vy = -14.71 uV (offset_typical holds its magnitude). Away from tt and 27 C the systematic offset follows the NMOS and PMOS thresholds apart, and |Vx - Vy| (offset_corners) is above its stretch limit at 13 of the 15 corners. The random offset is offset_sigma, the sigma of Vx - Vy over 30 Monte Carlo samples at tt_27.
+
+Everything that is built and everything still open is listed in signoff/pending, a row each with its reason and figure. CI prints that list on every run.
+
+## Set-up
 
 On a fresh machine, from a clone:
 
@@ -15,19 +42,38 @@ make          # installs what is missing, builds every netlist and layout, runs 
 make test     # the same, plus the unit tests and the cross-checks of Rx and of the nullor equivalent
 ```
 
-Both work with HOME unset, empty or not writable, in which case make gives the tools build/home as HOME, and without PWD. `make JOBS=2` caps the parallel runs of sign-off and of the gm/ID sweep on a shared machine. JOBS defaults to the number of cores.
+`env HOME= bash .ci/run` (make test) on a clean clone of commit 717ebd0 took 3 min 40 s with JOBS = 8 (nproc). JOBS sets the parallel runs of sign-off and of the gm/ID sweep and defaults to the number of cores. On a shared machine `make JOBS=2` caps them. Both commands also run in a bare environment. Where HOME is unset, empty or not writable, make points it at build/home for the tools, and make sets PWD itself.
 
-The project needs the `signoff` command, the project's sign-off tool, together with Magic, Netgen, KLayout (with its Python module, taken from `$PYTHON_EXE` or else `python3`), ngspice, xschem (3.4 or later) and the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk). `make` installs the Debian packages that are missing (Tcl, patch, rsync, git) and stops with a message where a tool is missing that no package provides. A run is signed off only where the last line of `signoff run` is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is on the open-items list, which is the state while blocks are still being built.
+The machine needs the following. `make` installs what it can and stops with a message where a tool is missing that no package provides.
 
-The figures of a sign-off run are in build/signoff/acamp/spec: table.md gives each row's worst, least and greatest figure and where it falls, and values.csv gives every figure at every corner. One bench at one corner runs without the rest, for example
+| Needed | Where it comes from |
+|---|---|
+| `signoff`, the project's sign-off tool | must be on the PATH before `make` |
+| xschem 3.4 or later | must be installed before `make` |
+| the ihp-sg13g2 kit | must be under `$PDK_ROOT` (default /opt/pdk) |
+| Tcl with its standard library, patch, rsync, git | Debian packages tcl, tcllib, patch, rsync and git, installed by `make` where missing |
+| ngspice, Magic, Netgen, KLayout | Debian packages ngspice, magic, netgen-lvs and klayout, installed by `make` where missing |
+| KLayout's Python module, in `$PYTHON_EXE` or else python3 | installed by `make` with pip where missing |
+
+Installing the Debian packages needs root, because make calls apt-get. Without root, have an administrator install the listed packages and the KLayout module first, and make then installs nothing.
+
+A run is signed off only where the last line of `signoff run` is `SIGNOFF PASS`. With `SIGNOFF OPEN` everything that failed stands on the open-items list signoff/pending, and `signoff run` exits 0, as does make. This is the normal state while blocks are still being built. `SIGNOFF FAIL` exits 1, and `SIGNOFF ERROR` (a configuration that cannot be read) exits 2.
+
+## Working on the conveyor
+
+The figures of a sign-off run are in build/signoff/acamp/spec. There, table.md gives each row's worst, least and greatest figure and where it falls, and values.csv gives every figure at every corner. `make results` writes the table above again from values.csv. It names HEAD as the commit, with -dirty for changes to tracked files other than README.md, and `make test` as the command. For another run, give them with `tclsh analysis/results.tcl -commit ID -command TEXT`.
+
+One bench at one corner runs without the rest, for example
 
 ```
 signoff sim signoff/acamp.toml vxvy --corner tt_27
 ```
 
-which prints its figures and the rows they bear on, and writes the same two files under build/signoff/acamp.sim.vxvy/spec. It runs the committed netlists, xschem/ccii.spice and the decks in xschem/tb/ccii, so after a change to a schematic `make decks` writes them again first. `--samples 0` leaves the Monte Carlo out, and `--at vdd=3.0` moves the supply.
+which prints its figures and the rows they bear on, and writes the same two files under build/signoff/acamp.sim.vxvy/spec. It runs the committed netlists (xschem/ccii.spice and the decks in xschem/tb/ccii), so after a change to a schematic run `make decks` first. `--samples 0` leaves the Monte Carlo out, and `--at vdd=3.0` moves the supply.
 
-A device is resized in sizing/size.tcl, never in the sizes file: change the budget or the choices at its top and run `make size`, which writes the sizes file, both corner tables and the conveyor's netlist. `make size-check` sizes again into build/size_check, and sign-off holds the committed files to that run, so a hand edit of the sizes file fails sign-off. doc/sizing.md, Resizing a device, gives an example.
+A bench can also be run from xschem's window. Every conveyor testbench in xschem/tb/ccii carries a corner block (tt, 27 C, 3.3 V through the kit's cornerMOShv and cornerRES libraries) that xschem writes into the netlist when the bench is netlisted from its window. Open it with `cd xschem && xschem tb/ccii/vxvy.sch`, and Netlist and then Simulate run the bench at tt_27. Netlists and results land in build/simulations, where the kit's .spiceinit is copied. For another corner, edit the text of the block. The decks that sign-off runs are netlisted by `make decks` with a switch that leaves the block out, so sign-off chooses the corner.
+
+A device is resized in sizing/size.tcl, never in the sizes file. Change the budget or the choices at its top and run `make size`, which writes the sizes file, both corner tables and the conveyor's netlist. `make size-check` sizes again into build/size_check, and sign-off holds the committed files to that run, so any change to the sizes file that size.tcl would not make fails sign-off. Sizing of the conveyor, section Resizing a device, gives an example.
 
 | Target | Does |
 |---|---|
@@ -35,17 +81,18 @@ A device is resized in sizing/size.tcl, never in the sizes file: change the budg
 | `make netlist` | types out the regression schematics into build/netlist/regression, and netlists the conveyor and its testbenches with xschem into build/netlist/ccii and build/netlist/tb/ccii |
 | `make gmid` | gm/ID tables of sg13_hv_nmos and sg13_hv_pmos at every corner and temperature into build/gmid |
 | `make size` | sizes the conveyor from the committed tables and writes the sizes file, its corner table and the conveyor's netlist |
-| `make decks` | writes the committed netlists again from the schematics: xschem/ccii.spice and the decks in xschem/tb/ccii |
-| `make size-check` | the same into build/size_check, which sign-off holds to the committed files |
+| `make decks` | writes the committed netlists again from the schematics (xschem/ccii.spice and the decks in xschem/tb/ccii) |
+| `make size-check` | sizes again into build/size_check, which sign-off holds to the committed files |
 | `make pictures` | exports the conveyor's schematics to doc/ccii.svg and doc/ccii_ref.svg |
-| `make check-structure` | both, then the structure check (centroids, end dummies, rings) on every regression cell |
+| `make check-structure` | builds the layouts and the netlists (`make layout` and `make netlist`), then runs the structure check (centroids, end dummies, rings) on every regression cell |
 | `make signoff` | layout, netlists, tables and size check, then `signoff run signoff/acamp.toml -j $(JOBS)` |
 | `make unit` | the tcltest suites under tests/ |
 | `make cross-checks` | Rx from the DC slope against the AC bench, and the nodal solution of the nullor equivalent against the nullor and izix benches, on the figures of the last sign-off run |
 | `make test` | unit tests, the structure check, sign-off and the cross-checks |
+| `make results` | writes the results table of this README from the figures of the last sign-off run |
 | `make clean` | removes build/ |
 
-## Layout
+## Folders
 
 | Folder | Holds |
 |---|---|
@@ -56,11 +103,11 @@ A device is resized in sizing/size.tcl, never in the sizes file: change the budg
 | sizing | gm/ID sweep (gmid.tcl), table reader (tables.tcl), sizing script (size.tcl), sizes file reader (sizes.tcl), the committed tt, 27 C tables and the generated sizes file, corner table and operating-point table |
 | xschem | the conveyor's schematics and symbols (ccii, ccii_ref), its committed netlist ccii.spice, the project's xschemrc and the batch netlist driver netlist.tcl |
 | xschem/tb/ccii | the conveyor's testbenches (vxvy, rx, izix, supply, startup, vyrange, ixrange, zrange, noise, psrr, nullor) and the decks netlisted from them |
-| analysis | the cross-checks (rx_slope.tcl, nullor.tcl) with their reader of sign-off's figures (values.tcl), the noise budget of the conveyor (noise_budget.tcl) and the ngspice runner that it and the sizing script share (spice.tcl) |
+| analysis | the cross-checks (rx_slope.tcl, nullor.tcl) with their reader of sign-off's figures (values.tcl), the results table (results.tcl), the noise budget of the conveyor (noise_budget.tcl) and the ngspice runner that it and the sizing script share (spice.tcl) |
 | xschem/regression | schematic netlists of the regression set and the script that types them out |
 | xschem/tb | testbench decks of the primitives, which sign-off runs on the extracted cells |
 | signoff | sign-off configuration, the locked limits and the open items |
 | doc | design notes and the design review |
 | tests | tcltest suites, inputs in tests/cases, planted faults in tests/faults |
 
-The primitives are described in doc/primitives.md, the structure check in doc/checks.md, the sizing in doc/sizing.md and the conveyor in doc/ccii.md.
+The design notes in doc describe the primitives (Layout primitives), the structure check (Structure check), the sizing (Sizing of the conveyor) and the conveyor (The CCII+ conveyor).

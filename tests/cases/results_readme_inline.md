@@ -1,0 +1,4 @@
+# Test
+
+See <!-- begin results table, written by analysis/results.tcl --> for the table.
+<!-- end results table -->

@@ -1,0 +1,4 @@
+# Test
+
+<!-- begin results table, written by analysis/results.tcl -->
+old table without an end

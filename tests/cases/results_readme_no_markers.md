@@ -1,0 +1,7 @@
+# Test
+
+The design in a sentence.
+
+## Set-up
+
+No markers here.

@@ -1,0 +1,5 @@
+# Test
+
+<!-- end results table -->
+old table
+<!-- begin results table, written by analysis/results.tcl -->
