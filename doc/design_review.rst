@@ -22,9 +22,9 @@ until it exists.
      - major
      - Tables with VDS and finger-width axes; the sizing script trims the PMOS followers by
        simulation to below 0.3 mV
-     - tests/sizing.test, sizing-trimmed-offset (the trimmed core at -0.015 mV in a fresh
-       run, done); the fault follower_l_doubled, caught by spec:offset_typical on the
-       schematic at 27.3 mV (done); spec:offset_typical after extraction (not built yet)
+     - tests/sizing.test, sizing-trimmed-offset (the trimmed core at Vx - Vy = -0.0147 mV
+       in a fresh run, done); the fault follower_l_doubled, caught by spec:offset_typical on
+       the schematic at 27.3 mV (done); spec:offset_typical after extraction (not built yet)
    * - DR2
      - The Z-mirror cut by 5 % could not be drawn, since the mirror generator took one W
      - major
@@ -41,7 +41,8 @@ until it exists.
        loop-break sweep that must find one equilibrium
      - spec:startup at every corner on the schematic and the fault startup_removed, caught
        with two equilibria (signoff run, done); the design current of each corner comes from
-       the sizing run and the loop is broken at the drain of MPR1 (The conveyor, Start-up)
+       the sizing run and the loop is broken at the drain of MPR1 (The CCII+ conveyor,
+       Reference and start-up)
    * - DR4
      - A range edge outside the vxvy sweep voids the whole run, with the gain and offset
        rows
@@ -191,3 +192,65 @@ signoff/pending as an own:review row until its covering test exists.
        vyrange judges the incremental gain
      - the zrange bench (edges 0.659 V and 2.464 V at tt_27, set by Rz) and the vyrange
        bench on the incremental gain, at every corner on the schematic (done)
+
+Fourth review
+-------------
+
+After the conveyor's benches were measured, the architecture gained the class-AB range
+bounds, supply into Z, the datasheet on both netlists, the step bench, the behavioural model
+and the amplifier's benches and hand checks. A fourth reading set these against the
+architecture and the measured figures and found five faults, each checked against the tt,
+27 C figures. The architecture was fixed for each, and no row was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - The amplifier's hand gain 2 R2/(R1 + Rx1 + Rx2) times RL/(R2 + RL) leaves out the
+       Vx/Vy gain (0.9875) and Rz, so it reads 1.5 % high against a 0.5 % window. Adding two
+       conveyors' noise linearly expects 29.3 uVrms where the amplifier gives 20.7 uVrms
+     - major
+     - Gain a beta 2 (R2 // Rz // RL)/(R1 + Rx1 + Rx2) with every figure from one run; noise
+       added as a root sum of squares
+     - the amplifier's gain check and noise comparison (not built yet)
+   * - R4.2
+     - Class-AB bounds of -100 uA and +100 uA leave too little room for the revision's drain
+       cascodes and mirror degeneration, so a correct revision would fail them
+     - major
+     - Bounds of -50 uA and +50 uA, several times the quiescent current; the MN10-doubled
+       fault must still fail them, and MPC doubled is caught by the 0.1 V margin floor
+     - ix_low and ix_high at every corner (measured without a bound, done); the bounds, the
+       MN10 fault and the margin check with the MPC and MPB faults (not built yet)
+   * - R4.3
+     - Corner and supply came from three places (a bench's interactive block, sign-off's
+       corner, the datasheet's variables). A block that leaked into the sign-off decks would
+       run every corner at tt and 3.3 V, and a comparison made only at tt_27 cannot see it
+     - major
+     - One netlisting switch leaves the interactive block out of sign-off's decks and the
+       datasheet's netlists; a test wants one corner, temperature and supply in each deck;
+       the comparisons also run at the greatest-current corner and at 3.0 V
+     - tests/decks.test: no model library, temperature or supply in any committed deck,
+       exactly one of each in every interactive netlist, and every bench run from xschem's
+       netlist against sign-off at tt_27 (done); the datasheet comparison at three points
+       (not built yet)
+   * - R4.4
+     - A soft limit in the behavioural model leaves the 1 % window at a tenth of its limit,
+       and noise only at Y misses the Z mirrors' share of vn_half
+     - major
+     - Limits flat inside the measured edges with a short knee; a current-noise source at Z
+       fitted to vn_half
+     - the model comparison, with vn_half among its rows (not built yet)
+   * - R4.5
+     - A 100 mV step on Y exceeds the input followers' linear range and slews, so its edge
+       cannot be held to 0.35 over the bandwidth, and bw was measured without the step's
+       10 kOhm load
+     - major
+     - Small steps of 10 mV on Y and 0.1 I_Q into X, bw measured under the same load; large
+       steps reported as slew figures
+     - the step bench and its rise-time comparison (not built yet)

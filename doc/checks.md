@@ -27,15 +27,15 @@ The script prints one line per cell and a reason line for each failure, then `st
 
 ## Results on the regression set
 
-All 17 regression cells pass (`make check-structure`, in the CI run of this commit). Every matched set has its centroids on exactly one point (worst distance 0.0000 um), every matched row ends in dummies, and the rings found are one p+ ring a cell, the n-well ring of each PMOS cell and both rings of iso_n.
+All 17 regression cells pass in the sign-off run of commit 717ebd0 (`make test`, which runs `make check-structure`). Every matched set has its centroids on exactly one point (worst distance 0.0000 um), every matched row ends in dummies, and the rings found are one p+ ring a cell, the n-well ring of each PMOS cell and both rings of iso_n.
 
 Two planted faults show that the check sees what sign-off cannot. Drawing the regression mirrors without their p+ ring (ring_deleted) fails the four NMOS mirrors with "no closed p+ ring around the NMOS fingers". Leaving the right-hand dummy out of every row of a unit array (dummy_deleted) fails ar_n_cc and ar_r_cc with "no end dummy right of the matched fingers". Both are run by `signoff run` as faults whose command is `make check-structure`.
 
 ## Second method for the centroid
 
-We compare the script's centroids with a hand calculation on mr_n_1to3_2d, the two-row 1:3 mirror. Its fingers are 1 um wide and 1 um long, all of one area, at x centres 0.84, 2.22, 3.60, 4.98, 6.36 and 7.74 um along both rows, the rows centred at y = 0.5 um and 4.13 um. The order is D A B B B D in the lower row and D B B B A D in the upper.
+We compare the script's centroids with a calculation from the finger centres on mr_n_1to3_2d, the two-row 1:3 mirror. The script prints only the worst distance, so its centroids here come from running its own steps (read_schematic, Extraction, find_elements, assign, matched_sets and centroid) on the cell that `make layout` draws at commit 717ebd0. Its fingers are 1 um wide and 1 um long, all of one area, at x centres 0.84, 2.22, 3.60, 4.98, 6.36 and 7.74 um along both rows, the rows centred at y = 0.5 um and 4.13 um. The order is D A B B B D in the lower row and D B B B A D in the upper.
 
-| Group | Fingers (x, y) in um | Centroid by hand | Centroid from the script |
+| Group | Fingers (x, y) in um | Centroid from the finger centres | Centroid from the script |
 |---|---|---|---|
 | A (reference) | (2.22, 0.5), (6.36, 4.13) | (4.290, 2.315) | (4.290, 2.315) |
 | B (output) | (3.60, 0.5), (4.98, 0.5), (6.36, 0.5), (2.22, 4.13), (3.60, 4.13), (4.98, 4.13) | (25.74 / 6, 2.315) = (4.290, 2.315) | (4.290, 2.315) |
@@ -44,7 +44,7 @@ The two agree to the nanometre.
 
 The tests do the same on a layout that must fail. In the test case pair_shift_b_5nm, a row D A B B A D of 0.5 um by 1 um gates at a 1.1 um pitch, the two B fingers are drawn 5 nm to the right. Every gate has the same area, so each centroid is the mean of its finger centres.
 
-| Group | Finger centres x in um | Centroid x by hand | Script |
+| Group | Finger centres x in um | Centroid x from the finger centres | Script |
 |---|---|---|---|
 | A | 1.950, 5.250 | 3.600 | |
 | B | 3.055, 4.155 | 3.605 | |
@@ -54,7 +54,7 @@ With a 3 nm shift the difference is 0.003 um and the case fails, with 2 nm it is
 
 ## LU.b and wide-metal spacing
 
-The kit's rules LU.b (N+ Activ in the p-well within 20 um of a p+ tie) and the wide-metal spacings (M1.e to M5.e and the TopMetal2 rule) are part of the kit's KLayout deck, which sign-off's drc runs on every cell, and they are judged there only. We do not measure them again with scripts of our own, because our working rules leave every check that sign-off makes to sign-off. This departs from the design document (Primitives), which asks for a second opinion from our own scripts.
+The kit's rules LU.b (N+ Activ in the p-well within 20 um of a p+ tie) and the wide-metal spacings (M1.e to M5.e and the TopMetal2 rule) are part of the kit's KLayout deck, which sign-off's drc runs on every cell, and they are judged there only. We do not measure them again with scripts of our own, because every check that sign-off makes is left to sign-off (ACAMP architecture, Primitives).
 
 ## Tests
 

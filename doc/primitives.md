@@ -105,7 +105,7 @@ An rppd unit is a vertical poly body, w wide and l long, between two contacted p
 
 R = 260 ohm x l / (w + 0.012 um) + 2 x 35 ohm um / w
 
-from the kit's sheet resistance, its width offset and its head resistance. The regression unit (w 0.5 um, l 3.665 um) gives 1861 + 140 = 2001 ohm, and an ngspice operating point of one unit with the kit's typical resistor library gives 2001.3 ohm (four in series 8004.6 ohm). Magic writes no EXTBlock (111/0) around rppd, and without it neither the kit's deck nor Magic's GDS reader finds a resistor. An rppd array therefore asks draw::cell to run layout/lib/extblock.py in KLayout once the GDS is written, which adds EXTBlock over every resistor body and its heads, grown by Rppd.d.
+from the kit's sheet resistance, its width offset and its head resistance. The regression unit (w 0.5 um, l 3.665 um) gives 1861 + 140 = 2001 ohm. An ngspice operating point at 27 C with the kit's res_typ library and 1 V across one such rppd unit (b=0), and across four in series, gives 2001.3 ohm and 8004.6 ohm. Magic writes no EXTBlock (111/0) around rppd, and without it neither the kit's deck nor Magic's GDS reader finds a resistor. An rppd array therefore asks draw::cell to run layout/lib/extblock.py in KLayout once the GDS is written, which adds EXTBlock over every resistor body and its heads, grown by Rppd.d.
 
 Every unit leaves on Metal1 into the routing channel above or below its row, where every net has one Metal2 track. Tracks are packed left edge first (layout/lib/route.tcl), so short nets share a track. Terminal nets, and every net that reaches more than one channel, get a vertical Metal1 strap beside the array: gates, sources and P ends on the left, drains and N ends on the right, and the body on both sides, outermost. Straps keep the wide-metal space M1.e (0.22 um), because the body straps are joined to a ring by wide Metal1. The straps are the terminals.
 
@@ -176,7 +176,7 @@ We characterise the matching of the pair and mirror cells on their extracted lay
 | mirror_ratio_n_0p95 | mr_n_0p95 | as mirror_ratio_n | as mirror_ratio_n |
 | mirror_ratio_p_0p95 | mr_p_0p95 | as mirror_ratio_p | as mirror_ratio_p |
 
-The output current is taken in the sense of the reference, so a working 1:1 mirror prints +1. gm_id is that of side A or the reference, from a 2 % step of its current. The mirror currents put the devices (W = 4 um, L = 1 um a device) at the density of the conveyor's mirrors: gm/ID = 7.3 for the nmos and 5.4 for the pmos at tt_27 (10 uA would put the pmos at 4.8). The pairs run at 10 uA a side in moderate inversion (gm/ID = 11.2 and 7.0). The decks tighten reltol to 1e-6, because at the default the solver error alone reached 5 uV of vgs_diff.
+The output current is taken in the sense of the reference, so a working 1:1 mirror prints +1. gm_id is that of side A or the reference, from a 2 % step of its current. The mirror currents put the devices (W = 4 um, L = 1 um a device) at the density of the conveyor's mirrors, with gm/ID = 7.3 for the nmos and 5.4 for the pmos at tt_27. A copy of the mirror_ratio_p deck at 10 uA gives 4.8. The pairs run at 10 uA a side in moderate inversion (gm/ID = 11.2 and 7.0). The decks tighten reltol to 1e-6 because the solver error alone is large at the default. Copies of the pair decks of the sign-off run with their .options line removed give up to 5.3 uV of vgs_diff (pair_vgs_p at ss_m40, against 25 pV with the line).
 
 The kit's mismatch library draws, for every instance and so for every finger of an extracted cell, a threshold shift of 7 mV um (nmos) or 4.5 mV um (pmos) over sqrt(W L), a current-factor shift of 0.5 % um or 0.4 % um over sqrt(W L), and 3 nm on each of W and L. Each is the sigma of one device, so a pair's difference spreads sqrt(2) times more. With W L the area of one device and sigma(dbeta/beta) the current-factor spread of the difference,
 
@@ -207,7 +207,7 @@ The ratio rows allow 0.5 % either side of 1 and of 0.95, because Iz/Ix must stay
 
 The nmos 0.95:1 cell misses its row at every corner, reading 0.962 at tt_27 and from 0.972 at -40 C to 0.955 at 125 C, while the pmos cell meets it. The extracted netlist carries the drawn 1.9 um and 2 um fingers, so the cut reaches the layout, but the kit's sg13_hv_nmos model turns a 5 % width cut at 2 um fingers into only 2.8 % to 4.5 % of current. For the Z-mirror fault of the conveyor this means that a 5 % cut of an nmos output at this finger width moves Iz/Ix by about 1.4 % to 2.2 % rather than 2.5 %. A ratio that must hold to 0.5 % in an nmos mirror needs wider fingers or a ratio set by finger count. The row stays open.
 
-The corner values and the 30-sample figures come from `make signoff` (`signoff run signoff/acamp.toml`). The 600 samples come from `signoff sim signoff/acamp.toml pair_vgs_n pair_vgs_p mirror_ratio_n mirror_ratio_p --samples 300 --corner tt_27`, run once with the default seeds and once with `--seed 2`, and pooled as the root mean square of the two sigmas.
+The corner values, the gm/ID figures and the 30-sample figures come from the sign-off run of commit 717ebd0 (`make test`). The 600 samples come from `signoff sim signoff/acamp.toml pair_vgs_n pair_vgs_p mirror_ratio_n mirror_ratio_p --samples 300 --corner tt_27` at the same commit after `make layout`, run once with the default seeds and once with `--seed 2`, and pooled as the root mean square of the two sigmas. A copied deck is run.sp and cells.spice of a bench folder of that sign-off run, edited as the text says and run with `ngspice -b` beside the kit's .spiceinit.
 
 ## Regression set
 
@@ -233,7 +233,7 @@ Each cell is a primitive with its ports labelled on metal in the top cell, insid
 | ar_n_cc | unit_array | unit sg13_hv_nmos w 2 l 1 map {ABBA BAAB} dummies 1 | 357.4 |
 | ar_r_cc | unit_array | unit rppd w 0.5 l 3.665 map {ABBA BAAB} dummies 1 connect series | 329.3 |
 
-Every cell passes DRC (the kit's main and extended KLayout decks), LVS and extraction in `make signoff` (`signoff run signoff/acamp.toml`), and the areas are that run's CELL.area_um2 figures. Density and antenna rules are not run on these cells.
+Every cell passes DRC (the kit's main and extended KLayout decks), LVS and extraction in the sign-off run of commit 717ebd0 (`make test`), and the areas are that run's CELL.area_um2 figures. Density and antenna rules are not run on these cells.
 
 The fault poly_space_cut (tests/faults/poly_space_cut.patch) cuts the gate spacing of every strip to 0.16 um, below Gat.b, and sign-off must see DRC fail on it.
 
