@@ -25,7 +25,7 @@ The table gives the worst figure of each conveyor row of the specification over 
 | `noise_band_ecg` | at most 3.2 uV | 18.11 uV | ff_125 | missed (stretch, schematic only) |
 | `psrr_50` | at least 60 dB | 42.41 dB | ss_m40 | missed (stretch, schematic only) |
 
-Figures of `env HOME= bash .ci/run` at commit 717ebd0 (table written by analysis/results.tcl).
+Figures of `env HOME= bash .ci/run` at commit 4ed1813 (table written by analysis/results.tcl).
 
 <!-- end results table -->
 
@@ -42,7 +42,7 @@ make          # installs what is missing, builds every netlist and layout, runs 
 make test     # the same, plus the unit tests and the cross-checks of Rx and of the nullor equivalent
 ```
 
-`env HOME= bash .ci/run` (make test) on a clean clone of commit 717ebd0 took 3 min 40 s with JOBS = 8 (nproc). JOBS sets the parallel runs of sign-off and of the gm/ID sweep and defaults to the number of cores. On a shared machine `make JOBS=2` caps them. Both commands also run in a bare environment. Where HOME is unset, empty or not writable, make points it at build/home for the tools, and make sets PWD itself.
+On a clean clone of commit 4ed1813 with JOBS = 8 (nproc), `env HOME= make` took 1 min 30 s and `env HOME= bash .ci/run` (make test) took 2 min 43 s. JOBS sets the parallel runs of sign-off and of the gm/ID sweep and defaults to the number of cores. On a shared machine `make JOBS=2` caps them. Both commands also run in a bare environment. Where HOME is unset, empty or not writable, make points it at build/home for the tools, and make sets PWD itself.
 
 The machine needs the following. `make` installs what it can and stops with a message where a tool is missing that no package provides.
 
