@@ -28,7 +28,7 @@ CCII_BENCHES := vxvy rx izix supply startup vyrange ixrange zrange noise psrr nu
 TOOLS := tclsh:tcl make:make patch:patch rsync:rsync git:git magic:magic netgen:netgen-lvs \
          klayout:klayout ngspice:ngspice xschem: signoff:
 
-.PHONY: all deps layout netlist decks check-structure signoff cross-checks unit test clean gmid size size-check pictures results
+.PHONY: all deps layout netlist decks check-structure signoff cross-checks unit test clean gmid size size-check pictures results margins
 
 all: deps layout netlist check-structure signoff
 
@@ -79,7 +79,7 @@ signoff: layout netlist gmid size-check
 unit: deps
 	tclsh tests/all.tcl
 
-test: unit check-structure signoff cross-checks
+test: unit check-structure signoff margins cross-checks
 
 # Rx from the DC slope and the nullor equivalent, on the figures of the last sign-off run
 cross-checks:
@@ -105,6 +105,14 @@ size-check:
 	rm -rf build/size_check
 	tclsh sizing/size.tcl -out build/size_check/ccii_sizes.tcl -corners build/size_check/corners.tsv \
 	  -oppoint build/size_check/oppoint.tsv -work build/size_check/work
+
+# saturation margins of every device but the diodes, on the operating point of the committed
+# sizes at every corner of the sizing run
+margins: netlist
+	rm -rf build/margins
+	tclsh sizing/size.tcl -from sizing/ccii_sizes.tcl -corners build/margins/corners.tsv \
+	  -oppoint build/margins/oppoint.tsv -work build/margins/work
+	tclsh checks/margins.tcl -oppoint build/margins/oppoint.tsv -netlist build/netlist/ccii/ccii.spice
 
 # schematic pictures of the design notes
 pictures:

@@ -11,41 +11,62 @@ namespace eval size {
     variable vdd 3.3
     variable vmid 1.65
 
-    # current budget (A)
+    # current budget (A): reference, input followers, output pair at k I_B, cascode bias
     variable i_ref 5e-6
     variable i_b 10e-6
-    variable k 2
-    variable i_cascode 2.5e-6
+    variable k 1.5
+    variable i_cascode 5e-6
 
     # beta multiplier and R_B
     variable ratio_k 4
     variable rb_units 6
     variable rb_w 0.5
 
-    # lengths, finger widths and gm/ID
-    variable choices {
-        core_n   {l 1 finger 10 gm_id 18}
-        source_p {l 4 finger 10 gm_id 8}
-        mirror_n {l 10 finger 10 gm_id 6}
-        mirror_p {l 4 finger 10 gm_id 6}
-        cascode  {l 1}
-        bias_l   {1 2 4 10}
+    # Core followers by gate area for flicker noise (um2), length (um) and fingers; the
+    # output devices take k times the fingers, and the PMOS width is trimmed to the offset.
+    variable core {
+        n {l 5 area 756 nf 16}
+        p {l 2 area 1432 nf 90}
     }
 
-    # Planned headroom of the lower mirror devices (V). They are looked up at 0.5 V
-    # because the tables start there.
-    variable mirror_vds 0.5
-    variable mirror_lookup_vds 0.5
+    # bias devices by gm/ID from the tables
+    variable choices {
+        source_n  {l 4 finger 10 gm_id 10}
+        source_p  {l 4 finger 10 gm_id 8}
+        follower_cascode {l 1 finger 10 gm_id 14}
+    }
 
-    # cascode body effect (V)
-    variable body_allowance 0.1
+    # Z mirrors by gate area (um2) at length l, cascodes as wide at cascode_l, with rppd
+    # source degeneration of drop (V) at I_Q and width r_width (um)
+    variable mirrors {
+        p {l 3 area 360 nf 24 cascode_l 1 drop 0.12 r_width 2}
+        n {l 4 area 160 nf 6 cascode_l 1 drop 0.12 r_width 2}
+    }
 
-    # MN2's VDS before its VGS is known, taken as VDD - Vy plus a first guess of 0.65 V
-    variable core_first_vds 2.3
+    # Source degeneration of the NMOS and the PMOS bias devices (V), and its rppd width (um).
+    # One drop for each family keeps its mirror ratios.
+    variable v_deg {n 0.12 p 0.3}
+    variable r_w 0.5
+
+    # drop across RCN and RCP at I_CASCODE (V), set so that the cascodes keep 0.1 V at every corner
+    variable cascode_drop {n 0.47 p 0.45}
+
+    # start-up diodes (um)
+    variable startup {w 0.5 l 10}
+
+    # Drain voltage of the table look-ups (V). The bias devices sit near 1 V.
+    variable lookup_vds 1.0
+
+    # rppd at typical: sheet resistance on the width plus 0.006 um, and each end's resistance
+    variable sheet 260.0
+    variable end_ohm_um 70.0
 
     # operating-point table order
-    variable devices {MP1 MN2 MN4 MP3 MP5 MN6 MP7 MP9 MP8 MP10 MN7 MN9 MN8 MN10
+    variable devices {MP1 MN2 MN2C MN4 MP3 MP5 MN6 MP7 MP9 MP8 MP10 MN7 MN9 MN8 MN10
         MPB MNC MNB MPC MNR1 MNR2 MPR1 MPR2 MS1 MS2}
+
+    # devices of the reference, in its own subcircuit
+    variable reference {MNR1 MNR2 MPR1 MPR2 MS1 MS2}
 
     # trim targets
     variable offset_limit 0.3e-3
@@ -74,10 +95,43 @@ proc size::fingers {total finger {multiple 1}} {
 }
 
 proc size::device {model w l nf} {
+    variable least_w
+    variable widest
+    if {$w < $least_w || $w > $widest} {
+        error "size: a $model finger of [format %.3f $w] um lies outside $least_w to $widest um"
+    }
     return [dict create model $model w [snap $w] l $l nf $nf]
 }
 
-# sizing pass from the tables
+# width that carries a current at a group's gm/ID
+proc size::by_gm_id {table group current} {
+    variable choices
+    variable lookup_vds
+    dict with choices $group {}
+    set vgs [gmid::vgs_for $table $l $finger $lookup_vds gm_id $gm_id]
+    return [expr {$current / [gmid::at $table $l $finger $lookup_vds $vgs id_w]}]
+}
+
+# rppd of a resistance at a width, at typical
+proc size::resistor {ohms w} {
+    variable sheet
+    variable end_ohm_um
+    set l [expr {($ohms - 2 * $end_ohm_um / $w) * ($w + 0.006) / $sheet}]
+    if {$l < 1} { error "size: [format %.4g $ohms] Ohm at w $w um needs an rppd of [format %.3f $l] um, below 1 um" }
+    return [dict create w $w l [snap $l]]
+}
+
+# Total gate area (um2) of a sizes dict.
+proc size::gate_area {sizes} {
+    set area 0.0
+    dict for {name size} $sizes {
+        dict with size {}
+        set area [expr {$area + $w * $nf * $l}]
+    }
+    return $area
+}
+
+# sizing pass from the tables, returns {sizes resistors notes}
 proc size::from_tables {nmos pmos} {
     variable choices
     variable i_ref
@@ -85,119 +139,84 @@ proc size::from_tables {nmos pmos} {
     variable k
     variable i_cascode
     variable ratio_k
-    variable vdd
-    variable vmid
-    variable mirror_vds
-    variable mirror_lookup_vds
-    variable body_allowance
-    variable core_first_vds
-    variable widest
+    variable core
+    variable mirrors
+    variable v_deg
+    variable r_w
+    variable cascode_drop
+    variable startup
     set sizes [dict create]
+    set resistors [dict create]
     set notes [dict create]
-    foreach current [list $i_b $i_ref] {
-        set units [expr {$current / $i_cascode}]
-        if {$units < 1 || abs($units - round($units)) > 1e-9} {
-            error "size: the budget needs I_B and I_REF to be whole multiples of I_CASCODE, got [format %g $i_b], [format %g $i_ref] and [format %g $i_cascode] A"
+    foreach {name current} [list I_B $i_b I_CASCODE $i_cascode] {
+        set ratio [expr {$current / $i_ref}]
+        if {$ratio < 1 || abs($ratio - round($ratio)) > 1e-9} {
+            error "size: the budget needs $name to be a whole multiple of I_REF, got [format %g $current] and [format %g $i_ref] A"
         }
     }
-
-    # NMOS follower MN2 at I_B
-    dict with choices core_n {}
-    set vgs_mn2 [gmid::vgs_for $nmos $l $finger $core_first_vds gm_id $gm_id]
-    set vds_mn2 [expr {$vdd - $vmid + $vgs_mn2}]
-    set vgs_mn2 [gmid::vgs_for $nmos $l $finger $vds_mn2 gm_id $gm_id]
-    set width_mn2 [expr {$i_b / [gmid::at $nmos $l $finger $vds_mn2 $vgs_mn2 id_w]}]
-    lassign [fingers $width_mn2 $finger 2] finger_width_mn2 fingers_mn2
-    dict set sizes MN2 [device sg13_hv_nmos $finger_width_mn2 $l $fingers_mn2]
-    dict set sizes MN4 [device sg13_hv_nmos $finger_width_mn2 $l [expr {$k * $fingers_mn2}]]
-    dict set notes MN2 [list vgs $vgs_mn2 vds $vds_mn2 gm_id $gm_id]
-
-    # PMOS follower MP1 at MN2's VGS
-    set vsd_mp1 [expr {$vmid + $vgs_mn2}]
-    set width_mp1 [expr {$i_b / [gmid::at $pmos $l $finger $vsd_mp1 $vgs_mn2 id_w]}]
-    lassign [fingers $width_mp1 $finger 2] finger_width_mp1 fingers_mp1
-    dict set sizes MP1 [device sg13_hv_pmos $finger_width_mp1 $l $fingers_mp1]
-    dict set sizes MP3 [device sg13_hv_pmos $finger_width_mp1 $l [expr {$k * $fingers_mp1}]]
-    dict set notes MP1 [list vgs $vgs_mn2 vds $vsd_mp1 gm_id [gmid::at $pmos $l $finger $vsd_mp1 $vgs_mn2 gm_id]]
-
-    # output pair at I_Q
     set i_q [expr {$k * $i_b}]
-    dict with choices mirror_p {}
-    set vsg_mp7 [gmid::vgs_for $pmos $l $finger $mirror_lookup_vds gm_id $gm_id]
-    set vds_mn4 [expr {$vdd - $vsg_mp7 - $vmid}]
-    set vgs_mn4 [gmid::vgs_for $nmos [dict get $choices core_n l] [dict get $choices core_n finger] $vds_mn4 id_w \
-        [expr {$i_q / ($finger_width_mn2 * $k * $fingers_mn2)}]]
-    dict set notes MN4 [list vgs $vgs_mn4 vds $vds_mn4 \
-        gm_id [gmid::at $nmos [dict get $choices core_n l] [dict get $choices core_n finger] $vds_mn4 $vgs_mn4 gm_id]]
 
-    # reference NMOS and its mirrors
-    set density [expr {$i_q / ($finger_width_mn2 * $k * $fingers_mn2)}]
-    set width_mnr1 [expr {$i_ref / $density}]
-    lassign [fingers $width_mnr1 [dict get $choices core_n finger] 2] finger_width_mnr1 fingers_mnr1
-    set length_mnr1 [dict get $choices core_n l]
-    dict set sizes MNR1 [device sg13_hv_nmos $finger_width_mnr1 $length_mnr1 $fingers_mnr1]
-    dict set sizes MNR2 [device sg13_hv_nmos $finger_width_mnr1 $length_mnr1 [expr {$ratio_k * $fingers_mnr1}]]
-    dict set sizes MN6 [device sg13_hv_nmos $finger_width_mnr1 $length_mnr1 [expr {$fingers_mnr1 * round($i_b / $i_ref)}]]
-    dict set sizes MNB [device sg13_hv_nmos $finger_width_mnr1 $length_mnr1 [expr {max(1, round($fingers_mnr1 * $i_cascode / $i_ref))}]]
+    # core followers and output pair
+    foreach {side model first second} {n sg13_hv_nmos MN2 MN4 p sg13_hv_pmos MP1 MP3} {
+        dict with core $side {}
+        set out [expr {$k * $nf}]
+        if {abs($out - round($out)) > 1e-9} { error "size: k = $k times $nf fingers of $first is no whole number" }
+        set finger [expr {$area / $l / $nf}]
+        dict set sizes $first [device $model $finger $l $nf]
+        dict set sizes $second [device $model $finger $l [expr {round($out)}]]
+    }
+    # drain cascode of MN2, gate on A
+    set width [by_gm_id $nmos follower_cascode $i_b]
+    lassign [fingers $width [dict get $choices follower_cascode finger] 2] finger count
+    dict set sizes MN2C [device sg13_hv_nmos $finger [dict get $choices follower_cascode l] $count]
+    dict set notes MN2C [list width $width gm_id [dict get $choices follower_cascode gm_id]]
 
-    # PMOS current sources
-    dict with choices source_p {}
-    set vsd_mp5 [expr {$vdd - $vmid - $vgs_mn2}]
-    set vsg_mp5 [gmid::vgs_for $pmos $l $finger $vsd_mp5 gm_id $gm_id]
-    set width_mp5 [expr {$i_b / [gmid::at $pmos $l $finger $vsd_mp5 $vsg_mp5 id_w]}]
-    set unit_count [expr {round($i_b / $i_cascode)}]
-    set per_unit [expr {int(ceil($width_mp5 / $unit_count / $widest))}]
-    set finger_width_mp5 [snap [expr {$width_mp5 / $unit_count / $per_unit}]]
-    dict set sizes MP5 [device sg13_hv_pmos $finger_width_mp5 $l [expr {$unit_count * $per_unit}]]
-    dict set sizes MPR1 [device sg13_hv_pmos $finger_width_mp5 $l [expr {round($i_ref / $i_cascode) * $per_unit}]]
-    dict set sizes MPR2 [device sg13_hv_pmos $finger_width_mp5 $l [expr {round($i_ref / $i_cascode) * $per_unit}]]
-    dict set sizes MPB [device sg13_hv_pmos $finger_width_mp5 $l $per_unit]
-    dict set notes MP5 [list vgs $vsg_mp5 vds $vsd_mp5 gm_id $gm_id]
-
-    # cascoded mirrors at I_Q
-    set cascode_length [dict get $choices cascode l]
-    foreach {side model table_name prefix} {mirror_n sg13_hv_nmos nmos N mirror_p sg13_hv_pmos pmos P} {
-        dict with choices $side {}
-        set table [set $table_name]
-        set vgs [gmid::vgs_for $table $l $finger $mirror_lookup_vds gm_id $gm_id]
-        set width [expr {$i_q / [gmid::at $table $l $finger $mirror_lookup_vds $vgs id_w]}]
-        lassign [fingers $width $finger 2] finger_width finger_count
-        foreach name [list M${prefix}7 M${prefix}8] {
-            dict set sizes $name [device $model $finger_width $l $finger_count]
+    # Bias sources, each a whole number of reference units: the NMOS unit is MNR1 at I_REF,
+    # the PMOS unit MPR1 at I_REF.
+    foreach {group model table unit} {source_n sg13_hv_nmos nmos MNR1 source_p sg13_hv_pmos pmos MPR1} {
+        set width [by_gm_id [set $table] $group $i_ref]
+        lassign [fingers $width [dict get $choices $group finger] 2] finger count
+        set l [dict get $choices $group l]
+        dict set notes $unit [list width $width gm_id [dict get $choices $group gm_id]]
+        if {$group eq "source_n"} {
+            set copies [list MNR1 1 MNR2 $ratio_k MN6 [expr {$i_b / $i_ref}] MNB [expr {$i_cascode / $i_ref}]]
+        } else {
+            set copies [list MPR1 1 MPR2 1 MP5 [expr {$i_b / $i_ref}] MPB [expr {$i_cascode / $i_ref}]]
         }
-        foreach name [list M${prefix}9 M${prefix}10] {
-            dict set sizes $name [device $model $finger_width $cascode_length $finger_count]
+        foreach {name times} $copies {
+            dict set sizes $name [device $model $finger $l [expr {round($times * $count)}]]
         }
-        set vgs_cascode [gmid::vgs_for $table $cascode_length $finger 0.5 id_w [expr {$i_q / ($finger_width * $finger_count)}]]
-        dict set notes M${prefix}7 [list vgs $vgs vds $mirror_lookup_vds gm_id $gm_id]
-        dict set notes M${prefix}9 [list vgs $vgs_cascode]
+    }
+    foreach {name side current} [list RNR1 n $i_ref R6 n $i_b RNB n $i_cascode \
+            RPR1 p $i_ref RPR2 p $i_ref R5 p $i_b RPB p $i_cascode] {
+        dict set resistors $name [resistor [expr {[dict get $v_deg $side] / $current}] $r_w]
+    }
 
-        # cascode bias diode
-        set target [expr {$mirror_vds + $vgs_cascode + $body_allowance}]
-        set diode [bias_diode $table $target $i_cascode]
-        dict set sizes [expr {$prefix eq "N" ? "MNC" : "MPC"}] [device $model {*}$diode]
-        dict set notes [expr {$prefix eq "N" ? "MNC" : "MPC"}] [list vgs $target vds $target]
+    # Z mirrors with their cascodes and degeneration
+    foreach {side model names degeneration} {p sg13_hv_pmos {MP7 MP8 MP9 MP10} {R7 R8} n sg13_hv_nmos {MN7 MN8 MN9 MN10} {RN7 RN8}} {
+        dict with mirrors $side {}
+        set finger [expr {$area / $l / $nf}]
+        lassign $names mirror_a mirror_b cascode_a cascode_b
+        foreach name [list $mirror_a $mirror_b] { dict set sizes $name [device $model $finger $l $nf] }
+        foreach name [list $cascode_a $cascode_b] { dict set sizes $name [device $model $finger $cascode_l $nf] }
+        foreach name $degeneration { dict set resistors $name [resistor [expr {$drop / $i_q}] $r_width] }
+
+        # The cascode bias diode is a slice of the cascode at its current density, so that
+        # their VGS follow each other over the corners; its resistor sets the mirror's VDS.
+        set diode [expr {$nf * $i_cascode / $i_q}]
+        if {abs($diode - round($diode)) > 1e-9} {
+            error "size: $cascode_a has $nf fingers, no whole number of which carries I_CASCODE at its density"
+        }
+        lassign [dict get {p {MPC RCP} n {MNC RCN}} $side] name resistor
+        dict set sizes $name [device $model $finger $cascode_l [expr {round($diode)}]]
+        dict set resistors $resistor [resistor [expr {[dict get $cascode_drop $side] / $i_cascode}] $r_w]
     }
 
     # start-up diodes
     foreach name {MS1 MS2} {
-        dict set sizes $name [device sg13_hv_nmos 0.5 10 1]
+        dict set sizes $name [device sg13_hv_nmos [dict get $startup w] [dict get $startup l] 1]
     }
-    return [list $sizes $notes]
-}
-
-# shortest bias diode that fits
-proc size::bias_diode {table target i} {
-    variable choices
-    variable least_w
-    foreach l [dict get $choices bias_l] {
-        set density [gmid::at $table $l 2 $target $target id_w]
-        set w [expr {$i / $density}]
-        if {$w >= $least_w && $w <= 10} {
-            return [list $w $l 1]
-        }
-    }
-    error "size: no length in [dict get $choices bias_l] um gives a diode of VGS $target V at [format %g $i] A"
+    return [list $sizes $resistors $notes]
 }
 
 # ngspice run and printed values
@@ -218,16 +237,17 @@ proc size::op_deck {netlist process resistor temp} {
     variable vmid
     set probes {}
     variable devices
+    variable reference
     foreach name $devices {
         set kind [expr {[string match MP* $name] ? "pmos" : "nmos"}]
-        set path [expr {$name in {MNR1 MNR2 MPR1 MPR2 MS1 MS2} ? "xdut.xref" : "xdut"}]
+        set path [expr {$name in $reference ? "xdut.xref" : "xdut"}]
         set base "@n.$path.x[string tolower $name].nsg13_hv_${kind}"
         set lower [string tolower $name]
         lappend probes "let ${lower}_id = abs($base\[ids\])" "let ${lower}_gm = $base\[gm\]" \
             "let ${lower}_vdsat = abs($base\[vdss\])" "let ${lower}_vds = abs($base\[vds\])" \
             "let ${lower}_vgs = abs($base\[vgs\])"
     }
-    set names {offset idd vx a b dp dn vcn vcp n7 n8 p7 p8 vbn vbp}
+    set names {offset idd vx a b d2 dp dn vcn vcp n7 n8 p7 p8 vbn vbp}
     foreach name $devices {
         set lower [string tolower $name]
         lappend names ${lower}_id ${lower}_gm ${lower}_vdsat ${lower}_vds ${lower}_vgs
@@ -249,14 +269,14 @@ proc size::op_deck {netlist process resistor temp} {
         "let offset = v(x) - v(y)" \
         "let idd = -i(VDD)" \
         "let vx = v(x)" \
-        {*}[lmap node {a b dp dn vcn vcp n7 n8 p7 p8 vbn vbp} {string cat "let $node = v(xdut.$node)"}] \
+        {*}[lmap node {a b d2 dp dn vcn vcp n7 n8 p7 p8 vbn vbp} {string cat "let $node = v(xdut.$node)"}] \
         {*}$probes \
         "print [join $names]" \
         ".endc" \
         ".end"] \n]
 }
 
-proc size::write_sizes {file sizes rb offset extra_comment {iref_corners {}}} {
+proc size::write_sizes {file sizes resistors rb offset extra_comment {iref_corners {}}} {
     variable i_ref
     variable i_b
     variable k
@@ -264,13 +284,20 @@ proc size::write_sizes {file sizes rb offset extra_comment {iref_corners {}}} {
     set lines {}
     lappend lines "# generated by sizing/size.tcl from the gm/ID tables (make size); do not edit"
     lappend lines "# $extra_comment"
+    lappend lines "# gate area of all devices [format %.0f [gate_area $sizes]] um2"
     lappend lines "set ccii_sizes {"
     dict for {name size} $sizes {
         lappend lines "    [format %-5s $name] {$size}"
     }
     lappend lines "}"
+    lappend lines "# rppd resistors but the R_B units: width and length (um)"
+    lappend lines "set ccii_res {"
+    dict for {name size} $resistors {
+        lappend lines "    [format %-5s $name] {$size}"
+    }
+    lappend lines "}"
     lappend lines "set ccii_rb {$rb}"
-    lappend lines "set ccii_currents {i_ref $i_ref i_b $i_b i_q [expr {$k * $i_b}] i_cascode $i_cascode}"
+    lappend lines "set ccii_currents {i_ref $i_ref i_b $i_b i_q [format %g [expr {$k * $i_b}]] i_cascode $i_cascode}"
     lappend lines "set ccii_offset [format %.4g $offset]"
     if {[llength $iref_corners]} {
         lappend lines "# reference current that the sizing run predicts at each corner (A)"
@@ -340,40 +367,51 @@ proc size::main {argv} {
     variable offset_goal
     set options [dict create -tables [file join $root sizing tables] -out [file join $root sizing ccii_sizes.tcl] \
         -work [file join $root build sizing] -corners [file join $root sizing corners.tsv] \
-        -oppoint [file join $root sizing oppoint.tsv]]
+        -oppoint [file join $root sizing oppoint.tsv] -from ""]
+    set usage "usage: size.tcl ?-tables DIR? ?-out FILE? ?-work DIR? ?-corners FILE? ?-oppoint FILE? ?-from SIZES?"
+    if {[llength $argv] % 2} { error $usage }
     foreach {key value} $argv {
-        if {![dict exists $options $key]} { error "usage: size.tcl ?-tables DIR? ?-out FILE? ?-work DIR? ?-corners FILE? ?-oppoint FILE?" }
+        if {![dict exists $options $key]} { error $usage }
         dict set options $key $value
     }
     dict with options {}
-    file mkdir ${-work}
+    file mkdir ${-work} [file dirname ${-corners}] [file dirname ${-oppoint}]
+
+    # operating point of a given sizes file only
+    if {${-from} ne ""} {
+        sizes::read ${-from}
+        corners ${-work} ${-from} ${-corners} ${-oppoint}
+        return
+    }
     set nmos [gmid::load [file join ${-tables} sg13_hv_nmos_tt_27.tsv]]
     set pmos [gmid::load [file join ${-tables} sg13_hv_pmos_tt_27.tsv]]
 
-    lassign [from_tables $nmos $pmos] sizes notes
+    lassign [from_tables $nmos $pmos] sizes resistors notes
     dict for {name note} $notes {
         puts "size: table point of $name: [join [lmap {key value} $note {format "%s %.4g" $key $value}] {, }]"
     }
     set trial [file join ${-work} trial_sizes.tcl]
 
     # R_B unit length
-    set rb_error [list apply {{work trial sizes units w target l} {
-        size::write_sizes $trial $sizes [list units $units w $w l $l] 0 "trial"
+    set rb_error [list apply {{work trial sizes resistors units w target l} {
+        size::write_sizes $trial $sizes $resistors [list units $units w $w l $l] 0 "trial"
         set values [size::typical $work rb $trial]
         expr {[dict get $values mnr1_id] / $target - 1}
-    }} ${-work} $trial $sizes $rb_units $rb_w $i_ref]
-    lassign [bisect $rb_error 1.0 12.0 $rb_goal] rb_l rb_miss rb_steps
+    }} ${-work} $trial $sizes $resistors $rb_units $rb_w $i_ref]
+    lassign [bisect $rb_error 5.0 60.0 $rb_goal] rb_l rb_miss rb_steps
     set rb [list units $rb_units w $rb_w l $rb_l]
     puts "size: R_B = $rb_units x rppd w $rb_w l $rb_l um, reference current off by [format %.2f [expr {100 * $rb_miss}]] % after $rb_steps runs"
 
     # PMOS follower trim
+    variable widest
     set start [dict get $sizes MP1 w]
-    set offset_at [list apply {{work trial sizes rb w} {
+    set offset_at [list apply {{work trial sizes resistors rb w} {
         foreach name {MP1 MP3} { dict set sizes $name w $w }
-        size::write_sizes $trial $sizes $rb 0 "trial"
+        size::write_sizes $trial $sizes $resistors $rb 0 "trial"
         dict get [size::typical $work trim $trial] offset
-    }} ${-work} $trial $sizes $rb]
-    lassign [bisect $offset_at [snap [expr {0.5 * $start}]] [snap [expr {2.0 * $start}]] $offset_goal] trimmed_width offset trim_steps
+    }} ${-work} $trial $sizes $resistors $rb]
+    lassign [bisect $offset_at [snap [expr {0.5 * $start}]] [snap [expr {min($widest, 2.0 * $start)}]] $offset_goal] \
+        trimmed_width offset trim_steps
     if {abs($offset) >= $offset_limit} {
         error "size: the trim left Vx - Vy = [format %.3f [expr {1e3 * $offset}]] mV, not below [expr {1e3 * $offset_limit}] mV"
     }
@@ -381,12 +419,13 @@ proc size::main {argv} {
     puts "size: PMOS follower fingers [dict get $sizes MP1 w] um (tables gave $start um), Vx - Vy = [format %.4f [expr {1e3 * $offset}]] mV after $trim_steps runs"
 
     set comment "tt, 27 C: R_B trimmed to I_REF, PMOS followers trimmed to Vx - Vy = [format %.4f [expr {1e3 * $offset}]] mV"
-    write_sizes ${-out} $sizes $rb $offset $comment
+    write_sizes ${-out} $sizes $resistors $rb $offset $comment
+    puts "size: gate area [format %.0f [gate_area $sizes]] um2"
 
     # We write the sizes file twice. The corner runs netlist from the first one, and their
     # reference currents go into the second for the start-up bench.
     set iref_corners [corners ${-work} ${-out} ${-corners} ${-oppoint}]
-    write_sizes ${-out} $sizes $rb $offset $comment $iref_corners
+    write_sizes ${-out} $sizes $resistors $rb $offset $comment $iref_corners
     puts "size: wrote ${-out}"
 }
 
@@ -398,9 +437,9 @@ proc size::corners {work sizes_file out oppoint} {
     write_netlist $sizes_file $netlist
     set rows {}
     set device_rows {}
-    set columns {corner idd_ua iq_ua iref_ua istartup_ua rx_ohm gm_id_mn4 gm_id_mp3 offset_mv vgs_mn7 vsg_mp7 \
-        margin_mp5 margin_mn6 margin_mn4 margin_mp3 margin_mn7 margin_mn8 margin_mp7 margin_mp8 \
-        margin_mn9 margin_mn10 margin_mp9 margin_mp10}
+    set judged {MP5 MN6 MN2 MN2C MN4 MP3 MP7 MP8 MP9 MP10 MN7 MN8 MN9 MN10 MPB MNB MPR1 MNR2}
+    set columns [list corner idd_ua iq_ua iref_ua istartup_ua rx_ohm gm_id_mn4 gm_id_mp3 offset_mv v_dn vdd_dp \
+        {*}[lmap name $judged {string cat margin_ [string tolower $name]}]]
 
     # After the specification's corners we add ss and sf at 125 C with bcs resistors,
     # which give the most reference current.
@@ -420,11 +459,10 @@ proc size::corners {work sizes_file out oppoint} {
         set rx [expr {1.0 / ($mn4_gm + $mp3_gm)}]
         set row [list $corner [expr {1e6 * $idd}] [expr {1e6 * $mn4_id}] [expr {1e6 * $mnr1_id}] [expr {1e6 * $ms1_id}] $rx \
             [expr {$mn4_gm / $mn4_id}] [expr {$mp3_gm / $mp3_id}] [expr {1e3 * $offset}] $dn [expr {$vdd - $dp}] \
-            [expr {$vdd - $a - $mp5_vdsat}] [expr {$b - $mn6_vdsat}] [expr {$dp - $vx - $mn4_vdsat}] \
-            [expr {$vx - $dn - $mp3_vdsat}] [expr {$n7 - $mn7_vdsat}] [expr {$n8 - $mn8_vdsat}] \
-            [expr {$vdd - $p7 - $mp7_vdsat}] [expr {$vdd - $p8 - $mp8_vdsat}] \
-            [expr {$mn9_vds - $mn9_vdsat}] [expr {$mn10_vds - $mn10_vdsat}] \
-            [expr {$mp9_vds - $mp9_vdsat}] [expr {$mp10_vds - $mp10_vdsat}]]
+            {*}[lmap name $judged {
+                set lower [string tolower $name]
+                expr {[set ${lower}_vds] - [set ${lower}_vdsat]}
+            }]]
         lappend rows [lmap value $row { expr {[string is double -strict $value] ? [format %.4g $value] : $value} }]
         foreach name $devices {
             set lower [string tolower $name]
@@ -436,7 +474,7 @@ proc size::corners {work sizes_file out oppoint} {
     }
 
     # extremes over the corners
-    foreach {column mode} {idd_ua max rx_ohm max iq_ua max vgs_mn7 max vsg_mp7 max} {
+    foreach {column mode} {idd_ua max rx_ohm max iq_ua max v_dn max vdd_dp max} {
         lassign [pick $columns $rows $column $mode] value corner
         puts "size: [expr {$mode eq "max" ? "greatest" : "least"}] $column $value at $corner"
     }

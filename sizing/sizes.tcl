@@ -2,8 +2,8 @@
 
 namespace eval sizes {}
 
-# A dict with keys sizes, rb, currents, offset and iref_corners (empty where the file has
-# none). Each device size holds model, w (finger width, um), l (um) and nf. With names given,
+# A dict with keys sizes, rb, currents, offset, iref_corners and resistors (each empty where
+# the file has none). Each resistor holds w and l (um) of one rppd. Each device size holds model, w (finger width, um), l (um) and nf. With names given,
 # exactly those devices must be sized.
 proc sizes::read {file {names {}}} {
     if {![file readable $file]} { error "sizes: no sizes file $file" }
@@ -23,9 +23,11 @@ proc sizes::read {file {names {}}} {
         }
         dict set result $key [$reader eval [list set $var]]
     }
-    dict set result iref_corners {}
-    if {[$reader eval {info exists ccii_iref_corners}]} {
-        dict set result iref_corners [$reader eval {set ccii_iref_corners}]
+    foreach {key var} {iref_corners ccii_iref_corners resistors ccii_res} {
+        dict set result $key {}
+        if {[$reader eval [list info exists $var]]} {
+            dict set result $key [$reader eval [list set $var]]
+        }
     }
     interp delete $reader
 
@@ -59,6 +61,17 @@ proc sizes::read {file {names {}}} {
     dict for {corner current} $corners {
         if {![string is double -strict $current] || $current <= 0} {
             error "sizes: $file: the reference current at $corner is '$current', not a positive number in A"
+        }
+    }
+    set resistors [dict get $result resistors]
+    if {[catch {dict size $resistors}]} { error "sizes: $file: ccii_res is not a list of name and size" }
+    dict for {name size} $resistors {
+        foreach key {w l} {
+            if {[catch {dict exists $size $key} found] || !$found} { error "sizes: $file: resistor $name has no $key" }
+            set value [dict get $size $key]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "sizes: $file: resistor $name has $key '$value', not a positive number in um"
+            }
         }
     }
     foreach key {units w l} {

@@ -44,12 +44,12 @@ proc run_bench {bench replace} {
 }
 
 test bench-vyrange-edge "vyrange without its upper edge still prints the lower one" -body {
-    lassign [run_bench vyrange {"dc VY 0.6 2.7 5m" "dc VY 0.6 2.1 5m"}] printed failed
+    lassign [run_bench vyrange {"dc VY 0.6 2.7 5m" "dc VY 0.6 1.9 5m"}] printed failed
     list $printed $failed [expr {[llength [lmap name $failed { expr {$name in [may_fail vyrange] ? [continue] : $name} }]] == 0}]
 } -result {{gain_mid low} {high span} 1}
 
 test bench-ixrange-edge "ixrange without either edge still prints its mid gain" -body {
-    lassign [run_bench ixrange {"dc IX 0 400u 1u" "dc IX 0 100u 1u" "dc IX 0 -400u -1u" "dc IX 0 -100u -1u"}] printed failed
+    lassign [run_bench ixrange {"dc IX 0 400u 1u" "dc IX 0 10u 0.1u" "dc IX 0 -400u -1u" "dc IX 0 -10u -0.1u"}] printed failed
     list $printed $failed [expr {[llength [lmap name $failed { expr {$name in [may_fail ixrange] ? [continue] : $name} }]] == 0}]
 } -result {gain_mid {ix_high ix_low} 1}
 

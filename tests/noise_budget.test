@@ -133,7 +133,7 @@ test noise-budget-corners "fifteen corners" -body {
 
 test noise-budget-bench "vn_half of each corner from a values file with a Monte Carlo row" -body {
     budget::bench [budget_case values.csv]
-} -result {tt_27 1.4643070162e-5 ff_125 1.810864e-5}
+} -result {tt_27 6.3286e-6 ff_125 1.810864e-5}
 
 test noise-budget-bench-missing "no values file" -body {
     budget::bench [budget_case absent.csv]

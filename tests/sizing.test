@@ -91,30 +91,49 @@ test sizing-table-missing "sizing from a folder without tables fails and writes 
 
 test sizing-target-outside "a gm/ID target outside the table fails with the range" -setup {
     set saved $size::choices
-    dict set size::choices core_n gm_id 40
+    dict set size::choices source_n gm_id 40
 } -body {
     size::from_tables [gmid::load [file join $tables sg13_hv_nmos_tt_27.tsv]] [gmid::load [file join $tables sg13_hv_pmos_tt_27.tsv]]
 } -cleanup {
     set size::choices $saved
 } -returnCodes error -match glob -result "*40* outside *"
 
-test sizing-current-outside "a bias current no length of the list can carry fails" -setup {
-    set saved $size::choices
-    dict set size::choices bias_l {10}
-} -body {
-    size::bias_diode [gmid::load [file join $tables sg13_hv_nmos_tt_27.tsv]] 1.2 1e-3
-} -cleanup {
-    set size::choices $saved
-} -returnCodes error -match glob -result "size: no length in 10 um gives a diode of VGS 1.2 V at 0.001 A"
+test sizing-resistor-short "a resistance too small for a 1 um rppd fails, one just large enough passes" -body {
+    # 1 um at w 0.5 um: 260 Ohm/sq x 1 / 0.506 + 2 x 140 Ohm = 793.8 Ohm
+    list [catch {size::resistor 780 0.5} message] $message [dict get [size::resistor 800 0.5] l]
+} -result {1 {size: 780 Ohm at w 0.5 um needs an rppd of 0.973 um, below 1 um} 1.010}
 
-test sizing-budget-ratio "a budget whose currents are no whole ratios of the cascode bias fails" -setup {
+test sizing-resistor-hand "the rppd length of 30 kOhm at w 0.5 um is the hand figure, and 20 kOhm at w 2 um" -body {
+    # (30000 - 2 x 70 / 0.5) x 0.506 / 260 = 57.84 um; (20000 - 2 x 70 / 2) x 2.006 / 260 = 153.77 um
+    list [dict get [size::resistor 30000 0.5] l] [dict get [size::resistor 20000 2] l]
+} -result {57.840 153.770}
+
+test sizing-cascode-slice "a mirror whose cascode fingers hold no whole slice at I_CASCODE fails" -setup {
+    set saved $size::mirrors
+    dict set size::mirrors n nf 8
+} -body {
+    size::from_tables [gmid::load [file join $tables sg13_hv_nmos_tt_27.tsv]] [gmid::load [file join $tables sg13_hv_pmos_tt_27.tsv]]
+} -cleanup {
+    set size::mirrors $saved
+} -returnCodes error -result "size: MN9 has 8 fingers, no whole number of which carries I_CASCODE at its density"
+
+test sizing-finger-wide "a finger wider than the kit takes fails" -body {
+    size::device sg13_hv_pmos 10.5 2 4
+} -returnCodes error -result "size: a sg13_hv_pmos finger of 10.500 um lies outside 0.5 to 9.99 um"
+
+test sizing-budget-ratio "a budget whose cascode current is no whole multiple of I_REF fails" -setup {
     set saved_i $size::i_cascode
     set size::i_cascode 3e-6
 } -body {
     size::from_tables [gmid::load [file join $tables sg13_hv_nmos_tt_27.tsv]] [gmid::load [file join $tables sg13_hv_pmos_tt_27.tsv]]
 } -cleanup {
     set size::i_cascode $saved_i
-} -returnCodes error -match glob -result "size: the budget needs I_B and I_REF to be whole multiples of I_CASCODE*"
+} -returnCodes error -match glob -result "size: the budget needs I_CASCODE to be a whole multiple of I_REF*"
+
+test sizing-gate-area "the gate area of two devices is the hand sum" -body {
+    # 2 x 5 x 1 + 3 x 4 x 2 = 34 um2
+    size::gate_area {A {model sg13_hv_nmos w 2 l 1 nf 5} B {model sg13_hv_pmos w 3 l 2 nf 4}}
+} -result 34.0
 
 # picks across corners
 
@@ -150,22 +169,32 @@ test sizing-trimmed-offset "a fresh simulation of the committed sizes gives the 
     list [expr {abs($fresh) < 0.3e-3}] [expr {abs($fresh - $recorded) < 1e-6}]
 } -result {1 1}
 
-test sizing-rx-table "Rx from the tables' gm agrees with the simulated 1/(gm3 + gm4) within 3 %" -body {
-    set values [size::typical [scratch sizing_rx] rx $sizes_file]
+test sizing-gm-table "gm from the tables agrees with the simulation within 3 %" -body {
+    # MN2C sits on the tables' grid with its body on its source, so its gm is read at its
+    # simulated VGS and VDS. MNR1 and MPR1 stand 0.3 V above their bodies on the
+    # degeneration, which the tables lack, so gm/ID is read at their simulated current density.
+    set values [size::typical [scratch sizing_gm] gm $sizes_file]
     set sizes [dict get [sizes::read $sizes_file] sizes]
     set nmos [gmid::load [file join $tables sg13_hv_nmos_tt_27.tsv]]
     set pmos [gmid::load [file join $tables sg13_hv_pmos_tt_27.tsv]]
-    dict with values {}
-    # gm of a 10 um table finger, scaled to the drawn width
-    set w4 [expr {[dict get $sizes MN4 w] * [dict get $sizes MN4 nf]}]
-    set w3 [expr {[dict get $sizes MP3 w] * [dict get $sizes MP3 nf]}]
-    set gm4 [expr {[gmid::at $nmos 1 10 [expr {$dp - $vx}] [expr {$a - $vx}] gm] * $w4 / 10.0}]
-    set gm3 [expr {[gmid::at $pmos 1 10 [expr {$vx - $dn}] [expr {$vx - $b}] gm] * $w3 / 10.0}]
-    set hand [expr {1.0 / ($gm3 + $gm4)}]
-    set simulated [expr {1.0 / ($mn4_gm + $mp3_gm)}]
-    puts [format "Rx at tt, 27 C: table gm3 %.4g S, gm4 %.4g S, 1/(gm3 + gm4) %.1f Ohm; simulated %.1f Ohm" \
-        $gm3 $gm4 $hand $simulated]
-    expr {abs($hand / $simulated - 1) < 0.03 ? 1 : "table $hand Ohm, simulation $simulated Ohm"}
-} -result 1
+    set width [expr {[dict get $sizes MN2C w] * [dict get $sizes MN2C nf]}]
+    set table [expr {[gmid::at $nmos 1 10 [dict get $values mn2c_vds] [dict get $values mn2c_vgs] gm] * $width / 10.0}]
+    set pairs [list MN2C $table [dict get $values mn2c_gm]]
+    foreach {name table_of} [list MNR1 $nmos MPR1 $pmos] {
+        set lower [string tolower $name]
+        set width [expr {[dict get $sizes $name w] * [dict get $sizes $name nf]}]
+        set l [dict get $sizes $name l]
+        set id [dict get $values ${lower}_id]
+        set vds [dict get $values ${lower}_vds]
+        set vgs [gmid::vgs_for $table_of $l 10 $vds id_w [expr {$id / $width}]]
+        lappend pairs $name [gmid::at $table_of $l 10 $vds $vgs gm_id] [expr {[dict get $values ${lower}_gm] / $id}]
+    }
+    set misses {}
+    foreach {name table simulated} $pairs {
+        puts [format "%s at tt, 27 C: tables %.4g, simulation %.4g" $name $table $simulated]
+        if {abs($table / $simulated - 1) >= 0.03} { lappend misses $name }
+    }
+    set misses
+} -result {}
 
 cleanupTests

@@ -140,14 +140,24 @@ proc xnetlist::read_file {file} {
     return $text
 }
 
-# Every MOS device of the netlist has a size of its own kind in the sizes file, and the file
-# sizes no device that the netlist lacks.
+# Every MOS device of the netlist has a size of its own kind in the sizes file, every rppd
+# but the R_B units has a resistor size, and the file sizes nothing that the netlist lacks.
 proc xnetlist::check_sizes {text sizes_file} {
     set models [dict create]
+    set resistors {}
     foreach line [split $text \n] {
         if {[regexp {^X(\S+)\s.*\s(sg13_hv_[np]mos)\s} $line -> name model]} { dict set models $name $model }
+        if {[regexp {^X(\S+)\s.*\srppd\s} $line -> name] && ![regexp {^RB\d+$} $name]} { lappend resistors $name }
     }
-    set sizes [dict get [sizes::read $sizes_file [dict keys $models]] sizes]
+    set read [sizes::read $sizes_file [dict keys $models]]
+    set sizes [dict get $read sizes]
+    set sized [dict keys [dict get $read resistors]]
+    foreach name $resistors {
+        if {$name ni $sized} { error "netlist: $sizes_file has no size for the resistor $name" }
+    }
+    foreach name $sized {
+        if {$name ni $resistors} { error "netlist: $sizes_file sizes the resistor $name, which the conveyor does not have" }
+    }
     dict for {name model} $models {
         if {[dict get $sizes $name model] ne $model} {
             error "netlist: $sizes_file: $name is a $model, the sizes file says [dict get $sizes $name model]"

@@ -28,6 +28,7 @@ proc ccii_ng {name} { return [dict get [acamp_sizes] sizes $name nf] }
 
 # one rppd unit of R_B
 proc ccii_rb {key} { return [dict get [acamp_sizes] rb $key]u }
+proc ccii_res {name key} { return [dict get [acamp_sizes] resistors $name $key]u }
 
 # netlists and simulator output of the Netlist and Simulate buttons
 set netlist_dir [file normalize [file join $acamp_dir .. build simulations]]

@@ -86,7 +86,6 @@ C {code_shown.sym} 500 400 0 0 {name=corner only_toplevel=true spice_ignore="tcl
 .param vdd=3.3
 "}
 C {code_shown.sym} -200 400 0 0 {name=control only_toplevel=true value="
-.options reltol=1e-6 vntol=1e-9
 .control
 set num_threads=1
 ac dec 20 100 10meg

@@ -61,7 +61,6 @@ C {code_shown.sym} 600 1000 0 0 {name=corner only_toplevel=true spice_ignore="tc
 .param vdd=3.3
 "}
 C {code_shown.sym} -200 1000 0 0 {name=control only_toplevel=true value="
-.options reltol=1e-6 vntol=1e-9
 .control
 set num_threads=1
 

@@ -99,7 +99,9 @@ C {code_shown.sym} 1000 560 0 0 {name=corner only_toplevel=true spice_ignore="tc
 .temp 27
 .param vdd=3.3
 "}
-C {code_shown.sym} 1000 300 0 0 {name=CONTROL only_toplevel=false value=".control
+C {code_shown.sym} 1000 300 0 0 {name=CONTROL only_toplevel=false value="* 10 TOhm from every node to ground, 0.3 pA at VDD, lets the loop-break op converge without homotopy
+.options rshunt=1e13
+.control
 set num_threads=1
 save @n.xdut1.xref.xmnr1.nsg13_hv_nmos[ids] @n.xdut2.xref.xmnr1.nsg13_hv_nmos[ids] @n.xdut3.xref.xmnr1.nsg13_hv_nmos[ids] i(VRET)
 tran 0.5u 1.2m
