@@ -24,15 +24,17 @@ until it exists.
        simulation to below 0.3 mV
      - tests/sizing.test, sizing-trimmed-offset (the trimmed core at Vx - Vy = -0.0147 mV
        in a fresh run, done); the fault follower_l_doubled, caught by spec:offset_typical on
-       the schematic at 27.3 mV (done); spec:offset_typical after extraction (not built yet)
+       the schematic at 17.5 mV on the revised sizes (done); spec:offset_typical after
+       extraction (not built yet)
    * - DR2
      - The Z-mirror cut by 5 % could not be drawn, since the mirror generator took one W
      - major
      - Separate reference and output widths in the mirror generator and the sizes file
      - mirror.tcl takes wref and wout, and mr_n_0p95 and mr_p_0p95 are drawn and measured
        (done; the nmos cell moves its current by only 2.8 % to 4.5 %); fault z_mirror_w_cut,
-       which fails spec:iz_ix_gain on the schematic at 0.973 (done) and must still pass LVS
-       (not built yet, no layout)
+       which failed spec:iz_ix_gain at 0.973 before the revision and gives 0.9917 on the
+       degenerated mirrors of the revision, so it is no longer caught and stands open in
+       signoff/pending; it must still pass LVS (not built yet, no layout)
    * - DR3
      - The start-up bench could not fail: a threshold from the deck's own operating point can
        be 0 A, and the reference starts from leakage without its start-up circuit
@@ -156,7 +158,8 @@ signoff/pending as an own:review row until its covering test exists.
        Z into R2); the mirrors' current noise is cut by degeneration, gm/ID or I_Q, not by
        area
      - vn_half of the noise bench and the own stretch row noise_band_ecg at every corner
-       (done, 14.64 uVrms at tt_27, missed); the conveyor revision (not built yet)
+       (done, 14.64 uVrms at tt_27 before the revision and 6.33 uVrms after, missed); the
+       conveyor revision (done, The CCII+ conveyor, Noise)
    * - R3.2
      - The noise band started at 0.5 Hz while the system noise test of IEC 60601-2-25
        (Particular requirements for electrocardiographs) starts at 0.05 Hz, which gives 1.20
@@ -172,8 +175,7 @@ signoff/pending as an own:review row until its covering test exists.
      - Every device is budgeted at its worst corner; the PMOS core and bias devices get area
        or a lower gm/ID too
      - the per-device budget of vn_half at tt_27 and at the worst corner
-       (analysis/noise_budget.tcl, done for the first schematic); the revision's budget (not
-       built yet)
+       (analysis/noise_budget.tcl, done for the first schematic and for the revision)
    * - R3.4
      - The supply path was put on MN6 and on MP1's drain. Cleaning MN2's drain alone gives
        49 dB to 53 dB, and DP, which follows VDD through the PMOS mirror's diode, feeds MN4's
@@ -182,7 +184,8 @@ signoff/pending as an own:review row until its covering test exists.
      - Drain cascodes on MN2 and MN4 (MP3 for symmetry), biased from a reference that does
        not follow VDD
      - the psrr bench and the own stretch row psrr_50 at every corner (done, 42.4 dB to
-       45.0 dB on the schematic, missed); the conveyor revision (not built yet)
+       45.0 dB before the revision, missed); the conveyor revision with the drain cascode
+       MN2C and the degenerated mirrors (done, 64.0 dB to 67.9 dB, met)
    * - R3.5
      - zrange judged Iz/Ix within 1 % into a held Z, whose edges (0.31 V to 3.02 V at tt_27)
        have Rz near 0.4 MOhm, below R2. vyrange could be read as the DC ratio, whose edges
@@ -226,7 +229,9 @@ architecture and the measured figures and found five faults, each checked agains
      - Bounds of -50 uA and +50 uA, several times the quiescent current; the MN10-doubled
        fault must still fail them, and MPC doubled is caught by the 0.1 V margin floor
      - ix_low and ix_high at every corner (measured without a bound, done); the bounds, the
-       MN10 fault and the margin check with the MPC and MPB faults (not built yet)
+       MN10 fault and the MPC fault (not built yet); the margin check with the MPB fault
+       (done, make margins and the fault mpb_doubled). The revision gives -34.1 uA and
+       +16.6 uA at ss_m40, short of these bounds (R5.1)
    * - R4.3
      - Corner and supply came from three places (a bench's interactive block, sign-off's
        corner, the datasheet's variables). A block that leaked into the sign-off decks would
@@ -254,3 +259,77 @@ architecture and the measured figures and found five faults, each checked agains
      - Small steps of 10 mV on Y and 0.1 I_Q into X, bw measured under the same load; large
        steps reported as slew figures
      - the step bench and its rise-time comparison (not built yet)
+
+Review of the revision
+----------------------
+
+The conveyor revision changed the topology (drain cascode on MN2, degeneration of every bias
+source and of the Z mirrors, cascode bias from slices of the cascodes, k = 1.5). A fresh
+reviewer, given only the specification and a description of the changed architecture with the
+netlist, sizes and operating-point table, worked headroom, start-up, stability and range at
+the worst corners with the sign-off benches and decks of its own, and reported six faults it
+could show. No binding row fails in any of them. R5.4 was fixed in the revision, and the
+others stand in signoff/pending or in the conveyor's open points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 10 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5.1
+     - The X-current range misses the architecture's -50 uA and +50 uA. ixrange gives ix_high
+       = 16.4 uA and ix_low = -33.0 uA at ss_m40, and below 50 uA either way at most corners.
+       MN7 and MN8 fall under 0.1 V of margin from Ix = +3 uA, MP7 and MP8 from -7 uA
+     - hurts users
+     - A smaller drop across R7, R8, RN7 and RN8 or more VDS for the mirror devices; every
+       step costs noise (The CCII+ conveyor, Noise, trade table), so the revision keeps
+       0.12 V and lists the range
+     - ix_low and ix_high at every corner (done, measured); the bounds of R4.2 (not built
+       yet); own:review:R4.2
+   * - R5.2
+     - A current step of 0.1 I_Q into X with 1 pF on X overshoots Vx by 45.4 % at tt_27
+       (49.1 % at ff_m40), against 25 %. |Zx| peaks at 2957 Ohm near 9.1 MHz against
+       1853 Ohm at 1 kHz
+     - hurts users
+     - Raise the poles at A and B, which the large MN4 and MP3 load, by shorter output devices
+       or more I_B
+     - the step bench with its 25 % limit (not built yet, R4.5); the conveyor's open points
+   * - R5.3
+     - vn_half of 6.47 uVrms at tt_27 and 7.80 uVrms at ff_125 against 3.2 uVrms
+     - hurts users
+     - Cut the largest shares of the budget at ff_125
+     - noise_band_ecg at every corner (done, 7.59 uVrms at ff_125 after R5.4, missed)
+   * - R5.4
+     - MNR1's 0.3 V of degeneration subtracted from R_B in the beta multiplier and left the
+       loop 22 % of R_B. At ss_m40 ngspice's operating point (transient fallback, I_REF =
+       3.68 uA) was not the equilibrium (3.84 uA), and rx_slope fell 19.7 % short of rx_1k
+     - hurts users
+     - NMOS bias degeneration cut to 0.12 V (RNR1, R6, RNB); every corner of the rx bench
+       converges without homotopy
+     - analysis/rx_slope.tcl in make test, within 0.5 % at every corner (done, worst
+       -0.0036 %)
+   * - R5.5
+     - psrr_vss_50 is 58.1 dB at sf_125 and under 60 dB at 14 of 15 corners; psrr_50 holds
+       VDD only
+     - hurts users
+     - Trace the VSS path through VBN into MN6 and through the NMOS Z mirror
+     - psrr_vss_50 at every corner (done, measured without a bound, 57.8 dB to 59.2 dB
+       after R5.4); the conveyor's open points
+   * - R5.6
+     - At ss_125_bcs MN6 and MP3 keep less than 0.1 V for Vy at or below 1.36 V and 1.32 V,
+       and MP5 at or above 1.98 V, inside the 1 % gain range of 1.25 V to 2.11 V
+     - cosmetic
+     - The margin floor is held at Y = 1.65 V; the Vy range with 0.1 V of margin at that
+       corner is 1.37 V to 1.97 V
+     - make margins at Y = 1.65 V (done); vyrange at every corner (done)
+
+The reviewer's figures for R5.1 to R5.3 are from the design before the fix of R5.4, whose
+ranges and noise moved by a few percent (The CCII+ conveyor, Ranges and Noise). The reviewer
+also found no fault in the start-up of the reference and of the cascode bias at 1 us, 10 us
+and 1 ms ramps at ss_m40 and ff_125, in a 10 mV step on Y with 10 kOhm and 1 pF on X, and in
+the Z range at both crossings.
+

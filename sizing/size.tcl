@@ -25,8 +25,8 @@ namespace eval size {
     # Core followers by gate area for flicker noise (um2), length (um) and fingers; the
     # output devices take k times the fingers, and the PMOS width is trimmed to the offset.
     variable core {
-        n {l 5 area 756 nf 16}
-        p {l 2 area 1432 nf 90}
+        n {l 5 area 720 nf 16}
+        p {l 2 area 1260 nf 90}
     }
 
     # bias devices by gm/ID from the tables
@@ -40,7 +40,7 @@ namespace eval size {
     # source degeneration of drop (V) at I_Q and width r_width (um)
     variable mirrors {
         p {l 3 area 360 nf 24 cascode_l 1 drop 0.12 r_width 2}
-        n {l 4 area 160 nf 6 cascode_l 1 drop 0.12 r_width 2}
+        n {l 4 area 144 nf 6 cascode_l 1 drop 0.12 r_width 2}
     }
 
     # Source degeneration of the NMOS and the PMOS bias devices (V), and its rppd width (um).
@@ -161,7 +161,7 @@ proc size::from_tables {nmos pmos} {
         dict with core $side {}
         set out [expr {$k * $nf}]
         if {abs($out - round($out)) > 1e-9} { error "size: k = $k times $nf fingers of $first is no whole number" }
-        set finger [expr {$area / $l / $nf}]
+        set finger [expr {double($area) / $l / $nf}]
         dict set sizes $first [device $model $finger $l $nf]
         dict set sizes $second [device $model $finger $l [expr {round($out)}]]
     }
@@ -195,7 +195,7 @@ proc size::from_tables {nmos pmos} {
     # Z mirrors with their cascodes and degeneration
     foreach {side model names degeneration} {p sg13_hv_pmos {MP7 MP8 MP9 MP10} {R7 R8} n sg13_hv_nmos {MN7 MN8 MN9 MN10} {RN7 RN8}} {
         dict with mirrors $side {}
-        set finger [expr {$area / $l / $nf}]
+        set finger [expr {double($area) / $l / $nf}]
         lassign $names mirror_a mirror_b cascode_a cascode_b
         foreach name [list $mirror_a $mirror_b] { dict set sizes $name [device $model $finger $l $nf] }
         foreach name [list $cascode_a $cascode_b] { dict set sizes $name [device $model $finger $cascode_l $nf] }

@@ -130,6 +130,18 @@ test sizing-budget-ratio "a budget whose cascode current is no whole multiple of
     set size::i_cascode $saved_i
 } -returnCodes error -match glob -result "size: the budget needs I_CASCODE to be a whole multiple of I_REF*"
 
+test sizing-core-area "a core area that the fingers do not divide gives fractional fingers" -setup {
+    set saved $size::core
+    dict set size::core n area 756
+} -body {
+    # 756 um2 at L = 5 um over 16 fingers is 9.45 um a finger, not 9 um
+    set sizes [lindex [size::from_tables [gmid::load [file join $tables sg13_hv_nmos_tt_27.tsv]] \
+        [gmid::load [file join $tables sg13_hv_pmos_tt_27.tsv]]] 0]
+    list [dict get $sizes MN2 w] [dict get $sizes MN4 w] [dict get $sizes MN4 nf]
+} -cleanup {
+    set size::core $saved
+} -result {9.450 9.450 24}
+
 test sizing-gate-area "the gate area of two devices is the hand sum" -body {
     # 2 x 5 x 1 + 3 x 4 x 2 = 34 um2
     size::gate_area {A {model sg13_hv_nmos w 2 l 1 nf 5} B {model sg13_hv_pmos w 3 l 2 nf 4}}

@@ -10,26 +10,26 @@ The table gives the worst figure of each conveyor row of the specification over 
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| `vx_vy_gain` | at least 0.98 V/V | 0.98711 V/V | fs_m40 | met (binding, schematic only) |
-| `iz_ix_gain` | 0.99 to 1.01 A/A | 1.0001 A/A | fs_m40 | met (binding, schematic only) |
-| `rx` | at most 3000 Ohm | 1757 Ohm | ss_125 | met (binding, schematic only) |
-| `offset_sigma` | at most 2 mV | 1.543 mV | tt_27, sigma of 30 samples | met (binding, schematic only) |
-| `iz_ix_sigma` | at most 0.005 | 0.0012541 | tt_27, sigma/mean of 30 samples | met (binding, schematic only) |
-| `supply_current` | at most 150 uA | 109.8 uA | ff_125 | met (binding, schematic only) |
-| `offset_typical` | at most 2 mV | 14.71 uV | tt_27 | met (binding, schematic only) |
+| `vx_vy_gain` | at least 0.98 V/V | 0.99821 V/V | fs_m40 | met (binding, schematic only) |
+| `iz_ix_gain` | 0.99 to 1.01 A/A | 1.0002 A/A | fs_m40 | met (binding, schematic only) |
+| `rx` | at most 3000 Ohm | 2207 Ohm | ss_125 | met (binding, schematic only) |
+| `offset_sigma` | at most 2 mV | 730.2 uV | tt_27, sigma of 30 samples | met (binding, schematic only) |
+| `iz_ix_sigma` | at most 0.005 | 0.0014374 | tt_27, sigma/mean of 30 samples | met (binding, schematic only) |
+| `supply_current` | at most 150 uA | 100.6 uA | ff_125 | met (binding, schematic only) |
+| `offset_typical` | at most 2 mV | 15.04 uV | tt_27 | met (binding, schematic only) |
 | `startup` | at least 1 | 1 | tt_27 | met (binding, schematic only) |
-| `offset_corners` | at most 2 mV | 96.64 mV | sf_125 | missed (stretch, schematic only) |
-| `bw_voltage` | at least 5 MHz | 57.47 MHz | ss_125 | met (stretch, schematic only) |
-| `bw_current` | at least 5 MHz | 9.294 MHz | ss_125 | met (stretch, schematic only) |
+| `offset_corners` | at most 2 mV | 103.4 mV | sf_125 | missed (stretch, schematic only) |
+| `bw_voltage` | at least 5 MHz | 20.65 MHz | ss_125 | met (stretch, schematic only) |
+| `bw_current` | at least 5 MHz | 6.033 MHz | ss_125 | met (stretch, schematic only) |
 | `area` | at most 40000 um2 |  |  | not measured (stretch) |
-| `noise_band_ecg` | at most 3.2 uV | 18.11 uV | ff_125 | missed (stretch, schematic only) |
-| `psrr_50` | at least 60 dB | 42.41 dB | ss_m40 | missed (stretch, schematic only) |
+| `noise_band_ecg` | at most 3.2 uV | 7.587 uV | ff_125 | missed (stretch, schematic only) |
+| `psrr_50` | at least 60 dB | 64.03 dB | fs_27 | met (stretch, schematic only) |
 
-Figures of `env HOME= bash .ci/run` at commit 4ed1813 (table written by analysis/results.tcl).
+Figures of `make test` at commit f32420a (table written by analysis/results.tcl).
 
 <!-- end results table -->
 
-We trim the conveyor for low offset at the typical corner, where the vxvy bench prints Vx - Vy = -14.71 uV (offset_typical holds its magnitude). Away from tt and 27 C the systematic offset follows the NMOS and PMOS thresholds apart, and |Vx - Vy| (offset_corners) is above its stretch limit at 13 of the 15 corners. The random offset is offset_sigma, the sigma of Vx - Vy over 30 Monte Carlo samples at tt_27.
+We trim the conveyor for low offset at the typical corner, where the vxvy bench prints Vx - Vy = +15.04 uV (offset_typical holds its magnitude). Away from tt and 27 C the systematic offset follows the NMOS and PMOS thresholds apart, and |Vx - Vy| (offset_corners) is above its stretch limit at 14 of the 15 corners. The random offset is offset_sigma, the sigma of Vx - Vy over 30 Monte Carlo samples at tt_27. noise_band_ecg is the conveyor's noise from 0.05 Hz to 150 Hz in half of the amplifier, and the revision of the conveyor brought it from 18.11 uV to 7.59 uV at the worst corner, still 2.4 times its limit (The CCII+ conveyor, Noise).
 
 Everything that is built and everything still open is listed in signoff/pending, a row each with its reason and figure. CI prints that list on every run.
 
@@ -85,10 +85,11 @@ A device is resized in sizing/size.tcl, never in the sizes file. Change the budg
 | `make size-check` | sizes again into build/size_check, which sign-off holds to the committed files |
 | `make pictures` | exports the conveyor's schematics to doc/ccii.svg and doc/ccii_ref.svg |
 | `make check-structure` | builds the layouts and the netlists (`make layout` and `make netlist`), then runs the structure check (centroids, end dummies, rings) on every regression cell |
+| `make margins` | operating point of the committed sizes at every corner, then the check that every device but the diodes keeps 0.1 V of VDS - VDSsat |
 | `make signoff` | layout, netlists, tables and size check, then `signoff run signoff/acamp.toml -j $(JOBS)` |
 | `make unit` | the tcltest suites under tests/ |
 | `make cross-checks` | Rx from the DC slope against the AC bench, and the nodal solution of the nullor equivalent against the nullor and izix benches, on the figures of the last sign-off run |
-| `make test` | unit tests, the structure check, sign-off and the cross-checks |
+| `make test` | unit tests, the structure check, sign-off, the margin check and the cross-checks |
 | `make results` | writes the results table of this README from the figures of the last sign-off run |
 | `make clean` | removes build/ |
 
@@ -99,7 +100,7 @@ A device is resized in sizing/size.tcl, never in the sizes file. Change the budg
 | layout/lib | rule table (rules.tcl), drawing helpers (draw.tcl), the mirror's finger order (centroid.tcl), the array's track packer (route.tcl) and the KLayout step that adds EXTBlock to rppd cells (extblock.py) |
 | layout/primitives | one generator a cell kind: diffpair.tcl, mirror.tcl, array.tcl, ring_psub.tcl, ring_nwell.tcl |
 | layout/cells | the primitive regression set, and the conveyor's primitive parameters read from the sizes file (ccii_params.tcl) |
-| checks | the structure check (structure.py, KLayout Python) |
+| checks | the structure check (structure.py, KLayout Python) and the saturation-margin check (margins.tcl) |
 | sizing | gm/ID sweep (gmid.tcl), table reader (tables.tcl), sizing script (size.tcl), sizes file reader (sizes.tcl), the committed tt, 27 C tables and the generated sizes file, corner table and operating-point table |
 | xschem | the conveyor's schematics and symbols (ccii, ccii_ref), its committed netlist ccii.spice, the project's xschemrc and the batch netlist driver netlist.tcl |
 | xschem/tb/ccii | the conveyor's testbenches (vxvy, rx, izix, supply, startup, vyrange, ixrange, zrange, noise, psrr, nullor) and the decks netlisted from them |
@@ -110,4 +111,4 @@ A device is resized in sizing/size.tcl, never in the sizes file. Change the budg
 | doc | design notes and the design review |
 | tests | tcltest suites, inputs in tests/cases, planted faults in tests/faults |
 
-The design notes in doc describe the primitives (Layout primitives), the structure check (Structure check), the sizing (Sizing of the conveyor) and the conveyor (The CCII+ conveyor).
+The design notes in doc describe the primitives (Layout primitives), the structure and margin checks (Structure and margin checks), the sizing (Sizing of the conveyor) and the conveyor (The CCII+ conveyor).

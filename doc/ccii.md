@@ -1,10 +1,12 @@
 # The CCII+ conveyor
 
-The conveyor copies the voltage on Y onto X and conveys the current forced into X to Z with the same sense. The follower is the four-transistor class-AB core of the VF-B cell (Design and Applications of CMOS Current Conveyors, section 4.1.2). MP1 and MN2 shift Y up and down by one gate voltage each, and the output pair MN4 and MP3 brings X back to Y. MP5 and MN6 bias the input followers with I_B, and the output pair carries I_Q = k I_B (k = 2). Its drain currents go to two low-voltage cascode mirrors (section 4.2.2 of the same dissertation), and Z carries i(MP3) - i(MN4), the current into X. Each follower has its body tied to its source. There is then no body effect in the voltage path, and Rx = 1/(gm3 + gm4). A constant-gm reference with an rppd R_B biases everything, which makes Rx follow R_B over temperature and corner.
+The conveyor copies the voltage on Y onto X and conveys the current forced into X to Z with the same sense. The follower is the four-transistor class-AB core of the VF-B cell (Design and Applications of CMOS Current Conveyors, section 4.1.2). MP1 and MN2 shift Y up and down by one gate voltage each, and the output pair MN4 and MP3 brings X back to Y. MP5 and MN6 bias the input followers with I_B = 10 uA, and the output pair carries I_Q = k I_B with k = 1.5. Its drain currents go to two low-voltage cascode mirrors (section 4.2.2 of the same dissertation), and Z carries i(MP3) - i(MN4), the current into X. Each follower has its body tied to its source, so there is no body effect in the voltage path and Rx = 1/(gm3 + gm4). A constant-gm reference with an rppd R_B biases everything, which makes Rx follow R_B over temperature and corner.
+
+The conveyor is built for ECG and EEG front ends, so flicker noise in the 0.05 Hz to 150 Hz band and rejection of the 50 Hz on the supply shape it as much as the rows of the specification do. Three things serve that. MN2 has a drain cascode, MN2C, whose gate sits on A, so neither MN2's drain nor, through the mirror, MN4's drain follows VDD. Every bias source and both Z mirrors have rppd source degeneration, which cuts their current noise. The core devices are long and large for their flicker noise.
 
 ![CCII+ schematic](ccii.svg) ![Constant-gm reference](ccii_ref.svg)
 
-The schematic is xschem/ccii.sch with the reference as a block of its own, xschem/ccii_ref.sch, and `make pictures` exports both pictures. No size is typed into either. Each W, L and finger count is a tcleval() attribute that reads the sizes file of the sizing script (Sizing of the conveyor), so a size fault changes the netlist.
+The schematic is xschem/ccii.sch with the reference as a block of its own, xschem/ccii_ref.sch, and `make pictures` exports both pictures. No size is typed into either. Each W, L, finger count and rppd length is a tcleval() attribute that reads the sizes file of the sizing script (Sizing of the conveyor), so a size fault changes the netlist.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -14,94 +16,149 @@ The schematic is xschem/ccii.sch with the reference as a block of its own, xsche
 | X | input/output | follows Y, low-impedance current input |
 | Z | output | high-impedance current output, iz = +ix |
 
-## Reference and start-up
+## Bias
 
-MNR1 and MNR2 (K = 4) with the PMOS mirror MPR1, MPR2 form a beta multiplier whose current is set by R_B, six rppd units in series. The start-up circuit is two long diodes, MS1 and MS2, from VBP down to VBN. With the reference off, VBP sits near VDD and VBN near VSS, and the chain feeds current into MNR1 until the loop starts. Once the reference runs, the chain carries 13 nA at tt_27 and at most 0.14 uA (ff_125), from sizing/corners.tsv of `make size` at commit 717ebd0. The reference brings the drain of MPR1 out as a separate pin, RET, which the conveyor ties to VBN. The start-up bench breaks the loop there. It drives a test current into VBN, holds RET at the voltage of VBN and measures the current that MPR1 returns. An equilibrium is a crossing of the returned current with the test current, and the zero state counts as one more where the loop returns less than 1 % of the design current at no test current. Without MS1 and MS2 the loop returns only leakage there (4.5 pA at tt_27 in the startup_removed fault of the sign-off run below), so the zero state is an equilibrium even though a transient still starts from leakage. This is the case of DR3 in the Design review.
+MNR1 and MNR2 (K = 4) with the PMOS mirror MPR1, MPR2 form a beta multiplier whose current is set by R_B, six rppd units in series. The NMOS bias devices (MNR1, MN6, MNB) sit on 0.12 V of degeneration at their current and the PMOS ones (MPR1, MPR2, MP5, MPB) on 0.3 V. One drop for each family keeps its mirror ratios. The NMOS drop is small on purpose. MNR1's resistor subtracts from R_B in the loop, and at 0.3 V the loop was left with 22 % of R_B, so weak that ngspice's operating point at the cold corners was not the circuit's equilibrium (R5.4 in the Design review). At 0.12 V the rx bench converges at every corner without homotopy, and rx_slope agrees with rx within 0.004 %.
+
+The cascode gates come from diodes that are slices of the cascodes themselves, MNC of MN9 and MPC of MP9, at the cascodes' current density. Their VGS therefore follows the cascodes' over process and temperature, and the resistors under them (RCN, RCP) set the VDS of the mirror devices. MPB feeds MNC and MNB draws from MPC, 5 uA each.
+
+The start-up circuit is two long diodes, MS1 and MS2, from VBP down to VBN. With the reference off, VBP sits near VDD and VBN near VSS, and the chain feeds current into MNR1 until the loop starts. Once the reference runs, the chain carries at most 0.16 nA (ff_125, sizing/corners.tsv). The reference brings the drain of MPR1 out as a separate pin, RET, which the conveyor ties to VBN. The start-up bench breaks the loop there. It drives a test current into VBN, holds RET at the voltage of VBN and counts the crossings of the returned current with the test current, and the zero state counts as one more where the loop returns less than 1 % of the design current at no test current (DR3 in the Design review).
 
 ## Operating point
 
-The table comes from sizing/oppoint.tsv of `make size` at commit 717ebd0, with X open and Y and Z at 1.65 V. ID, VDS and the margin VDS - VDSsat (magnitudes) are given at tt_27, and the least margin is taken over the 15 corners and the crossings ss_125_bcs and sf_125_bcs. The file lists all devices at all corners. The supply current at tt_27 is 72.4 uA, made of the reference (10.0 uA), the cascode bias (5.4 uA), the input followers (20.5 uA) and the output branch with its copy to Z (36.5 uA). Of the devices left out, MP8 and MN8 keep within 10 mV of the margins of MP7 and MN7 at every corner, the diode-connected ones are saturated by construction and the rest keep at least 0.73 V.
+The table comes from sizing/oppoint.tsv of `make size` at commit f32420a, with X open and Y and Z at 1.65 V. ID, VDS and the margin VDS - VDSsat (magnitudes) are at tt_27, and the least margin is taken over the 15 corners and the crossings ss_125_bcs and sf_125_bcs. The diodes (MNR1, MPR2, MNC, MPC, MS1, MS2) are left out, since gate on drain keeps them saturated. The supply current at tt_27 is 70.3 uA.
 
 | Device | Role | ID (uA) | VDS (V) | Margin (V) | Least margin (V) | At |
 |---|---|---|---|---|---|---|
-| MN4 | output follower, pull-up | 18.24 | 0.699 | 0.576 | 0.486 | fs_m40 |
-| MP3 | output follower, pull-down | 18.24 | 0.767 | 0.654 | 0.455 | sf_125_bcs |
-| MP7 | PMOS mirror, input side | 18.24 | 0.442 | 0.216 | 0.173 | ss_m40 |
-| MP9 | PMOS mirror cascode, input side | 18.24 | 0.509 | 0.358 | 0.088 | ff_125 |
-| MN7 | NMOS mirror, input side | 18.24 | 0.487 | 0.220 | 0.185 | ss_m40 |
-| MN9 | NMOS mirror cascode, input side | 18.24 | 0.395 | 0.260 | 0.022 | ff_125 |
+| MN9 | NMOS cascode, input | 15.05 | 0.460 | 0.326 | 0.121 | ff_125 |
+| MN7 | NMOS mirror, input | 15.05 | 0.342 | 0.146 | 0.125 | ss_m40 |
+| MN8 | NMOS mirror, output | 15.05 | 0.347 | 0.151 | 0.130 | ss_m40 |
+| MP7 | PMOS mirror, input | 15.05 | 0.329 | 0.173 | 0.155 | ss_m40 |
+| MP8 | PMOS mirror, output | 15.05 | 0.330 | 0.173 | 0.156 | ss_m40 |
+| MP9 | PMOS cascode, input | 15.05 | 0.524 | 0.399 | 0.166 | ff_125 |
+| MN2 | input follower, NMOS | 10.06 | 0.556 | 0.423 | 0.185 | ff_125 |
+| MP3 | output pair, pull-down | 15.05 | 0.729 | 0.621 | 0.405 | sf_125_bcs |
+| MP5 | follower source | 10.02 | 0.729 | 0.536 | 0.422 | ss_125_bcs |
+| MN4 | output pair, pull-up | 15.05 | 0.676 | 0.544 | 0.443 | fs_m40 |
+| MN6 | follower sink | 10.06 | 0.906 | 0.725 | 0.634 | ss_125_bcs |
+| MN10 | NMOS cascode, output | 15.05 | 1.183 | 1.050 | 0.833 | ss_125_bcs |
+| MP10 | PMOS cascode, output | 15.05 | 1.200 | 1.075 | 0.867 | ss_125_bcs |
+| MPB | source of the NMOS cascode bias | 5.01 | 1.739 | 1.547 | 1.130 | ss_125_bcs |
+| MNR2 | reference, K = 4 | 5.00 | 1.792 | 1.661 | 1.334 | ss_125_bcs |
+| MNB | sink of the PMOS cascode bias | 5.05 | 1.841 | 1.660 | 1.334 | ss_125_bcs |
+| MN2C | drain cascode of MN2 | 10.06 | 1.719 | 1.577 | 1.507 | fs_m40 |
+| MPR1 | reference mirror | 5.01 | 2.113 | 1.920 | 1.642 | ss_125_bcs |
+| MP1 | input follower, PMOS | 10.02 | 2.275 | 2.167 | 1.956 | ff_125 |
+
+Every device keeps at least 0.1 V, and `make margins` holds that in CI (Structure and margin checks, section Saturation margins). The NMOS mirror and its input cascode share the tightest pair. VDS of MN7 plus VDS of MN9 is VGS of MN7, so the cold corners squeeze MN7 and the hot ones MN9, and RCN sits where both keep 0.12 V.
 
 ## Results on the schematic
 
-Figures from here on are from the sign-off run of commit 717ebd0 (`make test`) on the schematic netlist, at the 15 corners and with the 30-sample Monte Carlo at tt_27, unless another run is named. Where a figure needs a bench changed, we copy run.sp and cells.spice of `signoff sim signoff/acamp.toml BENCH --corner CORNER --samples 0` at that commit into a folder of our own with the kit's .spiceinit, make the edit that the text names and run `ngspice -b`. Rows are cited by name, and their limits are the specification's.
+Figures from here on are from the sign-off run of commit f32420a (`make test`) on the schematic netlist, at the 15 corners and with the 30-sample Monte Carlo at tt_27, unless another run is named. Where a figure needs a bench changed, we copy run.sp and cells.spice of `signoff sim signoff/acamp.toml BENCH --corner CORNER --samples 0` into a folder of our own with the kit's .spiceinit, make the edit that the text names and run `ngspice -b`. Rows are cited by name, and their limits are the specification's. The last column gives the figure of the previous schematic, from the sign-off run of commit 717ebd0.
 
-| Row | Worst | At | Margin |
-|---|---|---|---|
-| vx_vy_gain | 0.9871 V/V | fs_m40 | 0.0071 V/V |
-| iz_ix_gain | 1.0001 A/A | fs_m40 | 0.0099 A/A |
-| rx | 1757 Ohm | ss_125 | 1243 Ohm |
-| offset_sigma | 1.54 mV | tt_27, 30 samples | 0.46 mV |
-| iz_ix_sigma | 0.125 % | tt_27, 30 samples | 0.375 % |
-| supply_current | 109.8 uA | ff_125 | 40.2 uA |
-| offset_typical | Vx - Vy = -14.7 uV | tt_27 | 1.985 mV |
-| startup | started = 1 | all corners | |
-| offset_corners (stretch) | Vx - Vy = -96.6 mV | sf_125 | missed at 13 of 15 corners |
-| bw_voltage (stretch) | 57.5 MHz | ss_125 | 52.5 MHz |
-| bw_current (stretch) | 9.29 MHz | ss_125 | 4.29 MHz |
-| noise_band_ecg (own stretch) | 18.11 uVrms | ff_125 | missed at all 15 corners |
-| psrr_50 (own stretch) | 42.4 dB | ss_m40 | missed at all 15 corners |
+| Row | Worst | At | Margin | Before the revision |
+|---|---|---|---|---|
+| vx_vy_gain | 0.99821 V/V | fs_m40 | 0.0182 V/V | 0.9871 |
+| iz_ix_gain | 1.0002 A/A | fs_m40 | 0.0098 A/A | 1.0001 |
+| rx | 2207 Ohm | ss_125 | 793 Ohm | 1757 Ohm |
+| offset_sigma | 0.730 mV | tt_27, 30 samples | 1.270 mV | 1.54 mV |
+| iz_ix_sigma | 0.144 % | tt_27, 30 samples | 0.356 % | 0.125 % |
+| supply_current | 100.6 uA | ff_125 | 49.4 uA | 109.8 uA |
+| offset_typical | Vx - Vy = +15.0 uV | tt_27 | 1.985 mV | -14.7 uV |
+| startup | started = 1 | all corners | | 1 |
+| offset_corners (stretch) | Vx - Vy = -103.4 mV | sf_125 | missed at 14 of 15 corners | -96.6 mV |
+| bw_voltage (stretch) | 20.7 MHz | ss_125 | 15.7 MHz | 57.5 MHz |
+| bw_current (stretch) | 6.03 MHz | ss_125 | 1.03 MHz | 9.29 MHz |
+| noise_band_ecg (own stretch) | 7.59 uVrms | ff_125 | missed at all 15 corners | 18.11 uVrms |
+| psrr_50 (own stretch) | 64.0 dB | fs_27 | 4.0 dB | 42.4 dB |
 
-On the 10 us ramp the reference reaches 0.9 of the design current after 7.8 us (sf_125) to 11.2 us (ss_m40), and every ramp ends at 0.9999 to 1.0001 of it. In the Monte Carlo, iz_offset (the current into Z at Ix = 0) lies between -186 nA and +196 nA, against 2 nA without mismatch. The planted faults are caught on the schematic: follower_l_doubled (MP1 at L = 2 um) gives Vx - Vy = +27.3 mV at tt_27, z_mirror_w_cut (MN8 5 % narrower) gives Iz/Ix of 0.973 to 0.974, and startup_removed gives started = 0 with two equilibria at all corners.
+Every binding row keeps at least 20 % of its range to spare at its worst corner. The sizes file gives 7521 um2 of gate area for all devices, against the 10000 um2 that keeps the area row in reach after layout. On the 10 us ramp every reference starts, and the planted faults of the conveyor are caught on the schematic except one. follower_l_doubled (MP1 at L = 4 um) gives Vx - Vy = 17.5 mV at tt_27, startup_removed gives started = 0 at all corners, and mpb_doubled (MPB with 8 fingers) takes MN9 to 0.019 V of margin at ff_125, which `make margins` fails. z_mirror_w_cut (MN8 5 % narrower) gives Iz/Ix of 0.9917 to 0.9921 and is no longer caught, because the degeneration sets the mirror ratio more than the widths do. It stays listed in signoff/pending.
 
 ## Ranges
 
-The table gives tt_27 and the corner where each edge is tightest. `signoff sim signoff/acamp.toml vyrange ixrange zrange --samples 0` prints all 15 corners, and the benches table below defines the edges.
+The table gives tt_27 and the corner where each edge is tightest. `signoff sim signoff/acamp.toml vyrange ixrange zrange --samples 0` prints all 15 corners.
 
-| Edge | tt_27 | Tightest | At |
-|---|---|---|---|
-| Vy low (V) | 0.998 | 1.178 | sf_125 |
-| Vy high (V) | 2.190 | 2.105 | fs_m40 |
-| Ix low (uA) | -166.8 | -131.9 | ss_m40 |
-| Ix high (uA) | 158.9 | 139.9 | ss_27 |
-| Rz at mid-rail (MOhm) | 376 | 316 | ff_m40 |
-| Z low (V) | 0.659 | 0.896 | ff_125 |
-| Z high (V) | 2.464 | 2.388 | ff_m40 |
+| Edge | tt_27 | Tightest | At | Before |
+|---|---|---|---|---|
+| Vy low (V) | 1.036 | 1.215 | sf_125 | 1.178 |
+| Vy high (V) | 2.185 | 2.091 | fs_m40 | 2.105 |
+| Ix low (uA) | -43.4 | -34.1 | ss_m40 | -131.9 |
+| Ix high (uA) | 33.3 | 16.6 | ss_m40 | 139.9 |
+| Rz at mid-rail (MOhm) | 317 | 252 | ff_m40 | 316 |
+| Z low (V) | 0.653 | 0.853 | ff_125 | 0.896 |
+| Z high (V) | 2.464 | 2.379 | ff_m40 | 2.388 |
 
-MN6 and the NMOS mirror set the low Vy edge, and MP5 and the PMOS mirror the high one. X takes more than six times the nominal I_Q (20 uA) either way, because the output pair works in class AB. At the -40 C corners ngspice reaches some ixrange points only through its transient fallback, which sign-off notes, but a copy of the deck whose sweeps stop at the last step inside each edge needs no fallback. Those points therefore lie beyond the edges.
-
-Rz at mid-rail stays well above the 90 MOhm that the amplifier's gain window needs (Design review, DR8). Away from mid-rail Rz falls before Iz/Ix does, so the Rz condition sets both Z edges. A copy of the zrange deck at tt_27 that measures the edges on Iz/Ix alone finds 0.309 V and 3.022 V, where Rz is down to 0.41 MOhm and 0.38 MOhm, below R2. The Z range common to all corners is the amplifier's output swing, which its signal and output DC must share.
+The X-current range is the price of the mirrors' degeneration. A current of 50 uA into X adds 0.4 V of drop across RN7 at its 8 kOhm, which the NMOS mirror and its cascode no longer have, and the PMOS side loses the same. The architecture asks for at least -50 uA and +50 uA (R4.2 in the Design review), which this revision does not give. The trade is in the noise section below. For the amplifier the range is ample, since 5 mV across R1 = 15 kOhm is 0.33 uA. At the -40 C corners ngspice reaches some ixrange points beyond the edges only through its transient fallback, which sign-off notes.
 
 ## Noise
 
-The noise bench holds two conveyors. The first has X open and gives vn_1k and vn_band (0.5 Hz to 150 Hz) referred to Y. The second sits in the amplifier half circuit, with X returned to mid-rail through R1/2 = 7.5 kOhm and 1 F in series and Z loaded by R2 = 0.9 MOhm, and gives vn_half (0.05 Hz to 150 Hz). At tt_27 vn_1k (row noise) is 119.3 nV/rtHz, vn_band (row noise_band) 9.21 uVrms and vn_half 14.64 uVrms. The greatest are 144.4 nV/rtHz and 11.14 uVrms at sf_125, and vn_half is worst at ff_125 (results table). noise_band_ecg holds vn_half because only this circuit sees the current noise of the Z mirrors. The 1 F keeps the systematic offset out of R1/2, since -96.6 mV at sf_125 would drive 10.7 uA through 7.5 kOhm plus Rx and push Z into a rail. In the amplifier R1 carries none of it, because both conveyors have the same systematic offset.
+The noise bench holds two conveyors. The first has X open and gives vn_1k and vn_band (0.5 Hz to 150 Hz) referred to Y. The second sits in the amplifier half circuit, with X returned to mid-rail through R1/2 = 7.5 kOhm and 1 F in series and Z loaded by R2 = 0.9 MOhm, and gives vn_half (0.05 Hz to 150 Hz). Both resistors are noiseless. noise_band_ecg holds vn_half because only this circuit sees the current noise of the Z mirrors. At tt_27 vn_half is 6.33 uVrms, against 14.64 uVrms before the revision, and it is worst at ff_125 with 7.59 uVrms against 18.11 uVrms. Two conveyors as the amplifier give 8.95 uVrms at tt_27 as a root sum of squares, against the 4.5 uVrms that IEC 60601-2-25 (Particular requirements for electrocardiographs) leaves the amplifier. noise_band_ecg misses its 3.2 uVrms by 2.0 times at tt_27 and 2.4 times at ff_125.
 
-Both resistors are noiseless (noisy=0), which leaves vn_half as the noise of the conveyor alone. With noisy=0 removed from RX2 and RZ2 in a copy of the noise deck at tt_27, vn_half squared rises from 214.4123 uV2 to 214.4316 uV2, by 0.0193 uV2. To calculate it, we drive 1 A of AC across each resistor in a copy of the half circuit and divide v(Z) by the Y-to-Z gain of 98.28 V/V. That gives 7595 Ohm for R1/2 and 9136 Ohm for R2, flat from 0.05 Hz to 150 Hz, and 4kT/R times the square of each over 149.95 Hz gives 0.0191 uV2 and 0.0002 uV2, together 0.0193 uV2.
+`tclsh analysis/noise_budget.tcl` simulates the half circuit and reads each device's input-referred integrated noise from ngspice's per-device summary. At each corner the shares add up to vn_half squared within 0.01 %. Before the revision is its run at commit 717ebd0, after is its run on the figures of the sign-off run of commit f32420a. The table groups the devices.
 
-The noise is flicker noise, and the flicker sources carry 99.95 % of vn_half squared at tt_27 in the per-source summary that the budget run below writes (build/noise_budget/tt_27/integrated.raw). Note that the input-referred vectors named _idid in that file hold each device's output-referred total, so the share is summed from the _flicker vectors, which give the same 99.95 % input- and output-referred. A copy of the noise deck that integrates the X-open conveyor from 0.05 Hz gives 11.03 uVrms, 1.20 times vn_band. Two conveyors as the amplifier give 20.7 uVrms at tt_27, taken as the root sum of squares of two vn_half figures, against the 4.5 uVrms that IEC 60601-2-25 (Particular requirements for electrocardiographs) leaves the amplifier. noise_band_ecg misses its limit by 4.6 times at tt_27 and 5.7 times at ff_125, where vn_half is 1.24 times its tt_27 figure.
-
-`tclsh analysis/noise_budget.tcl` at commit 717ebd0, given the values of the sign-off run, simulates the half circuit at the 15 corners and reads each device's input-referred integrated noise from ngspice's per-device summary. At each corner the shares add up to vn_half squared within 0.01 %. The table groups its devices.
-
-| Group | tt_27 (uV2) | tt_27 (%) | ff_125 (uV2) | ff_125 (%) |
+| Group | Before, tt_27 (uV2) | After, tt_27 (uV2) | After, tt_27 (%) | After, ff_125 (uV2) |
 |---|---|---|---|---|
-| bias chain MNR1, MN6 | 73.01 | 34.1 | 92.11 | 28.1 |
-| PMOS mirror MP7, MP8 | 72.58 | 33.9 | 138.26 | 42.2 |
-| core NMOS MN2, MN4 | 34.25 | 16.0 | 45.17 | 13.8 |
-| NMOS mirror MN7, MN8 | 20.06 | 9.4 | 32.49 | 9.9 |
-| core PMOS MP1, MP3 | 10.01 | 4.7 | 13.49 | 4.1 |
-| MPR1, MP5 and the other 18 devices | 4.50 | 2.1 | 6.40 | 2.0 |
-| total | 214.41 | | 327.92 | |
+| NMOS mirror MN7, MN8 (and RN7, RN8 after) | 20.06 | 15.02 | 37.5 | 22.54 |
+| reference MNR1, MNR2, MPR1, MPR2 and their resistors | 73.01 (MNR1 and MN6) | 12.87 | 32.1 | 16.27 |
+| PMOS mirror MP7, MP8 (and R7, R8 after) | 72.58 | 8.06 | 20.1 | 13.43 |
+| core NMOS MN2, MN4 | 34.25 | 2.28 | 5.7 | 2.91 |
+| core PMOS MP1, MP3 | 10.01 | 1.04 | 2.6 | 1.37 |
+| the other devices | 4.50 | 0.79 | 2.0 | 1.07 |
+| total | 214.41 | 40.05 | | 57.57 |
 
-MNR1 alone is the largest share (49.73 uV2 at tt_27). As a second method we estimate it from the PSP 103 flicker expression in saturation, with the drain-end charge set to zero and the source charge q_s in EKV form, which gives S_vg(1 Hz) = q^2 phi_t (1 + q_s) / (2 q_s NF Cox^2) x [NFA ln(1 + 2 q_s) + NFB x 2 q_s N1], with N1 = Cox n phi_t / q and NF = 2. NFA = 1.528e24 and NFB = 6.18e7 are NFALW and NFBLW of the kit's sg13_hv_nmos card scaled to one finger (WE = 8.56 um, LE = 0.904 um) and by the LINTNOI term, Cox is 4.65 mF/m2, n = 1.34 follows from the largest gm/ID at L = 1 um in the committed tt_27 table (28.96 /V), and q_s = 0.66 from gm/ID = 17.4. That gives 2.64e-11 V2/Hz. ID = 5.009 uA and gm = 87.34 uS come from an operating point in the copy of the half circuit, where 1 A of AC across MNR1 gives 5892 Ohm at Y, flat over the band. The estimate 5892^2 x gm^2 x 2.64e-11 x ln(3000) is 56.0 uV2, 13 % above the budget. The budget's 49.73 uV2 through the same transfer means a drain density of 1.79e-19 A2/Hz against our 2.01e-19 A2/Hz. The difference therefore lies in the simplified charge relations and not in the gain.
+The Z mirrors now carry 58 % and the reference 32 %, so the next gains must come from them. Both are bought with headroom or bandwidth. We ran the trade with sizes from sizing/size.tcl at other mirror choices and `signoff sim signoff/acamp.toml noise ixrange izix --samples 0`, before the NMOS bias drop was cut from 0.3 V to 0.12 V, which lowers every noise figure by about 3 %. Only the chosen row and the 0.25 V row keep 0.1 V of margin everywhere, since the cascode bias was not re-centred for the others, which leave MN9 under it at ff_125.
+
+| Z-mirror drop at I_Q | Mirror gate area, PMOS and NMOS (um2) | vn_half worst (uVrms) | Ix range worst (uA) | bw_current worst (MHz) |
+|---|---|---|---|---|
+| 0.01 V | 360 and 144 | 14.21 | not run | 7.82 |
+| 0.06 V | 480 and 384 | 8.31 | -55.7 to +39.6 | 5.57 |
+| 0.08 V | 360 and 240 | 8.39 | -46.2 to +27.7 | 6.35 |
+| 0.12 V (chosen) | 360 and 144 | 7.80 | -33.0 to +16.4 | 6.02 |
+| 0.25 V and 0.3 V | 120 and 120 | 7.06 | -20.1 to +9.9 | 6.76 |
+
+Without degeneration the mirrors give 115.4 uV2 at tt_27 instead of 22.7 uV2. More drop costs X-current range and more area costs current bandwidth, since the mirror pole is set by the degeneration resistance and the gate area together. A drop of 0.06 V, which still misses +50 uA at ss_m40, leaves vn_half at 8.31 uVrms. The reference's share falls only with longer devices, whose area grows as the square of the length at a fixed gm/ID. We put our best figure, 6.33 uVrms at tt_27 and 7.59 uVrms at ff_125, in the noise_band_ecg row of signoff/pending.
+
+## Offset over corners
+
+With X open, Vx - Vy is VSG of MP1 less VGS of MN2 at I_B. The trim nulls it at tt_27 only, and away from there it runs from +81.8 mV (fs_m40) to -103.4 mV (sf_125). We split it by simulating MP1 and MN2 alone at every corner of the design just before the NMOS bias drop moved to 0.12 V, which moves no offset by more than 0.8 mV, each at its in-circuit drain voltage and current, and the split adds up to the vxvy figure within 0.5 mV at all 15 corners.
+
+| Corner | Offset (mV) | Temperature part (mV) | Reference current part (mV) | Process part (mV) |
+|---|---|---|---|---|
+| tt_m40 | +31.6 | +29.0 | +2.7 | 0.0 |
+| tt_125 | -56.1 | -52.1 | -4.1 | 0.0 |
+| ss_m40 | +39.5 | +29.0 | +5.5 | +5.2 |
+| sf_27 | -48.5 | 0.0 | -0.1 | -48.3 |
+| sf_125 | -103.6 | -52.1 | -4.6 | -47.0 |
+| fs_m40 | +81.9 | +29.0 | +2.7 | +50.3 |
+
+Two parts dominate. At sf and fs the NMOS and PMOS thresholds move apart by about 48 mV, nearly independent of temperature. At a fixed 10 uA VSG of MP1 falls by 1.42 mV/K and VGS of MN2 by 0.93 mV/K, because the wide PMOS at gm/ID near 21 sits further below its zero-temperature-coefficient point than the NMOS at 15. The reference current, which grows from 8.6 uA to 12.6 uA in the followers from -40 C to 125 C, adds 3 mV to 7 mV through the followers' different 1/(gm/ID).
+
+We weighed three changes. Matching the two temperature coefficients cannot work, because at equal VGS the PMOS stays 0.35 to 0.55 mV/K steeper over a sixtyfold range of NMOS current density, and the process part is untouched. A replica of the follower pair that sets the bias corrects only the followers, while the output pair is a second NMOS and PMOS pair in the same translinear loop, so it removes about half. It also needs the follower current to swing two to five times and adds the replica's own mismatch. A loop round the input stage removes all three parts, so we tried it. A PMOS pair (200 um/4 um, 20 fingers a side) compares X with Y at 10 uA from a copy of MP5 and R5, loads into an NMOS cascode mirror on VCN and drives a new node G that takes the gates of MP1 and MN2. An NMOS gate capacitor of 30 um/20 um on G sets the dominant pole. The netlist is doc/offset_loop.spice, and its figures come from the same `signoff sim` commands with it in place of xschem/ccii.spice.
+
+| Figure | Limit | Conveyor | With the loop |
+|---|---|---|---|
+| offset_corners | 2 mV | 103.6 mV (sf_125) | 0.34 mV (ff_125) |
+| offset_sigma | 2 mV | 0.763 mV | 0.609 mV |
+| rx | 3000 Ohm | 1528 to 2207 Ohm | 0.39 to 1.30 Ohm |
+| supply_current | 150 uA | 53.6 to 100.7 uA | 61.3 to 115.0 uA |
+| noise_band_ecg | 3.2 uVrms | 5.79 to 7.80 uVrms | 5.31 to 7.63 uVrms |
+| psrr_50 | 60 dB | 64.8 to 69.3 dB | 127.9 to 153.7 dB |
+| bw_voltage | 5 MHz | 20.6 to 30.2 MHz | 6.42 to 8.77 MHz |
+| bw_current | 5 MHz | 6.02 to 8.11 MHz | 6.91 to 9.24 MHz |
+| iz_ix_gain | 0.99 to 1.01 | 1.0001 to 1.0002 | 1.0001 to 1.0003 |
+| gate area | 10000 um2 | 7521 um2 | about 10160 um2 |
+
+The loop meets offset_corners at every corner, but it is not adopted. Vx/Vy peaks by 1.08 to 1.21 times near 5 MHz and keeps only 1.4 MHz of bw_voltage to spare at ss_125. The gate area passes the 10000 um2 budget. At ss_m40, ss_27, sf_m40 and fs_m40 ngspice finds the operating point only through its transient fallback, and X becomes a node of a feedback loop, which changes the block that the amplifier was designed round. The conveyor column of this study is the design just before the NMOS bias drop moved to 0.12 V. The row offset_corners stays listed after this first attempt.
 
 ## Cross-checks
 
-analysis/rx_slope.tcl and analysis/nullor.tcl run in `make test` after sign-off and read its spec/values.csv. The first holds rx_slope to rx within 0.5 % at every corner, and the largest difference in the sign-off run is -0.0062 % (ss_m40). The sizing test of the same `make test` prints 1/(gm3 + gm4) = 1508.9 Ohm from the simulated gm of the output pair at tt_27, 0.9 % below rx, where a follower body left on a rail would add gmb and stand out. rz_mid of zrange and rz_1k of the nullor bench agree within 0.01 % at tt_27. The loop-break sweep of the start-up bench crosses at 4.997 uA at tt_27, 3.750 uA at ss_m40 and 7.354 uA at ff_125 (startup_loop.txt of the sign-off run), where sizing/oppoint.tsv has 4.997 uA, 3.750 uA and 7.353 uA in MPR1. With the start-up circuit in place the loop returns 0.61 uA at no test current at tt_27, and 0.107 uA at ss_m40, which is 2.8 times the 1 % threshold.
+analysis/rx_slope.tcl and analysis/nullor.tcl run in `make test` after sign-off and read its spec/values.csv. The first holds rx_slope to rx within 0.5 % at every corner, and the largest difference is -0.0036 % (ss_27). It caught the reference fault R5.4, where rx_slope fell 19.7 % short of rx at ss_m40 before the NMOS bias drop was cut. The nullor bench checks the conveyor's sense and gain against its nullor equivalent (Design and Applications of CMOS Current Conveyors, sections 3.2.2 and 3.3), and analysis/nullor.tcl holds all 15 corners within its bounds, the worst ratio to the nodal solution being 0.99944 at sf_125.
 
-The nullor bench checks the conveyor's sense and gain against its nullor equivalent (Design and Applications of CMOS Current Conveyors, sections 3.2.2 and 3.3). A source vs drives X through Rs = 10 kOhm with Y at AC ground and RL = 100 kOhm on Z, so the equivalent gives vz/vs = -(RL // Zz)/(Rs + Rx). Two more conveyors in the same terminations take an AC current into X for Rx and into Z for Rz and Cz, and all three sit at one operating point. Cz is read at 100 kHz, where its admittance exceeds 1/Rz at every corner and the mirror poles near 10 MHz have not yet bent it. analysis/nullor.tcl solves the equivalent by nodal analysis (section 3.3.2) with these Rx, Rz and Cz, holds the measured vz/vs to it within 2 % and holds measured over predicted to Iz/Ix of the izix bench within 0.001, all on signed values, so a conveyor of the wrong sense fails. At tt_27 it gets -8.6771 measured against -8.6765 predicted (Rx 1522.4 Ohm, Rz 375.9 MOhm, Cz 35.78 fF), a ratio of 1.000078 where Iz/Ix is 1.000078. The ratio lies farthest from 1 at fs_m40 (1.000148) and farthest from Iz/Ix at sf_125 (-1.43e-4), and the script prints all corners. At sf_125 X sits 96.6 mV below Y, and 96.6 mV / (10 kOhm + 1559 Ohm) = 8.36 uA flows from the source into X, with rx of that corner. It leaves Z through RL // Rz and puts Z 0.83 V below mid-rail, where Rz falls to 39 MOhm. The first comparison is close to an identity, since the three conveyors share one operating point, but it confirms the sign and size of the current transfer with an Rx measured separately.
+The sizing test compares gm from the committed tt_27 tables with the simulated gm at tt_27. MN2C, on the tables' length grid with its body on its source, agrees within 0.1 %. MNR1 and MPR1 stand on their degeneration above their bodies, which the tables lack, so their gm/ID is compared at the simulated current density, 9.98 against 9.88 and 8.01 against 7.93.
 
 ## Benches
 
-The benches are xschem testbenches in xschem/tb/ccii. `make netlist` netlists them into build/, where sign-off holds the committed decks to them, and `make decks` writes the committed decks again. The supply is {vdd}, Y and Z are held at mid-rail ({vdd/2}), X has 1 pF to ground and a zero-volt source in series with Z measures the current into it. The design current of the start-up bench is the reference current that the sizing run predicts at each corner, written into the sizes file, so a conveyor that never starts cannot set its own threshold. Each bench also runs from xschem's Simulate at tt, 27 C and 3.3 V. For that run xschem adds a corner block of the schematic, which `make decks` and `make netlist` leave out of the decks that sign-off runs, and the netlists land in build/simulations.
+The benches are xschem testbenches in xschem/tb/ccii. `make netlist` netlists them into build/, where sign-off holds the committed decks to them, and `make decks` writes the committed decks again. The supply is {vdd}, Y and Z are held at mid-rail ({vdd/2}), X has 1 pF to ground and a zero-volt source in series with Z measures the current into it. The design current of the start-up bench is the reference current that the sizing run predicts at each corner, written into the sizes file. Each bench also runs from xschem's Simulate at tt, 27 C and 3.3 V, with a corner block of the schematic that `make decks` and `make netlist` leave out of the decks that sign-off runs.
 
 | Bench | Analyses | Prints |
 |---|---|---|
@@ -109,7 +166,7 @@ The benches are xschem testbenches in xschem/tb/ccii. `make netlist` netlists th
 | rx | AC current into X, DC sweep of it over +-1 uA | rx_1k, rx_slope |
 | izix | AC current into X, op at Ix = 0 | gain_1k, bw, iz_offset |
 | supply | op | idd |
-| startup | VDD ramps of 1 us, 10 us and 1 ms, DC sweep of the reference with its loop broken | iref ratio and start time of each ramp, equilibria, started (1 when every ramp ends at 0.9 of the design current or more and there is exactly one equilibrium) |
+| startup | VDD ramps of 1 us, 10 us and 1 ms, DC sweep of the reference with its loop broken | iref ratio and start time of each ramp, equilibria, started |
 | vyrange | DC sweep of Y from 0.6 V to 2.7 V | low, high, span, where dVx/dVy leaves 1 % of its mid-rail value |
 | ixrange | DC sweeps of the current into X from 0 to +-400 uA | ix_low, ix_high, where the incremental Iz/Ix leaves 0.99 to 1.01 |
 | zrange | DC sweeps of Z from rail to rail with Ix at -1 uA, +1 uA and 0 | rz_mid, z_low, z_high, where Iz/Ix leaves 0.99 to 1.01 or Rz falls below 90 MOhm |
@@ -117,10 +174,12 @@ The benches are xschem testbenches in xschem/tb/ccii. `make netlist` netlists th
 | psrr | AC on VDD of one conveyor and on VSS of another | psrr_50, psrr_1k, psrr_vss_50, psrr_vss_1k |
 | nullor | AC through 10 kOhm into X with 100 kOhm on Z, and Rx, Rz and Cz in the same terminations | vz_vs, rx_1k, rz_1k, cz |
 
+The noise, psrr and nullor benches run ngspice at its default tolerances, because a reltol of 1e-6 left the operating point of the revised conveyor to the transient fallback at several corners, which charged the noise bench's 1 F wrongly. The start-up bench adds 10 TOhm from every node to ground (rshunt), which lets its loop-break sweep converge without homotopy and moves the returned current by less than 10 pA.
+
 ## Open points
 
 - The layout is not drawn yet, and the rows are judged on the schematic only.
-- MN9 keeps the least margin of the design, and under 0.1 V at tt_125, sf_125, fs_125 and both crossings too. VCN and VCP come from diodes at a fixed 2.5 uA (MNC and MPC), so they do not rise with VDSsat of the mirror devices when the output branch carries more current hot. Iz/Ix still lies between 1.00004 and 1.0001 because MN7 and MN8 are 10 um long, but a cascode at the edge of triode leaves no room for a bias fault. The revision of the conveyor mends the bias.
-- offset_corners is missed. With X open, Vx - Vy is VSG of MP1 less VGS of MN2 at I_B. Away from tt_27 it follows the NMOS and PMOS thresholds apart and their different temperature coefficients (+28.6 mV at tt_m40, -48.5 mV at tt_125). The trim nulls it at tt_27 only, as the architecture expects of this core (ACAMP architecture, Offset), and no circuit change was tried for it.
-- noise_band_ecg is missed, mostly through the bias chain and the PMOS mirror.
-- psrr_50 is missed by 15.0 dB (ff_125) to 17.6 dB (ss_m40). psrr_1k equals psrr_50 to the printed digits at all 15 corners, which means conductances set the rejection. VDD reaches X through the drain of MN2 and through that of MN4, which follows VDD through the diode of the PMOS mirror. The revision adds drain cascodes on MN2 and MN4 (Design review, R3.4). From VSS (psrr_vss_50) the rejection lies between 43.1 dB (ff_125) and 45.9 dB (ss_27).
+- noise_band_ecg is missed by 2.4 times at ff_125, and the X-current range is narrower than the architecture's 50 uA either way. Both follow from the mirrors' degeneration (Noise).
+- A current step of 0.1 I_Q into X with 1 pF on X overshoots by 45 % at tt_27 (R5.2), against the 25 % of the architecture's step bench, which is not built yet.
+- psrr_vss_50 lies between 57.8 dB (sf_125) and 59.2 dB (fs_27), under the 60 dB that psrr_50 holds for VDD (R5.5).
+- offset_corners is missed after one attempt (Offset over corners).

@@ -1,4 +1,4 @@
-# Structure check
+# Structure and margin checks
 
 LVS and extraction judge devices and wires, so they cannot tell whether a matched pair is still centred, whether its rows still end in dummies, or whether the guard ring around it is closed. A dummy is dropped as a shorted device and a ring is only a wire. We check these three things with our own KLayout script, checks/structure.py, on every regression cell and on every block that is drawn from the primitives.
 
@@ -59,3 +59,21 @@ The kit's rules LU.b (N+ Activ in the p-well within 20 um of a p+ tie) and the w
 ## Tests
 
 tests/structure.test runs the check on 35 small layouts that tests/cases/structure_cases.py draws with klayout.db at test time. They cover a good pair, a ring with a one-grid gap, a ring contacted on three sides, unlabelled or on the drain net, a missing dummy at either end, a dummy one or two grids too far out, centroids 2, 3 and 5 nm apart with the groups given in both orders and three groups with the worst pair first or last, a pair drawn side by side, PMOS and isolated NMOS cells with and without their n-well ring, a PMOS well apart from its ring's well, an rppd array with and without its dummies, and every kind of bad input.
+
+## Saturation margins
+
+Sign-off judges the conveyor by its rows, and a mirror device near triode can still pass them, so we check the bias of every device ourselves. checks/margins.tcl reads the operating-point table of the sizing run (every MOS device at the 15 corners and the crossings ss_125_bcs and sf_125_bcs, X open, Y and Z at 1.65 V) and fails when any device has VDS - VDSsat below 0.1 V. Diode-connected devices are left out, because gate on drain keeps them saturated. The script finds them in the conveyor's netlist, where a device whose drain net is its gate net is a diode, and it fails when the table and the netlist do not name the same devices.
+
+```
+make margins
+tclsh checks/margins.tcl -oppoint FILE -netlist FILE ?-least 0.1?
+```
+
+`make margins` runs the corners of sizing/size.tcl on the committed sizes file into build/margins and checks them against the netlist of `make netlist`. It prints every margin below the floor, then `margins: least V, DEVICE at CORNER`, then `margins: PASS` or `margins: FAIL` with the count, and exits 1 on a failure. A missing or garbled file, a missing column, a row that is no number and a table with only diodes all fail. `make test` runs it, and the fault mpb_doubled (MPB with twice its fingers) must fail it.
+
+On the sizes of commit f32420a the least margin is 0.121 V, on MN9 at ff_125. With mpb_doubled VCN rises, and MN9 falls to 0.019 V at ff_125 and below 0.1 V at five corners.
+
+The margins are the simulator's own VDS and VDSsat of each device. We checked one device by hand at tt_27. The node voltages give VDS of MN9 as DN - N7 = 0.9210 V - 0.4614 V = 0.4597 V, against 0.460 V in the table. VDSsat lies near 2 ID/gm in moderate inversion, which gives 0.125 V for MN9 (gm/ID 16.0) against the model's 0.134 V, and 0.223 V for MN7 against 0.196 V. A factor of two or a sign would stand out.
+
+tests/margins.test covers margins of 0.099 V and 0.101 V, two devices with unequal margins in both orders for the least and for the judged set, a diode that is left out even below the floor, a device in the table but not in the netlist and the other way round, a device named twice in the netlist, a netlist without MOS devices, and a missing, empty or garbled table, a missing column and a short row.
+
