@@ -180,6 +180,6 @@ The noise, psrr and nullor benches run ngspice at its default tolerances, becaus
 
 - The layout is not drawn yet, and the rows are judged on the schematic only.
 - noise_band_ecg is missed by 2.4 times at ff_125, and the X-current range is narrower than the architecture's 50 uA either way. Both follow from the mirrors' degeneration (Noise).
-- A current step of 0.1 I_Q into X with 1 pF on X overshoots by 45 % at tt_27 (R5.2), against the 25 % of the architecture's step bench, which is not built yet.
+- A current step of 0.1 I_Q into X with 1 pF on X overshoots by 45 % at tt_27 (R5.2), against the 25 % of the architecture's step bench, which is not built yet. The followers drive the large gates of MN4 and MP3 through their 1/gm, which makes X inductive. In a deck of our own (a 1.5 uA pulse into the X of the conveyor's netlist with 1 pF on X, Y and Z at 1.65 V) the conveyor of commit 717ebd0 overshoots by 16 %, this one by 45 %. Shorter core devices help only in part. With MP1 and MP3 at L = 1 um (sizes from size.tcl, the rest unchanged) the overshoot is 29 %, vn_half 7.87 uVrms and psrr_50 63.1 dB at their worst corners, and with MN2 and MN4 also at L = 3 um it is 33 %, 7.18 uVrms and 57.5 dB, because the shorter MN2 passes more of VDD (`signoff sim signoff/acamp.toml noise psrr --samples 0` on those sizes).
 - psrr_vss_50 lies between 57.8 dB (sf_125) and 59.2 dB (fs_27), under the 60 dB that psrr_50 holds for VDD (R5.5).
 - offset_corners is missed after one attempt (Offset over corners).
