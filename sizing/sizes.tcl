@@ -2,9 +2,10 @@
 
 namespace eval sizes {}
 
-# A dict with keys sizes, rb, currents, offset, iref_corners and resistors (each empty where
-# the file has none). Each resistor holds w and l (um) of one rppd. Each device size holds model, w (finger width, um), l (um) and nf. With names given,
-# exactly those devices must be sized.
+# A dict with keys sizes, rb, currents, offset, iref_corners and resistors (the last two
+# empty where the file has none). Each device size holds model, w (finger width, um), l (um)
+# and nf, and each resistor w and l (um) of one rppd. With names given, exactly those devices
+# must be sized.
 proc sizes::read {file {names {}}} {
     if {![file readable $file]} { error "sizes: no sizes file $file" }
     set f [open $file]
