@@ -80,6 +80,22 @@ test sizing-sizes-extra "a size for a device the conveyor does not have fails" -
     conveyor_netlist [edited_sizes extra {^(\s+MN2 .*)$} "\\1\n    MX9 {model sg13_hv_nmos w 1 l 1 nf 1}"]
 } -returnCodes error -match glob -result "sizes: * sizes MX9, which the conveyor does not have"
 
+test sizing-res-missing "an rppd of the conveyor without a resistor size fails" -body {
+    conveyor_netlist [edited_sizes res_missing {^\s+RCN\s+\{w .*$} ""]
+} -returnCodes error -match glob -result "netlist: * has no size for the resistor RCN"
+
+test sizing-res-extra "a resistor size for an rppd the conveyor does not have fails" -body {
+    conveyor_netlist [edited_sizes res_extra {^(\s+RCN\s+\{w .*)$} "\\1\n    RX9   {w 0.5 l 10}"]
+} -returnCodes error -match glob -result "netlist: * sizes the resistor RX9, which the conveyor does not have"
+
+test sizing-res-bad-length "a resistor length that is no positive number fails" -body {
+    conveyor_netlist [edited_sizes res_bad_length {^(\s+R5\s+\{w 0.5 l )[0-9.]+} {\1-3}]
+} -returnCodes error -match glob -result "sizes: *: resistor R5 has l '-3', not a positive number in um"
+
+test sizing-res-no-width "a resistor without its width fails" -body {
+    conveyor_netlist [edited_sizes res_no_width {^(\s+R5\s+\{)w 0.5 } {\1}]
+} -returnCodes error -match glob -result "sizes: *: resistor R5 has no w"
+
 # tables and targets
 
 test sizing-table-missing "sizing from a folder without tables fails and writes nothing" -body {
