@@ -22,13 +22,13 @@ PYTHON_EXE ?= python3
 REGRESSION_CELLS = $(shell echo 'source layout/cells/regression_cells.tcl; puts [join [lmap e $$regression_cells {lindex $$e 0}]]' | tclsh)
 
 # the conveyor's testbenches
-CCII_BENCHES := vxvy rx izix supply startup vyrange ixrange zrange noise psrr nullor
+CCII_BENCHES := vxvy rx izix supply startup vyrange ixrange zrange noise noise_half psrr nullor
 
 # tools the flow calls, and the Debian package that brings each where one does
 TOOLS := tclsh:tcl make:make patch:patch rsync:rsync git:git magic:magic netgen:netgen-lvs \
          klayout:klayout ngspice:ngspice xschem: signoff:
 
-.PHONY: all deps layout netlist decks check-structure signoff cross-checks unit test clean gmid size size-check pictures results margins
+.PHONY: all deps layout netlist decks check-structure signoff cross-checks unit test clean gmid size size-check pictures results margins before-after
 
 all: deps layout netlist check-structure signoff
 
@@ -54,6 +54,7 @@ deps:
 layout:
 	rm -rf build/gds
 	$(MAGIC) layout/cells/regression.tcl </dev/null
+	$(MAGIC) layout/cells/ccii.tcl </dev/null
 
 netlist:
 	rm -rf build/netlist/regression build/netlist/ccii build/netlist/tb/ccii
@@ -72,6 +73,7 @@ decks:
 
 check-structure: layout netlist
 	$(PYTHON_EXE) checks/structure.py --gds build/gds --schematic build/netlist/regression $(REGRESSION_CELLS)
+	$(PYTHON_EXE) checks/structure.py --gds build/gds --schematic build/netlist/ccii ccii
 
 signoff: layout netlist gmid size-check
 	signoff run signoff/acamp.toml -j $(JOBS)
@@ -89,6 +91,13 @@ cross-checks:
 # the conveyor's results table in README.md, from the figures of the last sign-off run
 results:
 	tclsh analysis/results.tcl -values build/signoff/acamp/spec/values.csv
+
+# the conveyor's figures before and after extraction in doc/ccii.md, the extracted ones from the
+# last sign-off run and the schematic ones from a run of the benches on the schematic:
+#   signoff sim signoff/acamp.toml vxvy rx izix supply startup vyrange ixrange zrange noise noise_half psrr nullor --schematic --out build/signoff_schematic -j 2
+before-after:
+	tclsh analysis/before_after.tcl -schematic build/signoff_schematic/spec/values.csv \
+	  -extracted build/signoff/acamp/spec/values.csv
 
 # gm/ID tables at every corner and temperature; tt at 27 C is committed, the rest stays in build/
 gmid:
@@ -114,12 +123,13 @@ margins: netlist
 	  -oppoint build/margins/oppoint.tsv -work build/margins/work
 	tclsh checks/margins.tcl -oppoint build/margins/oppoint.tsv -netlist build/netlist/ccii/ccii.spice
 
-# schematic pictures of the design notes
+# schematic pictures of the design notes, and the conveyor's floorplan from its GDS
 pictures:
 	for cell in ccii ccii_ref; do \
 	  xschem -q -x -r --rcfile xschem/xschemrc --tcl "set dark_colorscheme 0" --svg \
 	    --plotfile doc/$$cell.svg xschem/$$cell.sch </dev/null >/dev/null || exit 1; \
 	done
+	klayout -b -r layout/lib/picture.py -rd gds=build/gds/ccii.gds -rd out=doc/ccii_layout.png
 
 clean:
 	rm -rf build

@@ -25,6 +25,7 @@ MOS = {"sg13_hv_nmos": "hv_nmos", "sg13_hv_pmos": "hv_pmos",
        "sg13_lv_nmos": "lv_nmos", "sg13_lv_pmos": "lv_pmos"}
 RESISTORS = {"rppd", "rhigh", "rsil"}
 PROBE = 2  # dbu beyond a gate or body edge
+BREAK = 2000  # dbu between two blocks that never share a row
 
 
 class CheckError(Exception):
@@ -329,10 +330,22 @@ def chains(units, internal):
 
 
 def name_matches(layout_net, schematic_net, ports):
+    """A labelled layout net matches the schematic net of its name, where a net inside an
+    instance (x1/n) is labelled as the flat extracted netlist names it (x1_n)."""
     _, name = layout_net
     if name is None:
         return schematic_net not in ports
-    return name == schematic_net
+    return name == schematic_net.replace("/", "_")
+
+
+def shorted_dummy(groups, kind, family, net):
+    """The group of a finger or resistor with every terminal on one net. LVS drops such
+    dummies, so the schematic need not list them."""
+    name = net[1] or "(unlabelled)"
+    key = ("shorted", kind, name)
+    groups.setdefault(key, {"kind": kind, "family": family, "role": "dummy", "names": [f"dummy on {name}"],
+                            "gate": name, "ends": {name}, "sources": {name}, "bodies": set()})
+    return key
 
 
 def assign(elements, groups, ports):
@@ -344,7 +357,7 @@ def assign(elements, groups, ports):
         a, b = element["ends"]
         candidates = []
         for key, group in groups.items():
-            if group["family"] != "mos" or group["kind"] != element["kind"]:
+            if group["family"] != "mos" or group["kind"] != element["kind"] or key[0] == "shorted":
                 continue
             if not name_matches(element["gate"], group["gate"], ports):
                 continue
@@ -354,7 +367,10 @@ def assign(elements, groups, ports):
             if (name_matches(a, ends[0], ports) and name_matches(b, ends[1], ports)) or \
                (name_matches(a, ends[1], ports) and name_matches(b, ends[0], ports)):
                 candidates.append(key)
-        if len(candidates) != 1:
+        shorted = element["gate"] is not None and element["gate"][0] == a[0] == b[0]
+        if len(candidates) != 1 and shorted:
+            element["group"] = shorted_dummy(groups, element["kind"], "mos", a)
+        elif len(candidates) != 1:
             names = lambda net: net[1] or "(unlabelled)"
             what = "matches no schematic device" if not candidates else "matches more than one schematic device"
             failures.append("%s finger at (%.3f, %.3f) um with gate %s between %s and %s %s"
@@ -379,9 +395,13 @@ def assign(elements, groups, ports):
                         break
         else:
             names = {net[1] for net in chain["ends"]}
-            key = (kind, frozenset(names)) if None not in names else None
-            if key not in groups:
-                key = None
+            key = None
+            for k, group in groups.items():
+                if group["family"] == "res" and group["kind"] == kind and k[0] != "shorted" \
+                        and None not in names and {n.replace("/", "_") for n in group["ends"]} == names:
+                    key = k
+        if key is None and chain["role"] == "dummy":
+            key = shorted_dummy(groups, kind, "res", next(iter(chain["ends"])))
         for member in members:
             member["group"] = key
         if key is None:
@@ -473,27 +493,43 @@ def check_centroids(sets, drawn, groups, grid, dbu):
 
 
 def rows(elements):
-    """Rows of elements of one family and orientation whose extents along the row overlap."""
+    """Rows of elements of one family and orientation: their extents across the row overlap,
+    and along it no more than BREAK lies between neighbours, so two blocks side by side keep
+    rows of their own."""
     found = []
     for family in ("mos", "res"):
         for orientation in ("v", "h"):
             chosen = [e for e in elements if e["family"] == family and e["orientation"] == orientation]
-            span = (lambda b: (b.bottom, b.top)) if orientation == "v" else (lambda b: (b.left, b.right))
-            chosen.sort(key=lambda e: span(e["box"]))
-            current, reach = [], None
-            for element in chosen:
-                low, high = span(element["box"])
-                if current and low < reach:
-                    current.append(element)
-                    reach = max(reach, high)
-                else:
-                    if current:
-                        found.append((orientation, current))
-                    current, reach = [element], high
-            if current:
-                found.append((orientation, current))
-    return [(o, sorted(r, key=lambda e: (e["box"].left + e["box"].right) if o == "v"
-                       else (e["box"].bottom + e["box"].top))) for o, r in found]
+            if orientation == "v":
+                across, along = (lambda b: (b.bottom, b.top)), (lambda b: (b.left, b.right))
+            else:
+                across, along = (lambda b: (b.left, b.right)), (lambda b: (b.bottom, b.top))
+            chosen.sort(key=lambda e: along(e["box"]))
+            parent = list(range(len(chosen)))
+
+            def root(i):
+                while parent[i] != i:
+                    parent[i] = parent[parent[i]]
+                    i = parent[i]
+                return i
+
+            for i, first in enumerate(chosen):
+                low, high = across(first["box"])
+                end = along(first["box"])[1]
+                for k in range(i + 1, len(chosen)):
+                    start = along(chosen[k]["box"])[0]
+                    if start - end > BREAK:
+                        break
+                    other_low, other_high = across(chosen[k]["box"])
+                    if other_low < high and low < other_high:
+                        parent[root(k)] = root(i)
+            groups = {}
+            for i, element in enumerate(chosen):
+                groups.setdefault(root(i), []).append(element)
+            for members in groups.values():
+                members.sort(key=lambda e: sum(along(e["box"])))
+                found.append((orientation, members))
+    return found
 
 
 def check_dummies(elements, sets, groups, grid):

@@ -6,6 +6,20 @@ source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join $root tests cases array_params.tcl]
 source [file join $root layout primitives array.tcl]
 
+# per-letter widths of transistor units
+lappend array_cases \
+    {widths_no_letter   refuse {unit sg13_hv_nmos w 2 l 1 map {ABBA BAAB} dummies 1 widths {C 1.9}} "array: parameter 'widths' names 'C', which is no letter of the map"} \
+    {widths_lower_case  refuse {unit sg13_hv_nmos w 2 l 1 map {ABBA BAAB} dummies 1 widths {b 1.9}} "array: parameter 'widths' names 'b', which is no letter of the map"} \
+    {widths_at_w        draw   {unit sg13_hv_nmos w 2 l 1 map {ABBA BAAB} dummies 1 widths {B 2}} ""} \
+    {widths_above_w     refuse {unit sg13_hv_nmos w 2 l 1 map {ABBA BAAB} dummies 1 widths {B 2.005}} "array: letter B is 2.005 um wide, wider than the row width w = 2 um"} \
+    {widths_below_least refuse {unit sg13_hv_pmos w 2 l 1 map {AB} dummies 1 widths {A 0.29}} "array: parameter 'widths' = 0.29 um is outside the sg13_hv_pmos range 0.3 um to 10 um"} \
+    {widths_rppd        refuse {unit rppd w 1 l 2 map {AB} dummies 1 widths {A 0.5}} "array: parameter 'widths' is for transistor units; rppd units share one width"} \
+    {widths_half_on     draw   {unit sg13_hv_pmos w 2 l 1 map {AB} dummies 1 widths {A 1.99}} ""} \
+    {widths_half_off    refuse {unit sg13_hv_nmos w 2 l 1 map {AB} dummies 1 widths {A 1.995}} "array: letter A (1.995 um) and the row width w = 2 um cannot share a channel centre line, because half their difference is off the 0.005 um grid"} \
+    {widths_off_grid    refuse {unit sg13_hv_nmos w 2 l 1 map {AB} dummies 1 widths {A 1.902}} "array: parameter 'widths' gives letter A the width '1.902', not a positive length on the 0.005 um grid"} \
+    {widths_garbled     refuse {unit sg13_hv_nmos w 2 l 1 map {AB} dummies 1 widths {A wide}} "array: parameter 'widths' gives letter A the width 'wide'*"} \
+    {widths_odd         refuse {unit sg13_hv_nmos w 2 l 1 map {AB} dummies 1 widths {A}} "array: parameter 'widths' must be pairs of letter and width, got 'A'"}
+
 # refusals and drawn cases, each into its own folder, in one Magic run
 set script {
     source layout/primitives/array.tcl
@@ -92,6 +106,7 @@ set drawn {
     below    {unit rppd w 0.5 l 1 map {BBBB AAAA} dummies 1}
     rb_p     {unit sg13_hv_pmos w 1 l 0.4 map {AB BA} dummies 2}
     rb_split {unit rppd w 0.5 l 1 map {AAAA BBBB AAAA} dummies 1 connect series}
+    narrow   {unit sg13_hv_nmos w 2 l 1 map {ABBA BAAB} dummies 1 widths {B 1.9}}
 }
 set readback_dir [file join $root build test array_readback cells]
 set script {
@@ -299,6 +314,21 @@ test readback-p-body "pmos array: dummies and every body on the n-well tap B" -b
     list $count $bad
 } -result {36 {}}
 
+test readback-narrow "ABBA BAAB with B at 1.9 um: every B unit reads back 1.9 um wide on its row's centre line, on its own nets" -body {
+    set sizes {}
+    set bad {}
+    foreach item [matched narrow] {
+        lassign $item letter device
+        lassign $device kind x y w l substrate gate terms
+        lappend sizes [format %s/%.3f/%.3f $letter $w $l]
+        if {$letter eq "?"} { lappend bad [list unplaced $x $y $w] }
+        if {$letter in {A B} && [list $gate [lsort $terms]] ne [list G$letter [list D$letter S$letter]]} {
+            lappend bad [list $letter $gate $terms]
+        }
+    }
+    list [lsort -unique $sizes] [llength [lsearch -all $sizes B/*]] $bad
+} -result {{-/2.000/1.000 A/2.000/1.000 B/1.900/1.000} 4 {}}
+
 # Walk each letter's resistors from P<X> and report how many were passed before N<X>.
 proc chains {name} {
     set edges [dict create]
@@ -372,6 +402,14 @@ test netlist-units "the typed-out ar_n_cc has one instance a unit and the dummie
     close $f
     list [lsearch -all -inline $lines ".subckt*"] [lsort -unique [lmap line [lsearch -all -inline $lines "XM*"] { lrange $line 1 end }]]
 } -result {{{.subckt ar_n_cc DA GA SA DB GB SB VSS}} {{DA GA SA VSS sg13_hv_nmos w=2u l=1u ng=1} {DB GB SB VSS sg13_hv_nmos w=2u l=1u ng=1} {VSS VSS VSS VSS sg13_hv_nmos w=2u l=1u ng=1}}}
+
+test netlist-widths "the typed-out ar_n_cc_1p9 gives the B units 1.9 um and A and the dummies the row width" -body {
+    set dir [file join $root build test array_netlist]
+    set f [open [file join $dir ar_n_cc_1p9.spice]]
+    set lines [split [read $f] \n]
+    close $f
+    lsort -unique [lmap line [lsearch -all -inline $lines "XM*"] { lrange $line 1 end }]
+} -result {{DA GA SA VSS sg13_hv_nmos w=2u l=1u ng=1} {DB GB SB VSS sg13_hv_nmos w=1.9u l=1u ng=1} {VSS VSS VSS VSS sg13_hv_nmos w=2u l=1u ng=1}}
 
 # the EXTBlock step refuses what it cannot use
 

@@ -4,7 +4,7 @@ package require tcltest
 namespace import tcltest::*
 source [file join [file dirname [file normalize [info script]]] lib.tcl]
 source [file join $root sizing size.tcl]
-source [file join $root layout cells ccii_params.tcl]
+source [file join $root layout cells ccii.tcl]
 
 set sizes_file [file join $root sizing ccii_sizes.tcl]
 set tables [file join $root sizing tables]
@@ -41,11 +41,12 @@ test sizing-single-source "a width changed in the sizes file changes the netlist
     set before [device_line [conveyor_netlist $sizes_file] MN8]
     set after [device_line [conveyor_netlist $copy] MN8]
     set nf [dict get [sizes::read $copy] sizes MN8 nf]
-    set layout_before [dict get [lindex [dict get [ccii_layout::params $sizes_file] z_mirror_n] 1] wout]
-    set layout_after [dict get [lindex [dict get [ccii_layout::params $copy] z_mirror_n] 1] wout]
+    set layout_before [dict get [ccii::block_plan nm [sizes::read $sizes_file]] params]
+    set layout_after [dict get [ccii::block_plan nm [sizes::read $copy]] params]
     list [expr {$before ne $after}] [string match "*w=[format %.6g [expr {7.95 * $nf}]]u *" $after] \
-        [expr {$layout_before != 7.95}] $layout_after
-} -result {1 1 1 7.950}
+        [dict get $layout_before w] [dict get $layout_before widths] \
+        [dict get $layout_after w] [dict get $layout_after widths]
+} -result {1 1 6.000 {} 7.950 {A 6.000}}
 
 test sizing-netlist-committed "the committed netlist is the one xschem writes with the committed sizes" -body {
     set f [open [file join $root xschem ccii.spice]]

@@ -162,4 +162,42 @@ test structure-grid "a 2 nm centroid offset fails on a 4 nm grid" -body {
     list $status [lindex [verdict $output pair_shift_b_2nm] 0]
 } -result {1 FAIL}
 
+# The conveyor drawn by its generator, and copies with one end dummy or one ring cut out
+set ccii_dir [scratch structure_ccii]
+set ccii_built [run_program env ACAMP_GDS=$ccii_dir magic -dnull -noconsole -rcfile $magicrc \
+    [file join $root layout cells ccii.tcl] < /dev/null]
+set ccii_netlist [run_program tclsh [file join $root xschem netlist.tcl] -subckt [file join $root xschem ccii.sch] \
+    [file join $ccii_dir ccii.spice]]
+set ccii_copies [run_program $python [file join $root tests cases structure_ccii.py] [file join $ccii_dir ccii.gds] $ccii_dir]
+foreach copy {ccii_no_dummy ccii_no_ring} {
+    catch {file copy -force [file join $ccii_dir ccii.spice] [file join $ccii_dir $copy ccii.spice]}
+}
+
+proc structure_ccii {folder} {
+    lassign [run_program $::python $::check --gds $folder --schematic $folder ccii] status output
+    list $status [verdict $output ccii]
+}
+
+test structure-ccii-built "the conveyor's layout, its schematic netlist and the two copies are made" -body {
+    list [lindex $ccii_built 0] [lindex $ccii_netlist 0] [lindex $ccii_copies 0]
+} -result {0 0 0}
+
+test structure-ccii "the conveyor passes" -body {
+    lassign [structure_ccii $ccii_dir] status found
+    lassign $found word lines
+    list $status $word [string match "* matched sets, worst centroid distance 0.0000 um, * rows ended by dummies, * rings" [lindex $lines 0]]
+} -result {0 PASS 1}
+
+test structure-ccii-no-dummy "the conveyor with the end dummy left of the Z mirror's first finger cut out fails" -body {
+    lassign [structure_ccii [file join $ccii_dir ccii_no_dummy]] status found
+    lassign $found word lines
+    list $status $word [llength [lsearch -all -glob $lines "no end dummy left of the matched fingers in the row at y = *"]]
+} -result {1 FAIL 1}
+
+test structure-ccii-no-ring "the conveyor with the p+ ring round the NMOS Z mirror cut out fails" -body {
+    lassign [structure_ccii [file join $ccii_dir ccii_no_ring]] status found
+    lassign $found word lines
+    list $status $word [llength [lsearch -all -glob $lines "no closed p+ ring around the NMOS fingers (32 of them, *"]]
+} -result {1 FAIL 1}
+
 cleanupTests

@@ -108,6 +108,11 @@ proc regression::mirror {params} {
     ringed [mirror::draw {*}$params]
 }
 
+# one many-fingered device; a pmos device brings its own n-well ring inside the p+ ring
+proc regression::fingers {params} {
+    ringed [fingers::draw {*}$params]
+}
+
 # Unit array inside a p+ ring that is also the body of the dummies: the body straps on
 # both sides are joined to the ring. An rppd array gets a thin-oxide ring, so no
 # ThickGateOx comes near the resistor heads.

@@ -21,4 +21,10 @@ set regression_cells {
 
     {ar_n_cc            unit_array {unit sg13_hv_nmos w 2   l 1     map {ABBA BAAB} dummies 1}}
     {ar_r_cc            unit_array {unit rppd         w 0.5 l 3.665 map {ABBA BAAB} dummies 1 connect series}}
+    {ar_n_cc_1p9        unit_array {unit sg13_hv_nmos w 2   l 1     map {ABBA BAAB} dummies 1 widths {B 1.9}}}
+
+    {fg_n_w2_l1_f5      fingers    {device sg13_hv_nmos w 2   l 1    fingers 5 rows 1}}
+    {fg_n_w1_l0p45_f6_r2 fingers   {device sg13_hv_nmos w 1   l 0.45 fingers 6 rows 2}}
+    {fg_p_w2_l1_f7_r3   fingers    {device sg13_hv_pmos w 2   l 1    fingers 7 rows 3}}
+    {fg_p_w0p5_l10_f1   fingers    {device sg13_hv_pmos w 0.5 l 10   fingers 1 rows 1}}
 }

@@ -105,6 +105,15 @@ proc draw::via1 {x y} {
     rect via1 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# Via2 centred at (x, y) with landing pads on Metal2 and Metal3, drawn as Via1 is
+proc draw::via2 {x y} {
+    set half [expr {[rule V2.a] / 2.0 + 0.005}]
+    set pad [expr {[rule V2.a] / 2.0 + max([rule V2.c1], [rule M3.c1])}]
+    rect m2 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect m3 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
 # width of a landing pad around Via1, also the narrowest wire that takes one
 proc draw::via1_pad {} {
     return [expr {[rule V1.a] + 2 * max([rule V1.c1], [rule M2.c1])}]

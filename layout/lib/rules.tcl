@@ -2,7 +2,7 @@
 #
 # Values are those of the kit's layout rules document, SG13G2 Layout Rules (sections 5.1 NWell,
 # 5.3 nBuLay, 5.5 Activ, 5.7 ThickGateOx, 5.8 GatPoly, 5.10 pSD, 5.14 Cont, 5.16 Metal1,
-# 5.17 Metal2, 5.19 Via1 and 6.5 nmosi and nmosiHV), as carried in the technology defaults of
+# 5.17 Metal2 and Metal3, 5.19 Via1, 5.20 Via2 and 6.5 nmosi and nmosiHV), as carried in the technology defaults of
 # the kit's KLayout DRC deck.
 # The SalBlock, EXTBlock and Rppd values come from the sections of those names, which the
 # kit checks in its extended rule deck.
@@ -61,6 +61,15 @@ namespace eval rules {
 
         M2.b     0.21
         M2.c1    0.05
+        M2.d     0.144
+
+        V2.a     0.19
+        V2.c1    0.05
+
+        M3.b     0.21
+        M3.c1    0.05
+
+        Mn.e     0.24
 
         Sal.b    0.42
         Sal.c    0.20

@@ -16,6 +16,7 @@ namespace eval array {
         {map      list  -}
         {dummies  int   -}
         {connect  word:parallel|series parallel}
+        {widths   list  {}}
         {x        coord 0}
         {y        coord 0}
     }
@@ -49,6 +50,27 @@ proc array::params {args} {
 
     if {$dummies < 1} {
         error "array: parameter 'dummies' must be 1 or more rings of dummy units, got $dummies"
+    }
+    if {[catch {dict size $widths}]} {
+        error "array: parameter 'widths' must be pairs of letter and width, got '$widths'"
+    }
+    dict for {letter width} $widths {
+        if {$unit eq "rppd"} {
+            error "array: parameter 'widths' is for transistor units; rppd units share one width"
+        }
+        if {![regexp {^[A-Z]$} $letter] || $letter ni [letters $map]} {
+            error "array: parameter 'widths' names '$letter', which is no letter of the map"
+        }
+        if {![string is double -strict $width] || $width <= 0 || ![rules::on_grid $width]} {
+            error "array: parameter 'widths' gives letter $letter the width '$width', not a positive length on the [rule grid] um grid"
+        }
+        rules::check_size array widths $unit w $width
+        if {$width > $w + 1e-9} {
+            error "array: letter $letter is $width um wide, wider than the row width w = $w um"
+        }
+        if {![rules::on_grid [expr {($w - $width) / 2.0}]]} {
+            error "array: letter $letter ($width um) and the row width w = $w um cannot share a channel centre line, because half their difference is off the [rule grid] um grid"
+        }
     }
     if {$connect eq "series" && $unit ne "rppd"} {
         error "array: parameter 'connect' = series needs rppd units; $unit units of one device are always in parallel"
@@ -279,8 +301,8 @@ proc array::pins {p rows g body} {
 }
 
 # Draw the array with the lower-left corner of its bounding box at (x, y). Returns a dict
-# with bbox, terminals (net -> {layer x0 y0 x1 y1}), body (the body straps, or the tap ring
-# of a pmos array), placement (letter, centre x, centre y for every unit, top row first,
+# with bbox, terminals (net -> {layer x0 y0 x1 y1}), vias (net -> the Via1 centres {x y} on
+# its straps), body (the body straps, or the tap ring of a pmos array), placement (letter, centre x, centre y for every unit, top row first,
 # "-" for a dummy) and, for series rppd, chains (letter -> unit centres from P to N).
 proc array::draw {args} {
     set p [params {*}$args]
@@ -448,7 +470,8 @@ proc array::draw {args} {
             if {$unit eq "rppd"} {
                 set centre [draw_resistor $g $w $l $ux $base($r)]
             } else {
-                set centre [draw_transistor $g $unit $w $l $ux $base($r) [expr {$cell eq "-"}]]
+                set width [expr {[dict exists $widths $cell] ? [dict get $widths $cell] : $w}]
+                set centre [draw_transistor $g $unit $w $l $ux $base($r) [expr {$cell eq "-"}] $width]
             }
             lappend placement [list $cell {*}$centre]
             incr c
@@ -499,6 +522,7 @@ proc array::draw {args} {
     # enough for M1.d
     set least [rules::snap [expr {max([rule M1.d] / $pad, $pad)}]]
     set terminals [dict create]
+    set vias [dict create]
     set body_shapes {}
     foreach side {left right} {
         foreach net [set $side] {
@@ -517,6 +541,7 @@ proc array::draw {args} {
             draw::rect {*}$shape
             foreach ty $ys {
                 draw::via1 $sx [expr {$ty + $pad / 2.0}]
+                dict lappend vias $net [list $sx [expr {$ty + $pad / 2.0}]]
             }
             if {$net eq $body} {
                 lappend body_shapes $shape
@@ -552,7 +577,7 @@ proc array::draw {args} {
         lappend draw::after_write [list array::add_extblock]
     }
 
-    set result [dict create bbox $bbox terminals $terminals body $body_shapes placement $placement]
+    set result [dict create bbox $bbox terminals $terminals vias $vias body $body_shapes placement $placement]
     if {$unit eq "rppd" && $connect eq "series"} {
         set chains [dict create]
         foreach letter [letters $map] {
@@ -582,9 +607,12 @@ proc array::add_extblock {gds} {
     }
 }
 
-# One transistor with its diffusion's lower-left corner at (ux, yd); a dummy has its gate,
-# source and drain joined at gate-contact height. Returns the centre of the gate.
-proc array::draw_transistor {g unit w l ux yd dummy} {
+# One transistor in the row whose diffusion starts at (ux, yd); a dummy has its gate, source
+# and drain joined at gate-contact height. A narrower unit (width below w) sits on the row's
+# channel centre line. Returns the centre of the gate.
+proc array::draw_transistor {g unit w l ux yd dummy {width ""}} {
+    if {$width eq ""} { set width $w }
+    set inset [expr {($w - $width) / 2.0}]
     set cnt [rule Cnt.a]
     set pad [dict get $g pad]
     lassign [draw::mos_layers $unit] diff dcont
@@ -593,7 +621,7 @@ proc array::draw_transistor {g unit w l ux yd dummy} {
     set xg [expr {$ux + [dict get $g gate]}]
     set half [dict get $g stripe_half]
 
-    draw::rect $diff $ux $yd [expr {$ux + $length}] [expr {$yd + $w}]
+    draw::rect $diff $ux [expr {$yd + $inset}] [expr {$ux + $length}] [expr {$yd + $inset + $width}]
     draw::rect poly $gate_x0 [expr {$yd + [dict get $g poly_y0]}] [expr {$gate_x0 + $l}] [expr {$yd + [dict get $g poly_y1]}]
 
     set pc_y0 [expr {$yd + [dict get $g pc_y0]}]
@@ -608,8 +636,8 @@ proc array::draw_transistor {g unit w l ux yd dummy} {
     if {$dummy} { set stripe_top $pad_y1 }
     foreach name {source drain} {
         set xc [expr {$ux + [dict get $g $name]}]
-        draw::rect $dcont [expr {$xc - $cnt / 2.0}] [expr {$yd + [rule Cnt.c]}] \
-            [expr {$xc + $cnt / 2.0}] [expr {$yd + $w - [rule Cnt.c]}]
+        draw::rect $dcont [expr {$xc - $cnt / 2.0}] [expr {$yd + $inset + [rule Cnt.c]}] \
+            [expr {$xc + $cnt / 2.0}] [expr {$yd + $inset + $width - [rule Cnt.c]}]
         draw::rect m1 [expr {$xc - $half}] [expr {$yd + [dict get $g stripe_y0]}] [expr {$xc + $half}] $stripe_top
     }
     if {$dummy} {

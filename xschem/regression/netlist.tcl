@@ -107,6 +107,25 @@ proc netlist::mirror {name params} {
     return [join $lines \n]\n
 }
 
+# One device of many fingers. Every dummy has all its terminals on one region net, so LVS
+# drops it and the schematic lists only the device.
+proc netlist::fingers {name params} {
+    set device [dict get $params device]
+    set w [dict get $params w]
+    set l [dict get $params l]
+    set fingers [dict get $params fingers]
+    set rows [expr {[dict exists $params rows] ? [dict get $params rows] : 1}]
+    lassign [mos_ports $device {D G S}] ports body
+    set lines {}
+    set count [expr {$fingers == 1 ? "one finger" : "$fingers fingers"}]
+    set placed [expr {$rows == 1 ? "one row" : "$rows rows"}]
+    lappend lines "* $name: $device, $count of W = $w um in $placed, L = $l um, shorted end dummies"
+    lappend lines ".subckt $name [join $ports]"
+    lappend lines "XM D G S $body $device w=[format %g [expr {$w * $fingers}]]u l=${l}u ng=$fingers"
+    lappend lines ".ends $name"
+    return [join $lines \n]\n
+}
+
 # Unit array: one instance a unit, devices in letter order, then the dummies of the rings
 # on the body net. Series rppd units of a device run from P<X> to N<X> through nodes <X>_k.
 proc netlist::unit_array {name params} {
@@ -116,6 +135,7 @@ proc netlist::unit_array {name params} {
     set map [dict get $params map]
     set dummies [dict get $params dummies]
     set connect [expr {[dict exists $params connect] ? [dict get $params connect] : "parallel"}]
+    set widths [expr {[dict exists $params widths] ? [dict get $params widths] : {}}]
     set letters [lsort -unique [split [join $map ""] ""]]
     set rows [llength $map]
     set columns [string length [lindex $map 0]]
@@ -134,7 +154,9 @@ proc netlist::unit_array {name params} {
     lappend ports VSS
 
     set lines {}
-    lappend lines "* $name: $unit units of W = $w um, L = $l um, map [join $map /], dummy rings $dummies, units of a device in $connect"
+    set narrow [join [lmap {letter width} $widths { string cat "$letter at W = $width um" }] ", "]
+    set narrow [expr {$narrow eq "" ? "" : " ($narrow)"}]
+    lappend lines "* $name: $unit units of W = $w um$narrow, L = $l um, map [join $map /], dummy rings $dummies, units of a device in $connect"
     lappend lines ".subckt $name [join $ports]"
     foreach letter $letters {
         set count [regexp -all $letter [join $map ""]]
@@ -149,7 +171,8 @@ proc netlist::unit_array {name params} {
                 }
                 lappend lines "XR$letter$k $a $b VSS rppd w=${w}u l=${l}u b=0"
             } else {
-                lappend lines "XM$letter$k D$letter G$letter S$letter $body $unit w=${w}u l=${l}u ng=1"
+                set width [expr {[dict exists $widths $letter] ? [dict get $widths $letter] : $w}]
+                lappend lines "XM$letter$k D$letter G$letter S$letter $body $unit w=${width}u l=${l}u ng=1"
             }
         }
     }

@@ -4,10 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {noise: input-referred noise of the CCII+ with X open and in the amplifier half circuit} -200 -240 0 0 0.4 0.4 {}
-T {XDUT2 sits as in the amplifier: X to mid-rail through R1/2, Z loaded by R2. Both resistors are noiseless.} -200 -200 0 0 0.25 0.25 {}
-T {CR2 blocks DC, so the systematic offset drives no current into X2 and Z2 stays near mid-rail.
-In the amplifier both conveyors have the same offset and R1 carries none of it.} -200 -170 0 0 0.25 0.25 {}
+T {noise: input-referred noise of the CCII+ with X open} -200 -240 0 0 0.4 0.4 {}
 C {vsource.sym} -160 0 0 0 {name=VDD value="\{vdd\}"}
 C {lab_pin.sym} -160 -30 0 0 {name=l_vdd lab=VDD}
 C {gnd.sym} -160 30 0 0 {name=l_vdd_0 lab=GND}
@@ -29,28 +26,6 @@ C {lab_pin.sym} 400 130 0 1 {name=l_viz_m lab=Z}
 C {vsource.sym} 520 100 0 0 {name=VHOLD value="\{vdd/2\}"}
 C {lab_pin.sym} 520 70 0 1 {name=l_vhold lab=HOLD}
 C {gnd.sym} 520 130 0 0 {name=l_vhold_0 lab=GND}
-T {half circuit} 700 -120 0 0 0.3 0.3 {}
-C {vsource.sym} 720 0 0 0 {name=VY2 value="dc \{vdd/2\} ac 1"}
-C {lab_pin.sym} 720 -30 0 0 {name=l_vy2 lab=Y2}
-C {gnd.sym} 720 30 0 0 {name=l_vy2_0 lab=GND}
-C {ccii.sym} 960 0 0 0 {name=XDUT2}
-C {lab_pin.sym} 960 -80 0 1 {name=l_dut2_vdd lab=VDD}
-C {gnd.sym} 960 80 0 0 {name=l_dut2_vss lab=GND}
-C {lab_pin.sym} 880 -20 0 0 {name=l_dut2_y lab=Y2}
-C {lab_pin.sym} 880 20 0 0 {name=l_dut2_x lab=X2}
-C {lab_pin.sym} 1040 0 0 1 {name=l_dut2_z lab=Z2}
-C {res.sym} 820 100 0 0 {name=RX2 value="7.5k noisy=0" m=1}
-C {lab_pin.sym} 820 70 0 0 {name=l_rx2_p lab=X2}
-C {lab_pin.sym} 820 130 0 0 {name=l_rx2_m lab=XR}
-C {capa.sym} 820 220 0 0 {name=CR2 value=1 m=1}
-C {lab_pin.sym} 820 190 0 0 {name=l_cr2_p lab=XR}
-C {lab_pin.sym} 820 250 0 0 {name=l_cr2_m lab=MID}
-C {res.sym} 1120 100 0 0 {name=RZ2 value="0.9meg noisy=0" m=1}
-C {lab_pin.sym} 1120 70 0 1 {name=l_rz2_p lab=Z2}
-C {lab_pin.sym} 1120 130 0 1 {name=l_rz2_m lab=MID}
-C {vsource.sym} 1240 100 0 0 {name=VMID value="\{vdd/2\}"}
-C {lab_pin.sym} 1240 70 0 1 {name=l_vmid lab=MID}
-C {gnd.sym} 1240 130 0 0 {name=l_vmid_0 lab=GND}
 T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck)} 800 250 0 0 0.2 0.2 {}
 C {code_shown.sym} 800 320 0 0 {name=corner only_toplevel=true spice_ignore="tcleval([acamp_writing_deck])" value="
 .lib cornerMOShv.lib mos_tt
@@ -59,22 +34,25 @@ C {code_shown.sym} 800 320 0 0 {name=corner only_toplevel=true spice_ignore="tcl
 .param vdd=3.3
 "}
 C {code_shown.sym} -200 320 0 0 {name=control only_toplevel=true value="
+* 1 TOhm from every node to ground lets Sparse factor the extracted conveyor, whose floating
+* wires hang on 1e15 Ohm only
+.options rshunt=1e12
 .control
 set num_threads=1
+
+* KLU, which sign-off sets for every bench, has no noise analysis
+option sparse
 
 * A one-point noise run keeps its spectrum as a scalar and makes no integrated plot.
 noise v(X) VY lin 1 1k 1k
 let vn_1k = inoise_spectrum
 print vn_1k
 
-* A dec sweep stops at its last point below the stop frequency, so the bands are swept
-* linearly in 0.05 Hz steps to end at 150 Hz exactly. inoise_total is in V rms.
-noise v(X) VY lin 2991 0.5 150
+* A dec sweep stops at its last point below the stop frequency, so the band is swept
+* linearly in 0.5 Hz steps to end at 150 Hz exactly; ngspice integrates a power law between
+* points, so the 1/f part needs no finer steps. inoise_total is in V rms.
+noise v(X) VY lin 300 0.5 150
 let vn_band = inoise_total
 print vn_band
-
-noise v(Z2) VY2 lin 3000 0.05 150
-let vn_half = inoise_total
-print vn_half
 .endc
 "}

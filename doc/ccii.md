@@ -92,7 +92,7 @@ The X-current range is the price of the mirrors' degeneration. A current of 50 u
 
 ## Noise
 
-The noise bench holds two conveyors. The first has X open and gives vn_1k and vn_band (0.5 Hz to 150 Hz) referred to Y. The second sits in the amplifier half circuit, with X returned to mid-rail through R1/2 = 7.5 kOhm and 1 F in series and Z loaded by R2 = 0.9 MOhm, and gives vn_half (0.05 Hz to 150 Hz). Both resistors are noiseless. noise_band_ecg holds vn_half because only this circuit sees the current noise of the Z mirrors. At tt_27 vn_half is 6.33 uVrms, against 14.64 uVrms before the revision, and it is worst at ff_125 with 7.59 uVrms against 18.11 uVrms. Two conveyors as the amplifier give 8.95 uVrms at tt_27 as a root sum of squares, against the 4.5 uVrms that IEC 60601-2-25 (Particular requirements for electrocardiographs) leaves the amplifier. noise_band_ecg misses its 3.2 uVrms by 2.0 times at tt_27 and 2.4 times at ff_125.
+The noise bench has X open and gives vn_1k and vn_band (0.5 Hz to 150 Hz) referred to Y. The noise_half bench puts the conveyor in the amplifier half circuit, with X returned to mid-rail through R1/2 = 7.5 kOhm and 1 F in series and Z loaded by R2 = 0.9 MOhm, and gives vn_half (0.05 Hz to 150 Hz). Both resistors are noiseless. noise_band_ecg holds vn_half because only this circuit sees the current noise of the Z mirrors. At tt_27 vn_half is 6.33 uVrms, against 14.64 uVrms before the revision, and it is worst at ff_125 with 7.59 uVrms against 18.11 uVrms. Two conveyors as the amplifier give 8.95 uVrms at tt_27 as a root sum of squares, against the 4.5 uVrms that IEC 60601-2-25 (Particular requirements for electrocardiographs) leaves the amplifier. noise_band_ecg misses its 3.2 uVrms by 2.0 times at tt_27 and 2.4 times at ff_125.
 
 `tclsh analysis/noise_budget.tcl` simulates the half circuit and reads each device's input-referred integrated noise from ngspice's per-device summary. At each corner the shares add up to vn_half squared within 0.01 %. Before the revision is its run at commit 717ebd0, after is its run on the figures of the sign-off run of commit f32420a. The table groups the devices.
 
@@ -170,11 +170,62 @@ The benches are xschem testbenches in xschem/tb/ccii. `make netlist` netlists th
 | vyrange | DC sweep of Y from 0.6 V to 2.7 V | low, high, span, where dVx/dVy leaves 1 % of its mid-rail value |
 | ixrange | DC sweeps of the current into X from 0 to +-400 uA | ix_low, ix_high, where the incremental Iz/Ix leaves 0.99 to 1.01 |
 | zrange | DC sweeps of Z from rail to rail with Ix at -1 uA, +1 uA and 0 | rz_mid, z_low, z_high, where Iz/Ix leaves 0.99 to 1.01 or Rz falls below 90 MOhm |
-| noise | .noise with X open and in the amplifier half circuit | vn_1k, vn_band, vn_half |
+| noise | .noise with X open | vn_1k, vn_band |
+| noise_half | .noise in the amplifier half circuit | vn_half |
 | psrr | AC on VDD of one conveyor and on VSS of another | psrr_50, psrr_1k, psrr_vss_50, psrr_vss_1k |
 | nullor | AC through 10 kOhm into X with 100 kOhm on Z, and Rx, Rz and Cz in the same terminations | vz_vs, rx_1k, rz_1k, cz |
 
-The noise, psrr and nullor benches run ngspice at its default tolerances, because a reltol of 1e-6 left the operating point of the revised conveyor to the transient fallback at several corners, which charged the noise bench's 1 F wrongly. The start-up bench adds 10 TOhm from every node to ground (rshunt), which lets its loop-break sweep converge without homotopy and moves the returned current by less than 10 pA.
+The noise, psrr and nullor benches run ngspice at its default tolerances, because a reltol of 1e-6 left the operating point of the revised conveyor to the transient fallback at several corners, which charged the half circuit's 1 F wrongly. The extracted conveyor has some 20,000 nodes, on which ngspice's Sparse solver took 6.5 minutes for one operating point of the vxvy bench and KLU 6 seconds, so sign-off sets KLU for every bench. KLU has no noise analysis, so the two noise benches turn Sparse back on. They add 1 TOhm from every node to ground, without which Sparse finds the matrix singular at the wires that Magic extracts with no DC path. Each noise analysis solves the operating point of every conveyor in its deck again, so the half circuit has a bench of its own. The bands are swept in 0.5 Hz steps, since ngspice integrates a power law between points, and the figures on the schematic moved by less than 0.002 % against the 0.05 Hz steps of before. The zrange bench runs at reltol 1e-4, because at 1e-6 no homotopy found the operating point of the extracted conveyor, and rz_mid on the schematic moved by at most 0.05 %. The start-up bench adds 10 TOhm from every node to ground (rshunt), which lets its loop-break sweep converge without homotopy and moves the returned current by less than 10 pA.
+
+## Layout
+
+layout/cells/ccii.tcl draws the whole conveyor in Magic, start-up and reference included, and `make layout` writes build/gds/ccii.gds. It reads every size from the sizes file that the schematic reads, and it carries its own netlist of the conveyor, written apart from the schematic, so LVS compares two descriptions and a size fault in the sizes file changes both views. A lone device is drawn by the finger generator, a group of matched devices by the unit-array generator, and each block stands in its rings. The blocks form two rows about one routing channel, PMOS above and NMOS below, with the resistor arrays filling both rows (Layout primitives).
+
+![Floorplan of the conveyor](ccii_layout.png)
+
+`make pictures` exports the picture from the GDS with KLayout (layout/lib/picture.py). Each row is placed outwards from one vertical axis, so MP1 and MP3 stand on either side of it at the channel, and MN2 and MN4 below them. No two core devices can share a well, because each has its body on its own source. MP1 sits in an n-well on A and MP3 in one on X. MN2 (on B), MN4 (on X) and MN2C (on D2) sit in isolated p-wells over nBuLay, each inside a p+ ring on its body, an n-well ring on VDD and a p+ ring on VSS.
+
+| Block | Devices | Drawn as | Rings |
+|---|---|---|---|
+| mp1 | MP1 | 90 fingers in 3 rows | n-well on A |
+| mp3 | MP3 | 135 fingers in 4 rows | n-well on X |
+| pm | MP7, MP8 | array, 2 rows of 24 units | n-well on VDD |
+| pc | MP9, MP10, MPC | array, 2 rows of 28 units | n-well on VDD |
+| pb | MPR1, MPR2, MP5, MPB | array, 2 rows of 10 units | n-well on VDD |
+| mn2 | MN2 | 16 fingers in 2 rows | isolated p-well on B |
+| mn4 | MN4 | 24 fingers in 3 rows | isolated p-well on X |
+| mn2c | MN2C | 2 fingers | isolated p-well on D2 |
+| nm | MN7, MN8 | array, 2 rows of 6 units | p+ on VSS |
+| nc | MN9, MN10, MNC | array, 2 rows of 7 units | p+ on VSS |
+| nb | MNR1, MNR2, MN6, MNB | array, 2 rows of 8 units | p+ on VSS |
+| ms1, ms2 | MS1, MS2 | one finger each | p+ on VSS |
+| rz | R7, R8, RN7, RN8 | rppd array, 6 units each | p+ on VSS |
+| rp | RPR1, RPR2, RPB | rppd array, 12 units each | p+ on VSS |
+| rn | RNR1, RNB | rppd array, 4 units each | p+ on VSS |
+| r5, r6, rcn, rcp, rb | R5, R6, RCN, RCP, R_B | rppd arrays of 6, 2, 16, 16 and 6 units | p+ on VSS |
+
+Every array has a ring of dummy units and every row of fingers a dummy at each end, and the dummies sit on the body or on the neighbouring region with their gates, so LVS drops them. The maps give each device of an array its centroid at the array's centre, because the second half of the units in reading order is the first half turned by 180 degrees. The matched groups are the reference pair with its bias copies (nb), the reference's PMOS mirror with its copies (pb), the two Z mirrors and their cascodes (nm, nc, pm, pc) and the resistors of the same families (rz, rp, rn). Arrays keep to two rows of units and devices to four rows of fingers, so that every diffusion lies within the 20 um of LU.a and LU.b from its ring.
+
+An rppd longer than about 12 um is cut into equal series units, whose lengths add up to the schematic's within 0.01 %, which LVS compares. Each unit brings two heads of 35 Ohm um / w, so the extracted resistors are a little higher than the schematic's, from 1.2 % (R6, two units) to 2.6 % (RPR1, RPR2 and RPB, twelve units) at the typical corner by the unit formula of Layout primitives. R_B is six units in the schematic too, so the reference current keeps its value.
+
+Every signal net has one Metal2 track in the channel, and Metal3 wires rise to it from the Metal1 straps of the blocks. Tracks are packed from the left, and where a wire from the top row would cross one from the bottom row in the same column, the top row's net takes the higher track (layout/lib/route.tcl). VDD and VSS run on 2 um Metal2 rails above and below the rows, joined by 2 um Metal3 rails at the ends, and each block's supply wires leave on its side away from the channel. The conveyor draws at most 101 uA, far below what a 2 um rail carries. The rails keep 0.48 um apart and the tracks 0.24 um (Mn.e), the space the kit's deck asks next to wires wider than 0.39 um. VDD, VSS, Y, X and Z are ports labelled on Metal2, and every other net is labelled on its track with its name in the schematic, a net of the reference as xref_NET.
+
+The tracks of a matched pair do not have equal lengths, since each net's track spans its own pins. The extracted wiring capacitance at tt_27 shows how far apart the pairs lie.
+
+| Pair | Wiring capacitance (fF) |
+|---|---|
+| P7, P8 (drains of MP7, MP8) | 244, 262 |
+| SP7, SP8 (sources of MP7, MP8) | 149, 139 |
+| N7, N8 (drains of MN7, MN8) | 73, 75 |
+| SN7, SN8 (sources of MN7, MN8) | 92, 79 |
+| xref_SR1, xref_SR2 (sources of MPR1, MPR2) | 236, 255 |
+
+The differences, at most 19 fF, move the mirror poles by a few per cent and do not enter the DC match. The layout covers 61,973 um2, against the 40,000 um2 of the area row, which it misses. The unit arrays give every finger its own diffusion and a ring of dummy units, which doubles a small group, and the rows are ragged. The gate area is 7521 um2.
+
+## Before and after extraction
+
+<!-- before_after: begin -->
+<!-- before_after: end -->
 
 ## Open points
 

@@ -21,7 +21,9 @@ Groups of one device kind and one channel length form a matched set when their d
 | end dummies | in every row that holds matched fingers, the fingers next to the first and the last matched finger are dummies, no farther out than the row's largest pitch plus one grid |
 | rings | every NMOS finger lies inside the hole of a closed p+ tap ring outside the n-well, every PMOS finger inside a closed n+ tap ring in its own n-well, and every NMOS finger over nBuLay inside a closed n+ tap ring whose n-well meets that nBuLay; each ring has contacts on all four sides (corners do not count) and is tied to a labelled net, which for the p+ ring and the PMOS ring must be the body net of the devices inside |
 
-A row is a set of fingers of one family whose extents across the row overlap, ordered along it. The unit array's rows, the 2d mirror's rows and the pair's strip all come out as rows this way.
+A row is a set of fingers of one family whose extents across the row overlap and which lie no more than 2 um apart along it, ordered along it. The unit array's rows, the 2d mirror's rows and the pair's strip all come out as rows this way, and in the conveyor two blocks side by side keep rows of their own.
+
+A finger or resistor with every terminal on one net is a dummy even where the schematic does not list it, since LVS drops it too. The finger generator's dummies and the conveyor's are of this kind. A labelled net matches the schematic net of its name, and a net inside an instance (xref/RS) is labelled as the flat extracted netlist names it (xref_RS).
 
 The script prints one line per cell and a reason line for each failure, then `structure: N cells, N passed, N failed`, and exits 1 if any cell fails. A missing or unreadable GDS, a missing schematic, a schematic line it cannot parse, a cell with no transistor or resistor and a finger that matches no schematic device are all failures. So is any crash of the script.
 
@@ -30,6 +32,8 @@ The script prints one line per cell and a reason line for each failure, then `st
 All 17 regression cells pass in the sign-off run of commit 717ebd0 (`make test`, which runs `make check-structure`). Every matched set has its centroids on exactly one point (worst distance 0.0000 um), every matched row ends in dummies, and the rings found are one p+ ring a cell, the n-well ring of each PMOS cell and both rings of iso_n.
 
 Two planted faults show that the check sees what sign-off cannot. Drawing the regression mirrors without their p+ ring (ring_deleted) fails the four NMOS mirrors with "no closed p+ ring around the NMOS fingers". Leaving the right-hand dummy out of every row of a unit array (dummy_deleted) fails ar_n_cc and ar_r_cc with "no end dummy right of the matched fingers". Both are run by `signoff run` as faults whose command is `make check-structure`.
+
+The conveyor passes too, in its own run of `make check-structure`: 1069 fingers and resistor units, 9 matched sets with their centroids on one point, 15 rows ended by dummies and 19 rings. tests/structure.test draws it and cuts two things out of copies of its GDS. Without the end dummy left of the PMOS Z mirror's first finger it fails with "no end dummy left of the matched fingers", and without the p+ ring round the NMOS Z mirror with "no closed p+ ring around the NMOS fingers (32 of them, ...)".
 
 ## Second method for the centroid
 

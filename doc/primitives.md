@@ -1,6 +1,6 @@
 # Layout primitives
 
-Each primitive is a Magic Tcl generator that paints its devices itself, so two devices can share one diffusion strip. There are five: the interdigitated pair, the common-centroid mirror, the unit-device array, the p+ substrate ring and the n-well ring. The generators take every rule value from layout/lib/rules.tcl, which holds the SG13G2 Layout Rules values once, under their rule names, and they share the strip, stack and ring geometry of layout/lib/draw.tcl. A generator checks all its parameters before it paints anything. A bad parameter stops it with a message that names the parameter, and no GDS is written.
+Each primitive is a Magic Tcl generator that paints its devices itself, so two devices can share one diffusion strip. There are six: the interdigitated pair, the common-centroid mirror, the many-fingered device, the unit-device array, the p+ substrate ring and the n-well ring. The generators take every rule value from layout/lib/rules.tcl, which holds the SG13G2 Layout Rules values once, under their rule names, and they share the strip, stack and ring geometry of layout/lib/draw.tcl. A generator checks all its parameters before it paints anything. A bad parameter stops it with a message that names the parameter, and no GDS is written.
 
 ## Interdigitated pair (diffpair.tcl)
 
@@ -88,6 +88,37 @@ Sources and drains leave downwards on Metal1 stripes to three Metal2 tracks (S n
 | DA, DB | Metal2, below the bottom row | reference and output drains |
 | B | Metal1, tap ring | n-well (pmos only) |
 
+## Many-fingered device (fingers.tcl)
+
+This generator draws one sg13_hv_nmos or sg13_hv_pmos device with many fingers, for a device of the conveyor that has no partner to match. The fingers are split over one or more rows of shared diffusion, with the larger counts in the bottom rows, so seven fingers in three rows give 3, 2 and 2. Each row runs dummy, fingers, dummy, and its regions alternate between source and drain, starting with the source at the left. A row of three fingers reads:
+
+```
+dummy | F | F | F | dummy
+      S   D   S   D
+```
+
+Each dummy has its gate tied to the region outside it, which is on the same net as the region inside it. Gate, source and drain of a dummy are then one net, so it carries no current and LVS drops it. An odd count ends in a drain, as above, and the right dummy sits on D. With an even count both dummies sit on S.
+
+Sources and drains leave downwards on Metal1 stripes to two Metal2 tracks below each row (S nearest the row, then D), and the gates rise to a Metal2 track G above it. Vertical Metal1 straps left of the rows join the tracks of each net over all rows, S nearest the rows, then D and G. The straps keep M1.e apart, so that Metal3 wires can rise from all three side by side. A pmos device is drawn in its own n-well inside an n+ tap ring, whose Metal1 is B, and an nmos device has its body in the substrate.
+
+| Parameter | Meaning | Range |
+|---|---|---|
+| device | sg13_hv_nmos or sg13_hv_pmos | |
+| w | W of one finger, um | 0.3 to 10 |
+| l | L, um | 0.45 (nmos) or 0.40 (pmos) to 10 |
+| fingers | fingers of the device | 1 or more |
+| rows | rows of diffusion | 1 to the number of fingers, default 1 |
+| x, y | lower-left corner of the bottom row's diffusion, um | on the 5 nm grid |
+
+| Terminal | Layer | Net |
+|---|---|---|
+| S | Metal1 strap, nearest the rows | source |
+| D | Metal1 strap, left of S | drain |
+| G | Metal1 strap, outermost | gate |
+| B | Metal1, tap ring | n-well (pmos only) |
+
+The generator also returns the Via1 centres on each strap (vias) and the finger count of each row from the bottom (rows).
+
 ## Unit-device array (array.tcl)
 
 The array is a grid of identical units, each one sg13_hv_nmos, one sg13_hv_pmos or one rppd resistor. A map tells which unit belongs to which device. It is a Tcl list of rows, top row first, of device letters A to Z, and rings of dummy units surround it, so every unit of a device sees the same neighbours. The map {ABBA BAAB} with one dummy ring reads:
@@ -119,9 +150,10 @@ With connect series, the units of a device are joined end to end from P<X> to N<
 | map | rows of device letters A to Z, top row first, all of one length | not empty |
 | dummies | rings of dummy units around the map | 1 or more |
 | connect | parallel or series (rppd only) | default parallel |
+| widths | pairs of letter and W, um, for letters drawn narrower than w (transistors only) | 0.3 to w, (w - W)/2 on the grid, default none |
 | x, y | lower-left corner of the bounding box, um | on the 5 nm grid |
 
-The least rppd width is Rppd.a and the least length Rppd.e. The upper rppd limits are our own.
+A letter named in widths is drawn on its row's channel centre line, as in the mirror, so that a mirror with a cut output (the conveyor's Z-mirror fault) can be drawn as an array. The least rppd width is Rppd.a and the least length Rppd.e. The upper rppd limits are our own.
 
 | Terminal | Layer | Net |
 |---|---|---|
@@ -131,7 +163,7 @@ The least rppd width is Rppd.a and the least length Rppd.e. The upper rppd limit
 | VSS | Metal1 straps, both sides | body of nmos and rppd dummies |
 | B | Metal1, tap ring | n-well of a pmos array |
 
-The generator also returns the letter and centre of every unit (placement), and for a series array the unit centres of each device from P to N (chains), so that a structure check can compute centroids from the layout's own numbers.
+The generator also returns the Via1 centres on its straps (vias), the letter and centre of every unit (placement), and for a series array the unit centres of each device from P to N (chains), so that a structure check can compute centroids from the layout's own numbers.
 
 ## p+ substrate ring (ring_psub.tcl)
 
@@ -211,7 +243,7 @@ The corner values, the gm/ID figures and the 30-sample figures come from the sig
 
 ## Regression set
 
-Each cell is a primitive with its ports labelled on metal in the top cell, inside a p+ ring 0.62 um away that is VSS. The schematics are typed out from the same parameter table by xschem/regression/netlist.tcl, which reads nothing of the layout but the mirror's finger order.
+Each cell is a primitive with its ports labelled on metal in the top cell, inside a p+ ring 0.62 um away that is VSS. The schematics are typed out from the same parameter table by xschem/regression/netlist.tcl, which reads nothing of the layout but the mirror's finger order. The schematic of a finger cell lists the device alone, because its end dummies are shorted and LVS drops them. The structure check accepts such a finger without a schematic entry.
 
 | Cell | Primitive | Parameters | Area, um2 |
 |---|---|---|---|
@@ -232,8 +264,13 @@ Each cell is a primitive with its ports labelled on metal in the top cell, insid
 | iso_n | iso_nmos | w 1 l 1 isolate yes | 87.4 |
 | ar_n_cc | unit_array | unit sg13_hv_nmos w 2 l 1 map {ABBA BAAB} dummies 1 | 357.4 |
 | ar_r_cc | unit_array | unit rppd w 0.5 l 3.665 map {ABBA BAAB} dummies 1 connect series | 329.3 |
+| ar_n_cc_1p9 | unit_array | unit sg13_hv_nmos w 2 l 1 map {ABBA BAAB} dummies 1 widths {B 1.9} | 357.4 |
+| fg_n_w2_l1_f5 | fingers | device sg13_hv_nmos w 2 l 1 fingers 5 rows 1 | 88.2 |
+| fg_n_w1_l0p45_f6_r2 | fingers | device sg13_hv_nmos w 1 l 0.45 fingers 6 rows 2 | 71.1 |
+| fg_p_w2_l1_f7_r3 | fingers | device sg13_hv_pmos w 2 l 1 fingers 7 rows 3 | 238.3 |
+| fg_p_w0p5_l10_f1 | fingers | device sg13_hv_pmos w 0.5 l 10 fingers 1 rows 1 | 285.3 |
 
-Every cell passes DRC (the kit's main and extended KLayout decks), LVS and extraction in the sign-off run of commit 717ebd0 (`make test`), and the areas are that run's CELL.area_um2 figures. Density and antenna rules are not run on these cells.
+The cells down to ar_r_cc pass DRC (the kit's main and extended KLayout decks), LVS and extraction in the sign-off run of commit 717ebd0 (`make test`), and their areas are that run's CELL.area_um2 figures. The last five cells, added with the finger generator and the array's widths, pass DRC and LVS in `signoff run signoff/acamp.toml --only drc,lvs -j 2` after `make layout`, which also gives their areas, and the structure check of `make check-structure`. Extraction was not part of that run. Density and antenna rules are not run on these cells.
 
 The fault poly_space_cut (tests/faults/poly_space_cut.patch) cuts the gate spacing of every strip to 0.16 um, below Gat.b, and sign-off must see DRC fail on it.
 
@@ -243,7 +280,8 @@ The fault poly_space_cut (tests/faults/poly_space_cut.patch) cuts the gate spaci
 |---|---|
 | tests/primitives.test | every refusal of the pair and the p+ ring, and the read-back of a generated nmos and pmos pair (finger order, dummies, W and L of every finger, centroids) |
 | tests/mirror.test | the pattern library on its own (orders, symmetry, drain pairing, counts in both orders, refusals), every refusal of the mirror, and the read-back of the DABBAD row, of the two widths of a 0.95:1 mirror and of the x and y centroids of a 2d mirror with unequal widths |
-| tests/array.test | every refusal of the array, the track packer and the choice of entry heads with inputs in both orders, the read-back of nmos, pmos and series rppd arrays (every unit on its nets, dummies on the body, resistors end to end), centroids from the placement in both orders, the typed-out schematics and the EXTBlock step's refusals |
+| tests/fingers.test | every refusal of the finger generator, the row split with one and with two extra fingers, the region nets of odd and even rows, the read-back of five fingers in two rows (every finger between S and D, every dummy on one net) and the typed-out schematics |
+| tests/array.test | every refusal of the array, those of widths included, the track packer and the choice of entry heads with inputs in both orders, the read-back of nmos, pmos and series rppd arrays and of an nmos array with a narrower letter (every unit on its nets and of its width, dummies on the body, resistors end to end), centroids from the placement in both orders, the typed-out schematics and the EXTBlock step's refusals |
 | tests/ring_nwell.test | every refusal of the n-well ring, its returned boxes and spaces against the rule table, and the read-back of iso_n with and without isolation (body on S and apart from VSS, ring on VDD, or body on the substrate) |
 | tests/regression.test | the regression list, the configuration and the typed-out schematics agree |
 

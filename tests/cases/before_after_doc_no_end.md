@@ -1,0 +1,7 @@
+# Test
+
+## Before and after extraction
+
+<!-- before_after: begin -->
+
+## Open points
