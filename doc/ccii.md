@@ -22,7 +22,7 @@ MNR1 and MNR2 (K = 4) with the PMOS mirror MPR1, MPR2 form a beta multiplier who
 
 The cascode gates come from diodes that are slices of the cascodes themselves, MNC of MN9 and MPC of MP9, at the cascodes' current density. Their VGS therefore follows the cascodes' over process and temperature, and the resistors under them (RCN, RCP) set the VDS of the mirror devices. MPB feeds MNC and MNB draws from MPC, 5 uA each.
 
-The start-up circuit is two long diodes, MS1 and MS2, from VBP down to VBN. With the reference off, VBP sits near VDD and VBN near VSS, and the chain feeds current into MNR1 until the loop starts. Once the reference runs, the chain carries at most 0.16 nA (ff_125, sizing/corners.tsv). The reference brings the drain of MPR1 out as a separate pin, RET, which the conveyor ties to VBN. The start-up bench breaks the loop there. It drives a test current into VBN, holds RET at the voltage of VBN and counts the crossings of the returned current with the test current, and the zero state counts as one more where the loop returns less than 1 % of the design current at no test current (DR3 in the Design review).
+The start-up circuit is two long diodes, MS1 and MS2, from VBP down to VBN. With the reference off, VBP sits near VDD and VBN near VSS, and the chain feeds current into MNR1 until the loop starts. Once the reference runs, the chain carries at most 0.16 nA (ff_125, sizing/corners.tsv). The start-up bench reads the reference current from node voltages only, so it runs on the extracted conveyor as on the schematic. Each conveyor's V(RS) is divided by the resistance of a replica of the R_B chain drawn in the bench, which carries the corner and temperature of rppd. Two more conveyors start at full supply, one from the zero state (VBN held at 0 V in the operating point by .ic) and one with the loop fully on, and the bench counts the distinct states that these two starts and the 1 us and 10 us ramps settle in (DR3 in the Design review). With the start-up circuit removed the zero state stays, and the count is two, at the ten corners at -40 C and 27 C. At 125 C the reference starts from leakage alone, so the fault shows only at the colder corners.
 
 ## Operating point
 
@@ -166,7 +166,7 @@ The benches are xschem testbenches in xschem/tb/ccii. `make netlist` netlists th
 | rx | AC current into X, DC sweep of it over +-1 uA | rx_1k, rx_slope |
 | izix | AC current into X, op at Ix = 0 | gain_1k, bw, iz_offset |
 | supply | op | idd |
-| startup | VDD ramps of 1 us, 10 us and 1 ms, DC sweep of the reference with its loop broken | iref ratio and start time of each ramp, equilibria, started |
+| startup | VDD ramps of 1 us, 10 us and 1 ms, and starts at full supply from the zero state and from the loop fully on | iref ratio and start time of each ramp, equilibria, started |
 | vyrange | DC sweep of Y from 0.6 V to 2.7 V | low, high, span, where dVx/dVy leaves 1 % of its mid-rail value |
 | ixrange | DC sweeps of the current into X from 0 to +-400 uA | ix_low, ix_high, where the incremental Iz/Ix leaves 0.99 to 1.01 |
 | zrange | DC sweeps of Z from rail to rail with Ix at -1 uA, +1 uA and 0 | rz_mid, z_low, z_high, where Iz/Ix leaves 0.99 to 1.01 or Rz falls below 90 MOhm |
@@ -175,7 +175,7 @@ The benches are xschem testbenches in xschem/tb/ccii. `make netlist` netlists th
 | psrr | AC on VDD of one conveyor and on VSS of another | psrr_50, psrr_1k, psrr_vss_50, psrr_vss_1k |
 | nullor | AC through 10 kOhm into X with 100 kOhm on Z, and Rx, Rz and Cz in the same terminations | vz_vs, rx_1k, rz_1k, cz |
 
-The noise, psrr and nullor benches run ngspice at its default tolerances, because a reltol of 1e-6 left the operating point of the revised conveyor to the transient fallback at several corners, which charged the half circuit's 1 F wrongly. The extracted conveyor has some 20,000 nodes, on which ngspice's Sparse solver took 6.5 minutes for one operating point of the vxvy bench and KLU 6 seconds, so sign-off sets KLU for every bench. KLU has no noise analysis, so the two noise benches turn Sparse back on. They add 1 TOhm from every node to ground, without which Sparse finds the matrix singular at the wires that Magic extracts with no DC path. Each noise analysis solves the operating point of every conveyor in its deck again, so the half circuit has a bench of its own. The bands are swept in 0.5 Hz steps, since ngspice integrates a power law between points, and the figures on the schematic moved by less than 0.002 % against the 0.05 Hz steps of before. The zrange bench runs at reltol 1e-4, because at 1e-6 no homotopy found the operating point of the extracted conveyor, and rz_mid on the schematic moved by at most 0.05 %. The start-up bench adds 10 TOhm from every node to ground (rshunt), which lets its loop-break sweep converge without homotopy and moves the returned current by less than 10 pA.
+The noise, psrr and nullor benches run ngspice at its default tolerances, because a reltol of 1e-6 left the operating point of the revised conveyor to the transient fallback at several corners, which charged the half circuit's 1 F wrongly. The extracted conveyor has some 20,000 nodes, on which ngspice's Sparse solver took 6.5 minutes for one operating point of the vxvy bench and KLU 6 seconds, so sign-off sets KLU for every bench. KLU has no noise analysis, so the two noise benches turn Sparse back on. They add 1 TOhm from every node to ground, without which Sparse finds the matrix singular at the wires that Magic extracts with no DC path. Each noise analysis solves the operating point of every conveyor in its deck again, so the half circuit has a bench of its own. The bands are swept in 0.5 Hz steps, since ngspice integrates a power law between points, and the figures on the schematic moved by less than 0.002 % against the 0.05 Hz steps of before. The zrange bench runs at reltol 1e-4, because at 1e-6 no homotopy found the operating point of the extracted conveyor, and rz_mid on the schematic moved by at most 0.05 %. The start-up bench adds 10 TOhm from every node to ground (rshunt), which keeps the .ic of the zero start in the operating point at -40 C, and runs Gear integration, which takes the 1 us ramp past a time step that the trapezoidal rule makes too small.
 
 ## Layout
 
@@ -206,7 +206,7 @@ layout/cells/ccii.tcl draws the whole conveyor in Magic, start-up and reference 
 
 Every array has a ring of dummy units and every row of fingers a dummy at each end, and the dummies sit on the body or on the neighbouring region with their gates, so LVS drops them. The maps give each device of an array its centroid at the array's centre, because the second half of the units in reading order is the first half turned by 180 degrees. The matched groups are the reference pair with its bias copies (nb), the reference's PMOS mirror with its copies (pb), the two Z mirrors and their cascodes (nm, nc, pm, pc) and the resistors of the same families (rz, rp, rn). Arrays keep to two rows of units and devices to four rows of fingers, so that every diffusion lies within the 20 um of LU.a and LU.b from its ring.
 
-An rppd longer than about 12 um is cut into equal series units, whose lengths add up to the schematic's within 0.01 %, which LVS compares. Each unit brings two heads of 35 Ohm um / w, so the extracted resistors are a little higher than the schematic's, from 1.2 % (R6, two units) to 2.6 % (RPR1, RPR2 and RPB, twelve units) at the typical corner by the unit formula of Layout primitives. R_B is six units in the schematic too, so the reference current keeps its value.
+An rppd longer than about 12 um is cut into equal series units, whose lengths add up to the schematic's within 0.01 %, which LVS compares. Each unit brings two heads of 35 Ohm um / w, so the extracted resistors are a little higher than the schematic's, from 1.2 % (R6, two units) to 2.6 % (RPR1, RPR2 and RPB, twelve units) at the typical corner by the unit formula of Layout primitives. R_B is six units in the schematic too, but RNR1 subtracts from R_B in the loop of the beta multiplier, so its three extra heads raise the reference current by 4.4 % at tt_27 (the start-up bench's iref ratio, 1.0437 after extraction against 0.9993 on the schematic), and the supply current with it. LVS holds the lengths within 1 %, which leaves no room to shorten the units by the 0.28 um that a pair of heads is worth.
 
 Every signal net has one Metal2 track in the channel, and Metal3 wires rise to it from the Metal1 straps of the blocks. Tracks are packed from the left, and where a wire from the top row would cross one from the bottom row in the same column, the top row's net takes the higher track (layout/lib/route.tcl). VDD and VSS run on 2 um Metal2 rails above and below the rows, joined by 2 um Metal3 rails at the ends, and each block's supply wires leave on its side away from the channel. The conveyor draws at most 101 uA, far below what a 2 um rail carries. The rails keep 0.48 um apart and the tracks 0.24 um (Mn.e), the space the kit's deck asks next to wires wider than 0.39 um. VDD, VSS, Y, X and Z are ports labelled on Metal2, and every other net is labelled on its track with its name in the schematic, a net of the reference as xref_NET.
 
