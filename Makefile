@@ -22,7 +22,7 @@ PYTHON_EXE ?= python3
 REGRESSION_CELLS = $(shell echo 'source layout/cells/regression_cells.tcl; puts [join [lmap e $$regression_cells {lindex $$e 0}]]' | tclsh)
 
 # the conveyor's testbenches
-CCII_BENCHES := vxvy rx izix supply startup vyrange ixrange zrange noise noise_half psrr nullor
+CCII_BENCHES := vxvy rx izix supply startup startup_slow vyrange ixrange zrange noise noise_half psrr nullor
 
 # tools the flow calls, and the Debian package that brings each where one does
 TOOLS := tclsh:tcl make:make patch:patch rsync:rsync git:git magic:magic netgen:netgen-lvs \
@@ -94,7 +94,7 @@ results:
 
 # the conveyor's figures before and after extraction in doc/ccii.md, the extracted ones from the
 # last sign-off run and the schematic ones from a run of the benches on the schematic:
-#   signoff sim signoff/acamp.toml vxvy rx izix supply startup vyrange ixrange zrange noise noise_half psrr nullor --schematic --out build/signoff_schematic -j 2
+#   signoff sim signoff/acamp.toml vxvy rx izix supply startup startup_slow vyrange ixrange zrange noise noise_half psrr nullor --schematic --out build/signoff_schematic -j 2
 before-after:
 	tclsh analysis/before_after.tcl -schematic build/signoff_schematic/spec/values.csv \
 	  -extracted build/signoff/acamp/spec/values.csv

@@ -1,23 +1,33 @@
 #!/usr/bin/env tclsh
 # Start-up figures from the startup bench's output: the reference current after each supply
-# ramp against the corner's design current, and the equilibria of the broken reference loop.
+# ramp against the corner's design current, and the equilibria that the conveyors settle in.
 #
-# tclsh xschem/tb/ccii/startup.tcl ?-dir DIR? ?-corner NAME? ?-sizes FILE?
-# (sign-off runs it with SIGNOFF_DIR and SIGNOFF_CORNER set)
+# tclsh xschem/tb/ccii/startup.tcl ?-dir DIR? ?-corner NAME? ?-sizes FILE? ?-ramps LIST? ?-starts LIST?
+# (sign-off runs it with SIGNOFF_DIR and SIGNOFF_CORNER set, once for startup and once for
+# startup_slow)
 
 namespace eval startup {
     variable root [file dirname [file dirname [file dirname [file dirname [file normalize [info script]]]]]]
 
-    # supply ramps of the bench, in the order of its wrdata columns (s)
+    # supply ramps of the bench, in the order of its wrdata columns (s); -ramps gives a bench's own
     variable ramps {1u 1e-6 10u 10e-6 1m 1e-3}
     variable window 200e-6
+
+    # conveyors started at full supply, after the ramps in the file (-starts)
+    variable starts {zero full}
+
+    # ramps that have settled by the end of the transient; the 1 ms ramp has not had the time
+    variable settled {1u 10u}
 
     # started: at least this share of the design current at the end of every window
     variable share 0.9
 
-    # the loop's own current at zero test current, below this share of the design current,
-    # makes the zero state an equilibrium
+    # an end state under this share of the design current is the zero state
     variable zero_share 0.01
+
+    # end states closer than this share of the design current are one equilibrium, and a state
+    # that still moves by more over the last window has not settled
+    variable same_share 0.01
 }
 source [file join $startup::root sizing sizes.tcl]
 
@@ -80,28 +90,34 @@ proc startup::first_reach {rows index level} {
     return ""
 }
 
-# Equilibria of the broken loop: sign changes of the returned current less the test current
-# over the sweep, and the zero state where the loop returns almost nothing at no test current.
-# rows: test current and returned current, in either order of the sweep.
-proc startup::equilibria {rows threshold} {
-    set rows [lsort -real -index 0 $rows]
-    lassign [lindex $rows 0] first_test first_returned
-    if {$first_test != 0} { error "startup: the loop sweep starts at [format %g $first_test] A, not at 0" }
-
-    # the zero state stands apart, so its own sign does not count as a crossing too
-    set count 0
-    if {abs($first_returned) < $threshold} {
-        incr count
-        set rows [lrange $rows 1 end]
+# Resistance of the replica R_B chain from its drive voltage and the source's branch current,
+# which ngspice counts into the positive terminal.
+proc startup::replica_ohm {voltage current} {
+    if {$voltage <= 0 || $current >= 0} {
+        error "startup: the replica chain reads [format %g $voltage] V at [format %g $current] A, not a resistance"
     }
-    set sign 0
-    foreach row $rows {
-        lassign $row test returned
-        set excess [expr {$returned - $test}]
-        if {$excess == 0} continue
-        set now [expr {$excess > 0 ? 1 : -1}]
-        if {$sign != 0 && $now != $sign} { incr count }
-        set sign $now
+    return [expr {$voltage / -$current}]
+}
+
+# Number of equilibria among settled end currents. The loop of a flat cell cannot be broken, so
+# the bench starts conveyors from the zero state, fully on and on ramps, and lets each settle;
+# every current under zero_level is the zero state, and the others are one equilibrium while the
+# gap to the next one up stays within same.
+proc startup::equilibria {currents zero_level same} {
+    set zero 0
+    set others {}
+    foreach current $currents {
+        if {abs($current) < $zero_level} {
+            set zero 1
+        } else {
+            lappend others $current
+        }
+    }
+    set count $zero
+    set previous ""
+    foreach current [lsort -real $others] {
+        if {$previous eq "" || $current - $previous > $same} { incr count }
+        set previous $current
     }
     return $count
 }
@@ -110,24 +126,42 @@ proc startup::equilibria {rows threshold} {
 proc startup::figures {dir corner sizes_file} {
     variable ramps
     variable window
+    variable starts
+    variable settled
     variable share
     variable zero_share
+    variable same_share
     set currents [dict get [sizes::read $sizes_file] iref_corners]
     if {![dict exists $currents $corner]} {
         error "startup: the sizes file gives no reference current at corner '$corner'"
     }
     set design [dict get $currents $corner]
 
-    # wrdata writes the time scale before every vector
-    set count [expr {[llength $ramps] / 2}]
-    set rows {}
-    foreach row [read_rows [file join $dir startup_tran.txt] [expr {2 * $count}]] {
+    # wrdata writes the time scale before every vector: V(RS) of each ramp and each start,
+    # then the replica's drive voltage and current
+    set names {}
+    foreach {tag ramp} $ramps { lappend names "the $tag ramp" }
+    foreach start $starts { lappend names "the $start start" }
+    set count [llength $names]
+    set raw {}
+    foreach row [read_rows [file join $dir startup_tran.txt] [expr {2 * ($count + 2)}]] {
         set out [list [lindex $row 0]]
-        for {set k 0} {$k < $count} {incr k} { lappend out [lindex $row [expr {2 * $k + 1}]] }
+        for {set k 0} {$k < $count + 2} {incr k} { lappend out [lindex $row [expr {2 * $k + 1}]] }
+        lappend raw $out
+    }
+    lassign [lrange [lindex $raw end] end-1 end] drive branch
+    set ohm [replica_ohm $drive $branch]
+
+    # reference current of every conveyor, V(RS) over the chain
+    set rows {}
+    foreach row $raw {
+        set out [list [lindex $row 0]]
+        foreach voltage [lrange $row 1 $count] { lappend out [expr {$voltage / $ohm}] }
         lappend rows $out
     }
 
     set started 1
+    set t_start ""
     set result {}
     set index 1
     foreach {tag ramp} $ramps {
@@ -140,8 +174,33 @@ proc startup::figures {dir corner sizes_file} {
         if {$tag eq "10u"} { set t_start $reached }
         incr index
     }
-    set loop [read_rows [file join $dir startup_loop.txt] 2]
-    set found [equilibria $loop [expr {$zero_share * $design}]]
+
+    # every end state that counts must have settled, so that it is an equilibrium
+    set columns {}
+    set index 1
+    foreach {tag ramp} $ramps {
+        if {$tag in $settled} { lappend columns $index }
+        incr index
+    }
+    foreach start $starts { lappend columns $index; incr index }
+    if {![llength $columns]} {
+        lappend result started $started
+        return $result
+    }
+    set last [lindex $rows end 0]
+    set before [format %.9g [expr {$last - $window}]]
+    set same [expr {$same_share * $design}]
+    set ends {}
+    foreach index $columns {
+        set now [value_at $rows $index $last]
+        set then [value_at $rows $index $before]
+        if {abs($now - $then) > $same} {
+            error "startup: [lindex $names [expr {$index - 1}]] has not settled,\
+                [format %.4g $then] A at [format %g $before] s and [format %.4g $now] A at [format %g $last] s"
+        }
+        lappend ends $now
+    }
+    set found [equilibria $ends [expr {$zero_share * $design}] $same]
     if {$found != 1} { set started 0 }
     lappend result equilibria $found
     if {$t_start ne ""} { lappend result t_start [format %.6g $t_start] }
@@ -152,14 +211,28 @@ proc startup::figures {dir corner sizes_file} {
 proc startup::main {argv} {
     global env
     variable root
+    variable ramps
+    variable starts
     set options [dict create -dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}] \
         -corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}] \
-        -sizes [file join $root sizing ccii_sizes.tcl]]
+        -sizes [file join $root sizing ccii_sizes.tcl] -ramps $ramps -starts $starts]
+    set usage "usage: startup.tcl ?-dir DIR? ?-corner NAME? ?-sizes FILE? ?-ramps {TAG SECONDS ...}? ?-starts {NAME ...}?"
+    if {[llength $argv] % 2} { error $usage }
     foreach {key value} $argv {
-        if {![dict exists $options $key]} { error "usage: startup.tcl ?-dir DIR? ?-corner NAME? ?-sizes FILE?" }
+        if {![dict exists $options $key]} { error $usage }
         dict set options $key $value
     }
     dict with options {}
+    if {[catch {llength ${-ramps}}] || [llength ${-ramps}] % 2 || [llength ${-ramps}] == 0} {
+        error "startup: -ramps must be pairs of tag and ramp time, got '${-ramps}'"
+    }
+    foreach {tag seconds} ${-ramps} {
+        if {![string is double -strict $seconds] || $seconds <= 0} {
+            error "startup: the $tag ramp takes '$seconds', not a time in s"
+        }
+    }
+    set ramps ${-ramps}
+    set starts ${-starts}
     if {${-dir} eq ""} { error "startup: no run folder (SIGNOFF_DIR or -dir)" }
     if {${-corner} eq ""} { error "startup: no corner (SIGNOFF_CORNER or -corner)" }
     foreach {name value} [figures ${-dir} ${-corner} ${-sizes}] {

@@ -4,32 +4,35 @@ ACAMP is a positive second-generation current conveyor (CCII+) for the input sta
 
 ## Results
 
-The table gives the worst figure of each conveyor row of the specification over its corners. A binding row must be met for `SIGNOFF PASS`. A stretch row (stretch = true) is measured and printed, and listed in signoff/pending when missed, but it gates nothing. Every row is judged on the schematic only, because the conveyor has no layout yet.
+The table gives the worst figure of each conveyor row of the specification over its corners. A binding row must be met for `SIGNOFF PASS`. A stretch row (stretch = true) is measured and printed, and listed in signoff/pending when missed, but it gates nothing. Every row is judged on the RC-extracted layout of the conveyor at the 15 corners and in the 30-sample Monte Carlo, and The CCII+ conveyor (Before and after extraction) sets each row beside its figure on the schematic.
 
 <!-- begin results table, written by analysis/results.tcl -->
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| `vx_vy_gain` | at least 0.98 V/V | 0.99821 V/V | fs_m40 | met (binding, schematic only) |
-| `iz_ix_gain` | 0.99 to 1.01 A/A | 1.0002 A/A | fs_m40 | met (binding, schematic only) |
-| `rx` | at most 3000 Ohm | 2207 Ohm | ss_125 | met (binding, schematic only) |
-| `offset_sigma` | at most 2 mV | 730.2 uV | tt_27, sigma of 30 samples | met (binding, schematic only) |
-| `iz_ix_sigma` | at most 0.005 | 0.0014374 | tt_27, sigma/mean of 30 samples | met (binding, schematic only) |
-| `supply_current` | at most 150 uA | 100.6 uA | ff_125 | met (binding, schematic only) |
-| `offset_typical` | at most 2 mV | 15.04 uV | tt_27 | met (binding, schematic only) |
-| `startup` | at least 1 | 1 | tt_27 | met (binding, schematic only) |
-| `offset_corners` | at most 2 mV | 103.4 mV | sf_125 | missed (stretch, schematic only) |
-| `bw_voltage` | at least 5 MHz | 20.65 MHz | ss_125 | met (stretch, schematic only) |
-| `bw_current` | at least 5 MHz | 6.033 MHz | ss_125 | met (stretch, schematic only) |
-| `area` | at most 40000 um2 |  |  | not measured (stretch) |
-| `noise_band_ecg` | at most 3.2 uV | 7.587 uV | ff_125 | missed (stretch, schematic only) |
-| `psrr_50` | at least 60 dB | 64.03 dB | fs_27 | met (stretch, schematic only) |
+| `vx_vy_gain` | at least 0.98 V/V | 0.99818 V/V | fs_m40 | met (binding, layout only) |
+| `iz_ix_gain` | 0.99 to 1.01 A/A | 1.0002 A/A | ff_m40 | met (binding, layout only) |
+| `rx` | at most 3000 Ohm | 2190 Ohm | ss_125 | met (binding, layout only) |
+| `offset_sigma` | at most 2 mV | 607.1 uV | tt_27, sigma of 30 samples | met (binding, layout only) |
+| `iz_ix_sigma` | at most 0.005 | 0.0009806 | tt_27, sigma/mean of 30 samples | met (binding, layout only) |
+| `supply_current` | at most 150 uA | 104.1 uA | ff_125 | met (binding, layout only) |
+| `offset_typical` | at most 2 mV | 720.8 uV | tt_27 | met (binding, layout only) |
+| `startup` | at least 1 | 1 | tt_27 | met (binding, layout only) |
+| `offset_corners` | at most 2 mV | 104.2 mV | sf_125 | missed (stretch, layout only) |
+| `bw_voltage` | at least 5 MHz | 14.99 MHz | ss_125 | met (stretch, layout only) |
+| `bw_current` | at least 5 MHz | 5.612 MHz | ss_125 | met (stretch, layout only) |
+| `area` | at most 40000 um2 | 61970 um2 | the bounding box of ccii | missed (stretch, layout only) |
+| `startup_slow` | at least 1 | 1 | tt_27 | met (stretch, layout only) |
+| `noise_band_ecg` | at most 3.2 uV | 7.502 uV | ff_125 | missed (stretch, layout only) |
+| `psrr_50` | at least 60 dB | 63.74 dB | fs_27 | met (stretch, layout only) |
 
-Figures of `make test` at commit f32420a (table written by analysis/results.tcl).
+Figures of `make test` at commit 2c64d55 (table written by analysis/results.tcl).
 
 <!-- end results table -->
 
-We trim the conveyor for low offset at the typical corner, where the vxvy bench prints Vx - Vy = +15.04 uV (offset_typical holds its magnitude). Away from tt and 27 C the systematic offset follows the NMOS and PMOS thresholds apart, and |Vx - Vy| (offset_corners) is above its stretch limit at 14 of the 15 corners. The random offset is offset_sigma, the sigma of Vx - Vy over 30 Monte Carlo samples at tt_27. noise_band_ecg is the conveyor's noise from 0.05 Hz to 150 Hz in half of the amplifier, and the revision of the conveyor brought it from 18.11 uV to 7.59 uV at the worst corner, still 2.4 times its limit (The CCII+ conveyor, Noise).
+The start-up rows of the table come from `signoff sim signoff/acamp.toml startup startup_slow --samples 0` on the benches of the next commit, since the start-up bench of commit 2c64d55 still instanced the reference as a subcircuit, which the flat extracted conveyor lacks.
+
+We trim the conveyor for low offset at the typical corner, where the vxvy bench prints Vx - Vy = +15.04 uV on the schematic and -0.72 mV after extraction (offset_typical holds its magnitude). Away from tt and 27 C the systematic offset follows the NMOS and PMOS thresholds apart, and |Vx - Vy| (offset_corners) is above its stretch limit at 14 of the 15 corners. The random offset is offset_sigma, the sigma of Vx - Vy over 30 Monte Carlo samples at tt_27. noise_band_ecg is the conveyor's noise from 0.05 Hz to 150 Hz in half of the amplifier, and the revision of the conveyor brought it from 18.11 uV to 7.59 uV at the worst corner, 7.50 uV after extraction, still 2.3 times its limit (The CCII+ conveyor, Noise).
 
 Everything that is built and everything still open is listed in signoff/pending, a row each with its reason and figure. CI prints that list on every run.
 

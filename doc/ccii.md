@@ -22,7 +22,7 @@ MNR1 and MNR2 (K = 4) with the PMOS mirror MPR1, MPR2 form a beta multiplier who
 
 The cascode gates come from diodes that are slices of the cascodes themselves, MNC of MN9 and MPC of MP9, at the cascodes' current density. Their VGS therefore follows the cascodes' over process and temperature, and the resistors under them (RCN, RCP) set the VDS of the mirror devices. MPB feeds MNC and MNB draws from MPC, 5 uA each.
 
-The start-up circuit is two long diodes, MS1 and MS2, from VBP down to VBN. With the reference off, VBP sits near VDD and VBN near VSS, and the chain feeds current into MNR1 until the loop starts. Once the reference runs, the chain carries at most 0.16 nA (ff_125, sizing/corners.tsv). The start-up bench reads the reference current from node voltages only, so it runs on the extracted conveyor as on the schematic. Each conveyor's V(RS) is divided by the resistance of a replica of the R_B chain drawn in the bench, which carries the corner and temperature of rppd. Two more conveyors start at full supply, one from the zero state (VBN held at 0 V in the operating point by .ic) and one with the loop fully on, and the bench counts the distinct states that these two starts and the 1 us and 10 us ramps settle in (DR3 in the Design review). With the start-up circuit removed the zero state stays, and the count is two, at the ten corners at -40 C and 27 C. At 125 C the reference starts from leakage alone, so the fault shows only at the colder corners.
+The start-up circuit is two long diodes, MS1 and MS2, from VBP down to VBN. With the reference off, VBP sits near VDD and VBN near VSS, and the chain feeds current into MNR1 until the loop starts. Once the reference runs, the chain carries at most 0.16 nA (ff_125, sizing/corners.tsv). The start-up bench reads the reference current from node voltages only, so it runs on the extracted conveyor as on the schematic. Each conveyor's V(RS) is divided by the resistance of a replica of the R_B chain drawn in the bench, which carries the corner and temperature of rppd. Two more conveyors start at full supply, one from the zero state (VBN held at 0 V in the operating point by .ic) and one with the loop fully on, and the bench counts the distinct states that these two starts and the 1 us and 10 us ramps settle in (DR3 in the Design review). The 1 ms ramp runs in a bench of its own, startup_slow, so that the other four conveyors of the extracted netlist need not be simulated for 1.2 ms, and its own stretch row holds it. With the start-up circuit removed (the fault startup_removed) the zero state stays on the extracted conveyor, and the count is two, at ten corners. At ff_125 the zero start leaves from leakage within the window and the count is one. At tt_125, sf_125, fs_125 and ss_m40 a conveyor is still leaving the zero state from leakage 420 us in, and the bench stops with an unsettled state rather than give a figure.
 
 ## Operating point
 
@@ -54,7 +54,7 @@ Every device keeps at least 0.1 V, and `make margins` holds that in CI (Structur
 
 ## Results on the schematic
 
-Figures from here on are from the sign-off run of commit f32420a (`make test`) on the schematic netlist, at the 15 corners and with the 30-sample Monte Carlo at tt_27, unless another run is named. Where a figure needs a bench changed, we copy run.sp and cells.spice of `signoff sim signoff/acamp.toml BENCH --corner CORNER --samples 0` into a folder of our own with the kit's .spiceinit, make the edit that the text names and run `ngspice -b`. Rows are cited by name, and their limits are the specification's. The last column gives the figure of the previous schematic, from the sign-off run of commit 717ebd0.
+Sign-off now judges every row on the extracted layout, and Before and after extraction sets each row's figures on both netlists side by side. Figures from here on are from the sign-off run of commit f32420a (`make test`) on the schematic netlist, at the 15 corners and with the 30-sample Monte Carlo at tt_27, unless another run is named. Where a figure needs a bench changed, we copy run.sp and cells.spice of `signoff sim signoff/acamp.toml BENCH --corner CORNER --samples 0` into a folder of our own with the kit's .spiceinit, make the edit that the text names and run `ngspice -b`. Rows are cited by name, and their limits are the specification's. The last column gives the figure of the previous schematic, from the sign-off run of commit 717ebd0.
 
 | Row | Worst | At | Margin | Before the revision |
 |---|---|---|---|---|
@@ -166,7 +166,8 @@ The benches are xschem testbenches in xschem/tb/ccii. `make netlist` netlists th
 | rx | AC current into X, DC sweep of it over +-1 uA | rx_1k, rx_slope |
 | izix | AC current into X, op at Ix = 0 | gain_1k, bw, iz_offset |
 | supply | op | idd |
-| startup | VDD ramps of 1 us, 10 us and 1 ms, and starts at full supply from the zero state and from the loop fully on | iref ratio and start time of each ramp, equilibria, started |
+| startup | VDD ramps of 1 us and 10 us, and starts at full supply from the zero state and from the loop fully on | iref ratio and start time of each ramp, equilibria, started |
+| startup_slow | a VDD ramp of 1 ms | iref ratio and start time, started |
 | vyrange | DC sweep of Y from 0.6 V to 2.7 V | low, high, span, where dVx/dVy leaves 1 % of its mid-rail value |
 | ixrange | DC sweeps of the current into X from 0 to +-400 uA | ix_low, ix_high, where the incremental Iz/Ix leaves 0.99 to 1.01 |
 | zrange | DC sweeps of Z from rail to rail with Ix at -1 uA, +1 uA and 0 | rz_mid, z_low, z_high, where Iz/Ix leaves 0.99 to 1.01 or Rz falls below 90 MOhm |
@@ -175,7 +176,7 @@ The benches are xschem testbenches in xschem/tb/ccii. `make netlist` netlists th
 | psrr | AC on VDD of one conveyor and on VSS of another | psrr_50, psrr_1k, psrr_vss_50, psrr_vss_1k |
 | nullor | AC through 10 kOhm into X with 100 kOhm on Z, and Rx, Rz and Cz in the same terminations | vz_vs, rx_1k, rz_1k, cz |
 
-The noise, psrr and nullor benches run ngspice at its default tolerances, because a reltol of 1e-6 left the operating point of the revised conveyor to the transient fallback at several corners, which charged the half circuit's 1 F wrongly. The extracted conveyor has some 20,000 nodes, on which ngspice's Sparse solver took 6.5 minutes for one operating point of the vxvy bench and KLU 6 seconds, so sign-off sets KLU for every bench. KLU has no noise analysis, so the two noise benches turn Sparse back on. They add 1 TOhm from every node to ground, without which Sparse finds the matrix singular at the wires that Magic extracts with no DC path. Each noise analysis solves the operating point of every conveyor in its deck again, so the half circuit has a bench of its own. The bands are swept in 0.5 Hz steps, since ngspice integrates a power law between points, and the figures on the schematic moved by less than 0.002 % against the 0.05 Hz steps of before. The zrange bench runs at reltol 1e-4, because at 1e-6 no homotopy found the operating point of the extracted conveyor, and rz_mid on the schematic moved by at most 0.05 %. The start-up bench adds 10 TOhm from every node to ground (rshunt), which keeps the .ic of the zero start in the operating point at -40 C, and runs Gear integration, which takes the 1 us ramp past a time step that the trapezoidal rule makes too small.
+The noise, psrr and nullor benches run ngspice at its default tolerances, because a reltol of 1e-6 left the operating point of the revised conveyor to the transient fallback at several corners, which charged the half circuit's 1 F wrongly. The extracted conveyor has some 20,000 nodes, on which ngspice's Sparse solver took 6.5 minutes for one operating point of the vxvy bench and KLU 6 seconds, so sign-off sets KLU for every bench. KLU has no noise analysis, so the two noise benches turn Sparse back on. They add 1 TOhm from every node to ground, without which Sparse finds the matrix singular at the wires that Magic extracts with no DC path. Each noise analysis solves the operating point of every conveyor in its deck again, so the half circuit has a bench of its own. The bands are swept in 0.5 Hz steps, since ngspice integrates a power law between points, and the figures on the schematic moved by less than 0.002 % against the 0.05 Hz steps of before. The zrange bench runs at reltol 1e-4, because at 1e-6 no homotopy found the operating point of the extracted conveyor, and rz_mid on the schematic moved by at most 0.05 %. The start-up bench adds 10 TOhm from every node to ground (rshunt), which keeps the .ic of the zero start in the operating point at -40 C, and runs Gear integration with trtol=1 (the default is 7). Gear takes the 1 us ramp past a time step that the trapezoidal rule makes too small, and the shorter steps of trtol=1 take the extracted conveyor through the 10 us ramp, where the default stopped on a too small time step near 9 us.
 
 ## Layout
 
@@ -224,13 +225,56 @@ The differences, at most 19 fF, move the mirror poles by a few per cent and do n
 
 ## Before and after extraction
 
+The table sets every row of the conveyor at its worst corner on the schematic and after RC extraction. The extracted figures are those of `make test` on a clean clone of commit 2c64d55, but for startup and startup_slow, which come from `signoff sim signoff/acamp.toml startup startup_slow --samples 0` on the split start-up benches, because the start-up bench of 2c64d55 still instanced the reference as a subcircuit. The schematic figures come from the command in the Makefile's before-after target, run on the same benches. The binding rows all hold after extraction. Wiring capacitance takes bw_voltage from 20.7 to 15.0 MHz and adds 0.28 pF to Cz at ss_125. The series units of the bias resistors raise the reference current by 4.4 % (Layout), and the supply current with it. Vx - Vy at tt_27 moves from +15 uV to -0.72 mV, well inside offset_typical, and we have not traced the move yet. offset_sigma falls by 17 %, within two standard errors of a 30-sample sigma (26 %), and iz_ix_sigma by 32 %, beyond them. The extracted netlist draws the mismatch of every finger and resistor unit on its own, and we have not checked yet whether that accounts for the drop.
+
 <!-- before_after: begin -->
+
+| Row | Kind | Bound | Schematic | Where | Extracted | Where | Change |
+|---|---|---|---|---|---|---|---|
+| `vx_vy_gain` | binding | at least 0.98 V/V | 0.99821 V/V | fs_m40 | 0.99818 V/V | fs_m40 | -3.51e-5 V/V |
+| `iz_ix_gain` | binding | 0.99 to 1.01 A/A | 1.0002 A/A | fs_m40 | 1.0002 A/A | ff_m40 | 0 A/A |
+| `rx` | binding | at most 3000 Ohm | 2207 Ohm | ss_125 | 2190 Ohm | ss_125 | -17.59 Ohm |
+| `offset_sigma` | binding | at most 2 mV | 730.2 uV | tt_27, sigma of 30 samples | 607.1 uV | tt_27, sigma of 30 samples | -123.2 uV |
+| `iz_ix_sigma` | binding | at most 0.005 | 0.0014374 | tt_27, sigma/mean of 30 samples | 0.0009806 | tt_27, sigma/mean of 30 samples | -0.00045676 |
+| `supply_current` | binding | at most 150 uA | 100.6 uA | ff_125 | 104.1 uA | ff_125 | +3.423 uA |
+| `offset_typical` | binding | at most 2 mV | 15.04 uV | tt_27 | 720.8 uV | tt_27 | +705.7 uV |
+| `startup` | binding | at least 1 | 1 | tt_27 | 1 | tt_27 | 0 |
+| `offset_corners` | stretch | at most 2 mV | 103.4 mV (missed) | sf_125 | 104.2 mV (missed) | sf_125 | +814.6 uV |
+| `bw_voltage` | stretch | at least 5 MHz | 20.65 MHz | ss_125 | 14.99 MHz | ss_125 | -5.657 MHz |
+| `bw_current` | stretch | at least 5 MHz | 6.033 MHz | ss_125 | 5.612 MHz | ss_125 | -421.9 kHz |
+| `area` | stretch | at most 40000 um2 | not measured |  | 61970 um2 (missed) | the bounding box of ccii |  |
+| `noise` | stretch | none | 4.335e-8 V/rtHz to 5.548e-8 V/rtHz | fs_m40 to sf_125 | 4.356e-8 V/rtHz to 5.578e-8 V/rtHz | fs_m40 to sf_125 | least +2.12e-10 V/rtHz, greatest +2.938e-10 V/rtHz |
+| `noise_band` | stretch | none | 3.128 uV to 4.043 uV | fs_m40 to sf_125 | 3.14 uV to 4.062 uV | fs_m40 to sf_125 | least +12.12 nV, greatest +19.48 nV |
+| `input_range` | stretch | none | 1.015 V to 1.25 V | ss_125 to ff_m40 | 970.4 mV to 1.208 V | ss_125 to ff_m40 | least -44.66 mV, greatest -42.53 mV |
+| `vy_low` | own | none | 911.9 mV to 1.215 V | fs_m40 to sf_125 | 928.3 mV to 1.239 V | fs_m40 to sf_125 | least +16.38 mV, greatest +24.02 mV |
+| `vy_high` | own | none | 2.091 V to 2.247 V | fs_m40 to sf_125 | 2.073 V to 2.218 V | fs_m40 to sf_125 | least -18.26 mV, greatest -28.77 mV |
+| `ix_low` | own | none | -60.86 uA to -34.06 uA | ff_125 to ss_m40 | -61.63 uA to -34.56 uA | ff_125 to ss_m40 | least -777.9 nA, greatest -503.8 nA |
+| `ix_high` | own | none | 16.62 uA to 54.11 uA | ss_m40 to ff_125 | 18.81 uA to 55.5 uA | ss_m40 to ff_125 | least +2.188 uA, greatest +1.394 uA |
+| `rz_mid` | own | none | 252.2 MOhm to 364.9 MOhm | ff_m40 to ss_125 | 274.5 MOhm to 387.5 MOhm | ff_m40 to ss_125 | least +22.28 MOhm, greatest +22.64 MOhm |
+| `z_low` | own | none | 552.8 mV to 853.1 mV | ss_m40 to ff_125 | 571.1 mV to 886.1 mV | ss_m40 to ff_125 | least +18.31 mV, greatest +33.04 mV |
+| `z_high` | own | none | 2.379 V to 2.566 V | ff_m40 to ss_125 | 2.418 V to 2.562 V | ff_m40 to ss_125 | least +39.06 mV, greatest -3.626 mV |
+| `startup_slow` | own | at least 1 | 1 | tt_27 | 1 | tt_27 | 0 |
+| `noise_band_ecg` | own | at most 3.2 uV | 7.587 uV (missed) | ff_125 | 7.502 uV (missed) | ff_125 | -85.24 nV |
+| `psrr_50` | own | at least 60 dB | 64.03 dB | fs_27 | 63.74 dB | fs_27 | -0.2876 dB |
+| `psrr_1k` | own | none | 64.03 dB to 67.94 dB | fs_27 to sf_m40 | 63.74 dB to 67.66 dB | fs_27 to sf_m40 | least -0.2911 dB, greatest -0.2887 dB |
+| `psrr_vss_50` | own | none | 57.76 dB to 59.2 dB | sf_125 to fs_27 | 57.59 dB to 59.09 dB | sf_125 to fs_27 | least -0.1707 dB, greatest -0.1087 dB |
+| `rx_slope` | own | none | 1522 Ohm to 2207 Ohm | ff_m40 to ss_125 | 1503 Ohm to 2190 Ohm | ff_m40 to ss_125 | least -19.26 Ohm, greatest -17.58 Ohm |
+| `nullor_vz_vs` | own | none | -8.6457 V/V to -8.2402 V/V | ff_m40 to ss_125 | -8.6639 V/V to -8.2503 V/V | ff_m40 to ss_125 | least -0.018107 V/V, greatest -0.010065 V/V |
+| `nullor_rx` | own | none | 1564 Ohm to 2131 Ohm | ff_m40 to ss_125 | 1540 Ohm to 2116 Ohm | ff_m40 to ss_125 | least -23.83 Ohm, greatest -14.31 Ohm |
+| `nullor_rz` | own | none | 27.85 MOhm to 373.7 MOhm | sf_125 to ss_27 | 16.2 MOhm to 398.3 MOhm | sf_125 to ss_27 | least -11.65 MOhm, greatest +24.67 MOhm |
+| `nullor_cz` | own | none | 50.83 fF to 59.82 fF | ff_m40 to sf_125 | 329.3 fF to 358.3 fF | ff_m40 to sf_125 | least +278.5 fF, greatest +298.5 fF |
+
+Schematic figures from `build/signoff_schematic/spec/values.csv` and extracted figures from `build/signoff/acamp/spec/values.csv`, at commit 2c64d55 (table written by analysis/before_after.tcl).
+
 <!-- before_after: end -->
 
 ## Open points
 
-- The layout is not drawn yet, and the rows are judged on the schematic only.
+- The layout covers 61,973 um2 against the 40,000 um2 of the area row. Interdigitated strips for the matched groups, in place of unit arrays, and resistors of fewer and longer units would take the most off (Layout).
+- The series units of the rppd resistors raise the extracted reference current by 4.4 % at tt_27 through RNR1. Sizing the resistors as whole units, with their heads, would make the schematic carry the same shift.
+- The tracks of the matched pairs are not balanced, and their wiring capacitances differ by up to 19 fF (Layout).
+- After extraction Vx - Vy at tt_27 moves to -0.72 mV and iz_ix_sigma falls by 32 %, and neither is traced yet (Before and after extraction).
 - noise_band_ecg is missed by 2.4 times at ff_125, and the X-current range is narrower than the architecture's 50 uA either way. Both follow from the mirrors' degeneration (Noise).
 - A current step of 0.1 I_Q into X with 1 pF on X overshoots by 45 % at tt_27 (R5.2), against the 25 % of the architecture's step bench, which is not built yet. The followers drive the large gates of MN4 and MP3 through their 1/gm, which makes X inductive. In a deck of our own (a 1.5 uA pulse into the X of the conveyor's netlist with 1 pF on X, Y and Z at 1.65 V) the conveyor of commit 717ebd0 overshoots by 16 %, this one by 45 %. Shorter core devices help only in part. With MP1 and MP3 at L = 1 um (sizes from size.tcl, the rest unchanged) the overshoot is 29 %, vn_half 7.87 uVrms and psrr_50 63.1 dB at their worst corners, and with MN2 and MN4 also at L = 3 um it is 33 %, 7.18 uVrms and 57.5 dB, because the shorter MN2 passes more of VDD (`signoff sim signoff/acamp.toml noise psrr --samples 0` on those sizes).
-- psrr_vss_50 lies between 57.8 dB (sf_125) and 59.2 dB (fs_27), under the 60 dB that psrr_50 holds for VDD (R5.5).
+- psrr_vss_50 lies between 57.6 dB (sf_125) and 59.1 dB (fs_27) after extraction, under the 60 dB that psrr_50 holds for VDD (R5.5).
 - offset_corners is missed after one attempt (Offset over corners).
