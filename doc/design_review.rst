@@ -25,7 +25,7 @@ until it exists.
      - tests/sizing.test, sizing-trimmed-offset (the trimmed core at Vx - Vy = -0.0147 mV
        in a fresh run, done); the fault follower_l_doubled, caught by spec:offset_typical on
        the schematic at 17.5 mV on the revised sizes (done); spec:offset_typical after
-       extraction (not built yet)
+       extraction, where the fault builds both views, passes lvs and gives 16.8 mV (done)
    * - DR2
      - The Z-mirror cut by 5 % could not be drawn, since the mirror generator took one W
      - major
@@ -33,18 +33,19 @@ until it exists.
      - mirror.tcl takes wref and wout, and mr_n_0p95 and mr_p_0p95 are drawn and measured
        (done; the nmos cell moves its current by only 2.8 % to 4.5 %); fault z_mirror_w_cut,
        which failed spec:iz_ix_gain at 0.973 before the revision and gives 0.9917 on the
-       degenerated mirrors of the revision, so it is no longer caught and stands open in
-       signoff/pending; it must still pass LVS (not built yet, no layout)
+       degenerated mirrors of the revision and 0.9922 after extraction, so it is no longer
+       caught and stands open in signoff/pending; the array draws the cut output on its
+       channel centre line and lvs passes (done)
    * - DR3
      - The start-up bench could not fail: a threshold from the deck's own operating point can
        be 0 A, and the reference starts from leakage without its start-up circuit
      - critical
      - Threshold from the design current in the sizes file after 200 us, three ramps, and a
        loop-break sweep that must find one equilibrium
-     - spec:startup at every corner on the schematic and the fault startup_removed, caught
-       with two equilibria (signoff run, done); the design current of each corner comes from
-       the sizing run and the loop is broken at the drain of MPR1 (The CCII+ conveyor,
-       Reference and start-up)
+     - spec:startup at every corner after extraction and the fault startup_removed, caught
+       with two equilibria at ten corners (done); the design current of each corner comes from
+       the sizing run, and the flat extracted cell has no loop to break, so the equilibria are
+       counted from starts at full supply (The CCII+ conveyor, Bias)
    * - DR4
      - A range edge outside the vxvy sweep voids the whole run, with the gain and offset
        rows

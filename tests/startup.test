@@ -96,9 +96,9 @@ test startup-settle-inside "the zero start moves by 0.9 % over the last window" 
     figure settle_inside equilibria
 } -result 1
 
-test startup-settle-past "the zero start moves by 1.1 % over the last window" -body {
-    figure settle_past equilibria
-} -returnCodes error -result "startup: the zero start has not settled, 5e-06 A at 0.001 s and 5.055e-06 A at 0.0012 s"
+test startup-settle-past "the zero start moves by 1.1 % over the last window, so nothing has started" -body {
+    list [figure settle_past started] [figure settle_past unsettled] [dict exists [startup::figures [run_folder settle_past settle_past] tt_27 $::sizes] equilibria]
+} -result {0 1 0}
 
 # bad input
 
@@ -142,7 +142,7 @@ test startup-script "the script prints the figures as name = value" -body {
         [file join $root xschem tb ccii startup.tcl] -sizes $sizes
 } -match glob -result "iref_ratio_1u = 1.0000\n*equilibria = 1\nt_start = 1.8125e-05\nstarted = 1"
 
-# the two benches of sign-off, each with its own ramps
+# ramps and starts given on the command line, as sign-off gives them to its two benches
 
 proc script {tran args} {
     set dir [run_folder $tran $tran]
@@ -152,7 +152,7 @@ proc script {tran args} {
 }
 
 # the pass case cut in two, each half giving the figures of the whole
-test startup-bench-two-ramps "the startup bench: the 1 us and 10 us ramps and both starts" -body {
+test startup-bench-two-ramps "two ramps and both starts" -body {
     script two_ramps -ramps {1u 1e-6 10u 10e-6}
 } -result {0 {iref_ratio_1u = 1.0000
 t_start_1u = 4.5e-06
@@ -162,7 +162,7 @@ equilibria = 1
 t_start = 1.8125e-05
 started = 1}}
 
-test startup-bench-slow "the startup_slow bench: the 1 ms ramp alone, no equilibria" -body {
+test startup-bench-slow "one ramp that never settles and no start: no equilibria" -body {
     script slow -ramps {1m 1e-3} -starts {}
 } -result {0 {iref_ratio_1m = 1.0000
 t_start_1m = 0.0011

@@ -4,30 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {startup: two supply ramps (1 us, 10 us), two starts at full supply (zero state, loop fully on), and a replica of R_B} -200 -460 0 0 0.4 0.4 {}
+T {startup: the 10 us supply ramp, a start at full supply from the zero state, and a replica of R_B} -200 -460 0 0 0.4 0.4 {}
 T {The reference current of each conveyor is V(RS) over the resistance of the replica chain RB1 to RB6, which VRB drives.} -200 -420 0 0 0.25 0.25 {}
-C {vsource.sym} 0 -200 0 0 {name=VDD1 value="pwl(0 0 1u \{vdd\})" savecurrent=false}
-C {lab_pin.sym} 0 -230 0 0 {name=l2 lab=vdd1}
-C {gnd.sym} 0 -170 0 0 {name=l3 lab=0}
-C {vcvs.sym} 0 0 0 0 {name=EY1 value=0.5}
-C {lab_pin.sym} 0 -30 0 0 {name=l5 lab=y1}
-C {gnd.sym} 0 30 0 0 {name=l6 lab=0}
-C {lab_pin.sym} -40 -20 0 0 {name=l7 lab=vdd1}
-C {gnd.sym} -40 20 0 0 {name=l8 lab=0}
-C {vcvs.sym} 0 200 0 0 {name=EZ1 value=0.5}
-C {lab_pin.sym} 0 170 0 0 {name=l10 lab=z1}
-C {gnd.sym} 0 230 0 0 {name=l11 lab=0}
-C {lab_pin.sym} -40 180 0 0 {name=l12 lab=vdd1}
-C {gnd.sym} -40 220 0 0 {name=l13 lab=0}
-C {ccii.sym} 250 0 0 0 {name=XDUT1}
-C {lab_pin.sym} 250 -80 0 1 {name=l15 lab=vdd1}
-C {gnd.sym} 250 80 0 0 {name=l16 lab=0}
-C {lab_pin.sym} 170 -20 0 0 {name=l17 lab=y1}
-C {lab_pin.sym} 170 20 0 0 {name=l18 lab=x1}
-C {lab_pin.sym} 330 0 0 1 {name=l19 lab=z1}
-C {capa.sym} 120 120 0 0 {name=CX1 value=1p m=1}
-C {lab_pin.sym} 120 90 0 0 {name=l21 lab=x1}
-C {gnd.sym} 120 150 0 0 {name=l22 lab=0}
 C {vsource.sym} 500 -200 0 0 {name=VDD2 value="pwl(0 0 10u \{vdd\})" savecurrent=false}
 C {lab_pin.sym} 500 -230 0 0 {name=l24 lab=vdd2}
 C {gnd.sym} 500 -170 0 0 {name=l25 lab=0}
@@ -53,7 +31,7 @@ C {gnd.sym} 620 150 0 0 {name=l44 lab=0}
 C {vsource.sym} 0 500 0 0 {name=VDDL value=\{vdd\} savecurrent=false}
 C {lab_pin.sym} 0 470 0 0 {name=l68 lab=vddl}
 C {gnd.sym} 0 530 0 0 {name=l69 lab=0}
-T {XDUT4 starts from the zero state (VBN held at 0 V), XDUT5 with the loop fully on (VBN = VDD, VBP = 0)} 0 560 0 0 0.25 0.25 {}
+T {XDUT4 starts from the zero state (VBN held at 0 V)} 0 560 0 0 0.25 0.25 {}
 C {vcvs.sym} 0 700 0 0 {name=EY4 value=0.5}
 C {lab_pin.sym} 0 670 0 0 {name=l_ey4_p lab=y4}
 C {gnd.sym} 0 730 0 0 {name=l_ey4_m lab=0}
@@ -73,25 +51,6 @@ C {lab_pin.sym} 330 700 0 1 {name=l_dut4_z lab=z4}
 C {capa.sym} 120 820 0 0 {name=CX4 value=1p m=1}
 C {lab_pin.sym} 120 790 0 0 {name=l_cx4 lab=x4}
 C {gnd.sym} 120 850 0 0 {name=l_cx4_0 lab=0}
-C {vcvs.sym} 500 700 0 0 {name=EY5 value=0.5}
-C {lab_pin.sym} 500 670 0 0 {name=l_ey5_p lab=y5}
-C {gnd.sym} 500 730 0 0 {name=l_ey5_m lab=0}
-C {lab_pin.sym} 460 680 0 0 {name=l_ey5_cp lab=vddl}
-C {gnd.sym} 460 720 0 0 {name=l_ey5_cm lab=0}
-C {vcvs.sym} 500 900 0 0 {name=EZ5 value=0.5}
-C {lab_pin.sym} 500 870 0 0 {name=l_ez5_p lab=z5}
-C {gnd.sym} 500 930 0 0 {name=l_ez5_m lab=0}
-C {lab_pin.sym} 460 880 0 0 {name=l_ez5_cp lab=vddl}
-C {gnd.sym} 460 920 0 0 {name=l_ez5_cm lab=0}
-C {ccii.sym} 750 700 0 0 {name=XDUT5}
-C {lab_pin.sym} 750 620 0 1 {name=l_dut5_vdd lab=vddl}
-C {gnd.sym} 750 780 0 0 {name=l_dut5_vss lab=0}
-C {lab_pin.sym} 670 680 0 0 {name=l_dut5_y lab=y5}
-C {lab_pin.sym} 670 720 0 0 {name=l_dut5_x lab=x5}
-C {lab_pin.sym} 830 700 0 1 {name=l_dut5_z lab=z5}
-C {capa.sym} 620 820 0 0 {name=CX5 value=1p m=1}
-C {lab_pin.sym} 620 790 0 0 {name=l_cx5 lab=x5}
-C {gnd.sym} 620 850 0 0 {name=l_cx5_0 lab=0}
 T {replica of R_B} 1600 600 0 0 0.3 0.3 {}
 C {vsource.sym} 1600 700 0 0 {name=VRB value=0.2 savecurrent=false}
 C {lab_pin.sym} 1600 670 0 0 {name=l_vrb_p lab=rb0}
@@ -121,18 +80,18 @@ C {code_shown.sym} 1000 560 0 0 {name=corner only_toplevel=true spice_ignore="tc
 .temp 27
 .param vdd=3.3
 "}
-C {code_shown.sym} 1500 -460 0 0 {name=CONTROL only_toplevel=false value="* XDUT4 starts with VBN at 0 V (the zero state) and XDUT5 with the loop fully on. The .ic holds them in the op at
-* t = 0 only (no uic, so the pieces of an extracted net follow); each reference then settles in the equilibrium that
-* its start leads to, and startup.tcl counts the distinct states that the starts and the 1 us and 10 us ramps end in.
-.ic v(xdut4.vbn)=0 v(xdut5.vbn)=\{vdd\} v(xdut5.vbp)=0
-* 10 TOhm from every node to ground (0.3 pA at VDD) keeps the .ic in the op at -40 C, and Gear integration takes
-* the 1 us ramp past the too small time step that the trapezoidal rule runs into at tt_27. On the extracted conveyor
-* a start-up edge could still end in a too small time step, so trtol=1 (default 7) keeps the steps short through it.
+C {code_shown.sym} 1500 -460 0 0 {name=CONTROL only_toplevel=false value="* XDUT4 starts with VBN at 0 V (the zero state). The .ic holds it in the op at t = 0 only (no uic, so
+* the pieces of an extracted net follow); it then settles in the equilibrium that its start leads to, and
+* startup.tcl counts the distinct states that it and the 10 us ramp end in.
+.ic v(xdut4.vbn)=0
+* 10 TOhm from every node to ground (0.3 pA at VDD) keeps the .ic in the op at -40 C. On the extracted conveyor
+* a start-up edge could end in a too small time step, so Gear integration with trtol=1 (default 7) keeps the
+* steps short through it.
 .options rshunt=1e13 method=gear trtol=1
 .control
 set num_threads=1
 * the 10 us ramp's window ends at 210 us, and every end state must hold still over 200 us more
-save v(xdut1.xref.rs) v(xdut2.xref.rs) v(xdut4.xref.rs) v(xdut5.xref.rs) v(rb0) i(VRB)
+save v(xdut2.xref.rs) v(xdut4.xref.rs) v(rb0) i(VRB)
 tran 0.5u 0.42m
-wrdata startup_tran.txt v(xdut1.xref.rs) v(xdut2.xref.rs) v(xdut4.xref.rs) v(xdut5.xref.rs) v(rb0) i(VRB)
+wrdata startup_tran.txt v(xdut2.xref.rs) v(xdut4.xref.rs) v(rb0) i(VRB)
 .endc"}

@@ -189,16 +189,26 @@ proc startup::figures {dir corner sizes_file} {
     }
     set last [lindex $rows end 0]
     set before [format %.9g [expr {$last - $window}]]
+    # A conveyor still moving at the end, as one that leaves the zero state on leakage alone,
+    # proves no equilibrium, so the bench counts it as not started rather than stop.
     set same [expr {$same_share * $design}]
     set ends {}
+    set unsettled 0
     foreach index $columns {
         set now [value_at $rows $index $last]
         set then [value_at $rows $index $before]
         if {abs($now - $then) > $same} {
-            error "startup: [lindex $names [expr {$index - 1}]] has not settled,\
+            puts stderr "startup: [lindex $names [expr {$index - 1}]] has not settled,\
                 [format %.4g $then] A at [format %g $before] s and [format %.4g $now] A at [format %g $last] s"
+            incr unsettled
         }
         lappend ends $now
+    }
+    if {$unsettled} {
+        lappend result unsettled $unsettled
+        if {$t_start ne ""} { lappend result t_start [format %.6g $t_start] }
+        lappend result started 0
+        return $result
     }
     set found [equilibria $ends [expr {$zero_share * $design}] $same]
     if {$found != 1} { set started 0 }

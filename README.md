@@ -45,7 +45,7 @@ make          # installs what is missing, builds every netlist and layout, runs 
 make test     # the same, plus the unit tests and the cross-checks of Rx and of the nullor equivalent
 ```
 
-On a clean clone of commit 179d60a with JOBS = 8 (nproc), `env HOME= make` took 1 min 26 s and `env HOME= bash .ci/run` (make test) took 2 min 46 s. JOBS sets the parallel runs of sign-off and of the gm/ID sweep and defaults to the number of cores. On a shared machine `make JOBS=2` caps them. Both commands also run in a bare environment. Where HOME is unset, empty or not writable, make points it at build/home for the tools, and make sets PWD itself.
+Sign-off simulates every bench on the RC-extracted conveyor, which takes most of the time. On a clean clone of commit a8d0fc7 with JOBS = 8 (nproc), `env HOME= bash .ci/run` (make test) took 62 min 6 s, with another flow on the machine for its first 15 minutes. The fault startup_removed took 35 min of it, since sign-off ran its start-up bench two corners at a time, and the next commit cut that bench from four conveyors to two. `env HOME= make` runs the same sign-off without the unit tests and cross-checks. JOBS sets the parallel runs of sign-off and of the gm/ID sweep and defaults to the number of cores. On a shared machine `make JOBS=2` caps them. Both commands also run in a bare environment. Where HOME is unset, empty or not writable, make points it at build/home for the tools, and make sets PWD itself.
 
 The machine needs the following. `make` installs what it can and stops with a message where a tool is missing that no package provides.
 

@@ -22,7 +22,7 @@ MNR1 and MNR2 (K = 4) with the PMOS mirror MPR1, MPR2 form a beta multiplier who
 
 The cascode gates come from diodes that are slices of the cascodes themselves, MNC of MN9 and MPC of MP9, at the cascodes' current density. Their VGS therefore follows the cascodes' over process and temperature, and the resistors under them (RCN, RCP) set the VDS of the mirror devices. MPB feeds MNC and MNB draws from MPC, 5 uA each.
 
-The start-up circuit is two long diodes, MS1 and MS2, from VBP down to VBN. With the reference off, VBP sits near VDD and VBN near VSS, and the chain feeds current into MNR1 until the loop starts. Once the reference runs, the chain carries at most 0.16 nA (ff_125, sizing/corners.tsv). The start-up bench reads the reference current from node voltages only, so it runs on the extracted conveyor as on the schematic. Each conveyor's V(RS) is divided by the resistance of a replica of the R_B chain drawn in the bench, which carries the corner and temperature of rppd. Two more conveyors start at full supply, one from the zero state (VBN held at 0 V in the operating point by .ic) and one with the loop fully on, and the bench counts the distinct states that these two starts and the 1 us and 10 us ramps settle in (DR3 in the Design review). The 1 ms ramp runs in a bench of its own, startup_slow, so that the other four conveyors of the extracted netlist need not be simulated for 1.2 ms, and its own stretch row holds it. With the start-up circuit removed (the fault startup_removed) the zero state stays on the extracted conveyor, and the count is two, at ten corners. At ff_125 the zero start leaves from leakage within the window and the count is one. At tt_125, sf_125, fs_125 and ss_m40 a conveyor is still leaving the zero state from leakage 420 us in, and the bench stops with an unsettled state rather than give a figure.
+The start-up circuit is two long diodes, MS1 and MS2, from VBP down to VBN. With the reference off, VBP sits near VDD and VBN near VSS, and the chain feeds current into MNR1 until the loop starts. Once the reference runs, the chain carries at most 0.16 nA (ff_125, sizing/corners.tsv). The start-up bench reads the reference current from node voltages only, so it runs on the extracted conveyor as on the schematic. Each conveyor's V(RS) is divided by the resistance of a replica of the R_B chain drawn in the bench, which carries the corner and temperature of rppd. The startup bench, which the row holds, ramps one conveyor in 10 us and starts another at full supply from the zero state (VBN held at 0 V in the operating point by .ic), and counts the distinct states that the two settle in (DR3 in the Design review). A conveyor still moving at the end proves no equilibrium and counts as not started. The bench startup_slow, held by a stretch row of its own, ramps in 1 us and in 1 ms and starts a third conveyor with the loop fully on. The split keeps the row's bench at two conveyors for 0.42 ms, which the fault startup_removed simulates at every corner. With the start-up circuit removed the zero state stays on the extracted conveyor, and the count is two, at ten corners. At tt_125, sf_125, fs_125 and ss_m40 a conveyor is still leaving the zero state from leakage 420 us in, which counts as not started, and at ff_125 it leaves within the window, so the fault shows at 14 corners (post script of this commit on the fault's runs of commit a8d0fc7).
 
 ## Operating point
 
@@ -166,8 +166,8 @@ The benches are xschem testbenches in xschem/tb/ccii. `make netlist` netlists th
 | rx | AC current into X, DC sweep of it over +-1 uA | rx_1k, rx_slope |
 | izix | AC current into X, op at Ix = 0 | gain_1k, bw, iz_offset |
 | supply | op | idd |
-| startup | VDD ramps of 1 us and 10 us, and starts at full supply from the zero state and from the loop fully on | iref ratio and start time of each ramp, equilibria, started |
-| startup_slow | a VDD ramp of 1 ms | iref ratio and start time, started |
+| startup | a VDD ramp of 10 us, and a start at full supply from the zero state | iref ratio and start time, equilibria, started |
+| startup_slow | VDD ramps of 1 us and 1 ms, and a start at full supply with the loop fully on | iref ratio and start time of each ramp, equilibria, started |
 | vyrange | DC sweep of Y from 0.6 V to 2.7 V | low, high, span, where dVx/dVy leaves 1 % of its mid-rail value |
 | ixrange | DC sweeps of the current into X from 0 to +-400 uA | ix_low, ix_high, where the incremental Iz/Ix leaves 0.99 to 1.01 |
 | zrange | DC sweeps of Z from rail to rail with Ix at -1 uA, +1 uA and 0 | rz_mid, z_low, z_high, where Iz/Ix leaves 0.99 to 1.01 or Rz falls below 90 MOhm |
@@ -205,7 +205,7 @@ layout/cells/ccii.tcl draws the whole conveyor in Magic, start-up and reference 
 | rn | RNR1, RNB | rppd array, 4 units each | p+ on VSS |
 | r5, r6, rcn, rcp, rb | R5, R6, RCN, RCP, R_B | rppd arrays of 6, 2, 16, 16 and 6 units | p+ on VSS |
 
-Every array has a ring of dummy units and every row of fingers a dummy at each end, and the dummies sit on the body or on the neighbouring region with their gates, so LVS drops them. The maps give each device of an array its centroid at the array's centre, because the second half of the units in reading order is the first half turned by 180 degrees. The matched groups are the reference pair with its bias copies (nb), the reference's PMOS mirror with its copies (pb), the two Z mirrors and their cascodes (nm, nc, pm, pc) and the resistors of the same families (rz, rp, rn). Arrays keep to two rows of units and devices to four rows of fingers, so that every diffusion lies within the 20 um of LU.a and LU.b from its ring.
+The Z mirrors and the bias families are unit arrays rather than the mirror generator's strips, because each device has a degeneration resistor of its own and so a source of its own, which a strip of shared source regions cannot give. Every array has a ring of dummy units and every row of fingers a dummy at each end, and the dummies sit on the body or on the neighbouring region with their gates, so LVS drops them. The maps give each device of an array its centroid at the array's centre, because the second half of the units in reading order is the first half turned by 180 degrees. The matched groups are the reference pair with its bias copies (nb), the reference's PMOS mirror with its copies (pb), the two Z mirrors and their cascodes (nm, nc, pm, pc) and the resistors of the same families (rz, rp, rn). Arrays keep to two rows of units and devices to four rows of fingers, so that every diffusion lies within the 20 um of LU.a and LU.b from its ring.
 
 An rppd longer than about 12 um is cut into equal series units, whose lengths add up to the schematic's within 0.01 %, which LVS compares. Each unit brings two heads of 35 Ohm um / w, so the extracted resistors are a little higher than the schematic's, from 1.2 % (R6, two units) to 2.6 % (RPR1, RPR2 and RPB, twelve units) at the typical corner by the unit formula of Layout primitives. R_B is six units in the schematic too, but RNR1 subtracts from R_B in the loop of the beta multiplier, so its three extra heads raise the reference current by 4.4 % at tt_27 (the start-up bench's iref ratio, 1.0437 after extraction against 0.9993 on the schematic), and the supply current with it. LVS holds the lengths within 1 %, which leaves no room to shorten the units by the 0.28 um that a pair of heads is worth.
 
