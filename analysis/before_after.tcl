@@ -213,43 +213,10 @@ proc before_after::table {rows schematic extracted note} {
 
 # Design note
 
-# Replace what stands between the two markers. The note is left as it was when either marker
-# is missing, doubled or not on a line of its own, and the new text is renamed over it.
 proc before_after::splice {doc lines} {
     variable begin_marker
     variable end_marker
-    if {![file readable $doc]} { error "no design note $doc" }
-    set f [open $doc]
-    set text [read $f]
-    close $f
-
-    set old [split $text \n]
-    set places {}
-    foreach marker [list $begin_marker $end_marker] {
-        set found [lsearch -all $old *$marker*]
-        if {[llength $found] != 1} {
-            error "[file tail $doc] holds the marker '$marker' [llength $found] times, not once"
-        }
-        set place [lindex $found 0]
-        if {[string trim [lindex $old $place]] ne $marker} {
-            error "[file tail $doc] line [expr {$place + 1}]: the marker '$marker' is not on a line of its own"
-        }
-        lappend places $place
-    }
-    lassign $places begin end
-    if {$end < $begin} { error "[file tail $doc]: the end marker stands before the begin marker" }
-
-    set temporary $doc.new
-    if {[catch {
-        set f [open $temporary w]
-        puts -nonewline $f [join [concat [lrange $old 0 $begin] $lines [lrange $old $end end]] \n]
-        close $f
-        file rename -force $temporary $doc
-    } message]} {
-        catch {close $f}
-        file delete $temporary
-        error "cannot write [file tail $doc]: $message"
-    }
+    results::replace_between $doc $lines $begin_marker $end_marker "design note"
 }
 
 # a path from the project's root where it lies below it

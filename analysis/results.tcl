@@ -238,14 +238,13 @@ proc results::table {rows figures commit command} {
 
 # README
 
-# Replace what stands between the two markers. The file is left as it was when either
-# marker is missing or doubled, and the new text is written beside it and renamed over
-# it, so that a failed write cannot leave half a README.
-proc results::splice {readme lines} {
-    variable begin_marker
-    variable end_marker
-    if {![file readable $readme]} { error "no README $readme" }
-    set f [open $readme]
+# Replace what stands between the markers begin and end of a file, what naming the file in the
+# message when it is missing. The file is left as it was when either marker is missing, doubled
+# or not on a line of its own, and the new text is written beside it and renamed over it, so
+# that a failed write cannot leave half a file.
+proc results::replace_between {file lines begin_marker end_marker what} {
+    if {![file readable $file]} { error "no $what $file" }
+    set f [open $file]
     set text [read $f]
     close $f
 
@@ -259,29 +258,35 @@ proc results::splice {readme lines} {
             incr index
         }
         if {[llength $found] != 1} {
-            error "[file tail $readme] holds the line '$marker' [llength $found] times, not once"
+            error "[file tail $file] holds the marker '$marker' [llength $found] times, not once"
         }
         set place [lindex $found 0]
         if {[string trim [lindex $old $place]] ne $marker} {
-            error "[file tail $readme] line [expr {$place + 1}]: the marker '$marker' is not on a line of its own"
+            error "[file tail $file] line [expr {$place + 1}]: the marker '$marker' is not on a line of its own"
         }
         lappend places $place
     }
     lassign $places begin end
-    if {$end < $begin} { error "[file tail $readme]: the end marker stands before the begin marker" }
+    if {$end < $begin} { error "[file tail $file]: the end marker stands before the begin marker" }
 
     set new [join [concat [lrange $old 0 $begin] $lines [lrange $old $end end]] \n]
-    set temporary $readme.new
+    set temporary $file.new
     if {[catch {
         set f [open $temporary w]
         puts -nonewline $f $new
         close $f
-        file rename -force $temporary $readme
+        file rename -force $temporary $file
     } message]} {
         catch {close $f}
         file delete $temporary
-        error "cannot write [file tail $readme]: $message"
+        error "cannot write [file tail $file]: $message"
     }
+}
+
+proc results::splice {readme lines} {
+    variable begin_marker
+    variable end_marker
+    replace_between $readme $lines $begin_marker $end_marker README
 }
 
 # Short hash of HEAD, with -dirty when a tracked file other than README.md has changes

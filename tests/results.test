@@ -152,10 +152,10 @@ test results-splice "only the lines between the markers change, and a second run
 } -result {{{# Test} {} {The design in a sentence.} {} {<!-- begin results table, written by analysis/results.tcl -->}} {{} {<!-- end results table -->} {} {## Set-up} {} {Text after the table.}} {Figures of `env HOME= bash .ci/run` at commit abc1234 (table written by analysis/results.tcl).} 1}
 
 foreach {name message} {
-    no_markers   "README.md holds the line '<!-- begin results table, written by analysis/results.tcl -->' 0 times, not once"
-    doubled      "README.md holds the line '<!-- begin results table, written by analysis/results.tcl -->' 2 times, not once"
-    doubled_end  "README.md holds the line '<!-- end results table -->' 2 times, not once"
-    no_end       "README.md holds the line '<!-- end results table -->' 0 times, not once"
+    no_markers   "README.md holds the marker '<!-- begin results table, written by analysis/results.tcl -->' 0 times, not once"
+    doubled      "README.md holds the marker '<!-- begin results table, written by analysis/results.tcl -->' 2 times, not once"
+    doubled_end  "README.md holds the marker '<!-- end results table -->' 2 times, not once"
+    no_end       "README.md holds the marker '<!-- end results table -->' 0 times, not once"
     reversed     "README.md: the end marker stands before the begin marker"
     inline       "README.md line 3: the marker '<!-- begin results table, written by analysis/results.tcl -->' is not on a line of its own"
 } {
