@@ -286,6 +286,13 @@ def schematic_groups(devices, ports):
     return groups
 
 
+def find(parent, item):
+    """Root of item in a union-find forest held as parent[item], a list or a dict."""
+    while parent[item] != item:
+        item = parent[item]
+    return item
+
+
 def chains(units, internal):
     """Series chains of two-terminal units (name, kind, a, b), joined at internal nets
     that exactly two unit ends touch."""
@@ -295,12 +302,6 @@ def chains(units, internal):
             touches[net] = touches.get(net, 0) + 1
     parent = list(range(len(units)))
 
-    def root(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
-
     by_net = {}
     for index, unit in enumerate(units):
         if unit[2] == unit[3]:
@@ -308,13 +309,13 @@ def chains(units, internal):
         for net in unit[2:4]:
             if internal(net) and touches[net] == 2:
                 if net in by_net:
-                    parent[root(index)] = root(by_net[net])
+                    parent[find(parent, index)] = find(parent, by_net[net])
                 else:
                     by_net[net] = index
 
     found = {}
     for index, unit in enumerate(units):
-        found.setdefault(root(index), []).append(unit)
+        found.setdefault(find(parent, index), []).append(unit)
     result = []
     for members in found.values():
         if len(members) == 1 and members[0][2] == members[0][3]:
@@ -434,11 +435,6 @@ def matched_sets(elements, groups):
         extent[key] = box
     parent = {key: key for key in keys}
 
-    def root(key):
-        while parent[key] != key:
-            key = parent[key]
-        return key
-
     for i, first in enumerate(keys):
         for second in keys[i + 1:]:
             a, b = drawn[first], drawn[second]
@@ -447,10 +443,10 @@ def matched_sets(elements, groups):
             if {e["length"] for e in a} != {e["length"] for e in b}:
                 continue
             if overlaps(extent[first], extent[second]) or wired(groups[first], groups[second]):
-                parent[root(second)] = root(first)
+                parent[find(parent, second)] = find(parent, first)
     sets = {}
     for key in keys:
-        sets.setdefault(root(key), []).append(key)
+        sets.setdefault(find(parent, key), []).append(key)
     return [members for members in sets.values() if len(members) > 1], drawn
 
 
@@ -506,13 +502,7 @@ def rows(elements):
                 across, along = (lambda b: (b.left, b.right)), (lambda b: (b.bottom, b.top))
             chosen.sort(key=lambda e: along(e["box"]))
             parent = list(range(len(chosen)))
-
-            def root(i):
-                while parent[i] != i:
-                    parent[i] = parent[parent[i]]
-                    i = parent[i]
-                return i
-
+        
             for i, first in enumerate(chosen):
                 low, high = across(first["box"])
                 end = along(first["box"])[1]
@@ -522,10 +512,10 @@ def rows(elements):
                         break
                     other_low, other_high = across(chosen[k]["box"])
                     if other_low < high and low < other_high:
-                        parent[root(k)] = root(i)
+                        parent[find(parent, k)] = find(parent, i)
             groups = {}
             for i, element in enumerate(chosen):
-                groups.setdefault(root(i), []).append(element)
+                groups.setdefault(find(parent, i), []).append(element)
             for members in groups.values():
                 members.sort(key=lambda e: sum(along(e["box"])))
                 found.append((orientation, members))
