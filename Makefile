@@ -83,10 +83,15 @@ unit: deps
 
 test: unit check-structure signoff margins cross-checks
 
-# Rx from the DC slope and the nullor equivalent, on the figures of the last sign-off run
+# Rx from the DC slope and the nullor equivalent, on the figures of the last sign-off run;
+# every check runs and prints its result, and the target fails if any failed
 cross-checks:
-	tclsh analysis/rx_slope.tcl
-	tclsh analysis/nullor.tcl
+	@failed=""; \
+	for check in rx_slope nullor; do \
+	  tclsh analysis/$$check.tcl || failed="$$failed $$check"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "cross-checks: failed:$$failed"; exit 1; fi; \
+	echo "cross-checks: all passed"
 
 # the conveyor's results table in README.md, from the figures of the last sign-off run
 results:

@@ -27,8 +27,8 @@ C {lab_pin.sym} 400 130 0 1 {name=l_viz_m lab=Z}
 C {vsource.sym} 520 100 0 0 {name=VHOLD value="\{vdd/2\}"}
 C {lab_pin.sym} 520 70 0 1 {name=l_vhold lab=HOLD}
 C {gnd.sym} 520 130 0 0 {name=l_vhold_0 lab=GND}
-T {IX forces current into X} -60 160 0 0 0.2 0.2 {}
-C {isource.sym} -60 100 2 0 {name=IX value="dc 0 ac 1"}
+T {IX forces current into X: 1 A of AC, and three held DC levels in the transient} -60 160 0 0 0.2 0.2 {}
+C {isource.sym} -60 100 2 0 {name=IX value="dc 0 ac 1 pwl(0 0 0.1u -1u 30u -1u 30.1u 0 60u 0 60.1u 1u 90u 1u)"}
 C {lab_pin.sym} -60 70 0 0 {name=l_ix lab=X}
 C {gnd.sym} -60 130 0 0 {name=l_ix_0 lab=GND}
 T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck)} 760 170 0 0 0.2 0.2 {}
@@ -48,9 +48,19 @@ ac dec 10 100 10k
 let rx_re = real(v(x))
 meas ac rx_1k find rx_re at=1k
 
-* slope over +-1 uA about Ix = 0
-dc IX -1e-6 1e-6 1e-6
-let rx_slope = (v(x)[2] - v(x)[0]) / 2e-6
-print rx_slope
+* slope over +-1 uA about Ix = 0: IX holds -1, 0 and +1 uA for 30 us each and V(x) is
+* read at the end of each hold, so every level follows from the last by time steps. A DC sweep
+* reached some levels of the extracted netlist at ss_m40 only by homotopy, tens of uV apart.
+* IX starts at 0: the transient fallback of the operating point takes the value at time 0
+tran 0.1u 90u
+linearize v(x)
+let late = (v(x)[899] - v(x)[299]) / 2e-6
+let early = (v(x)[850] - v(x)[250]) / 2e-6
+if abs(late - early) < 1e-4 * abs(late)
+  let rx_slope = late
+  print rx_slope
+else
+  echo rx_slope: V(x) still moves at the end of a hold, no figure
+end
 .endc
 "}

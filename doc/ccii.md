@@ -18,7 +18,7 @@ The schematic is xschem/ccii.sch with the reference as a block of its own, xsche
 
 ## Bias
 
-MNR1 and MNR2 (K = 4) with the PMOS mirror MPR1, MPR2 form a beta multiplier whose current is set by R_B, six rppd units in series. The NMOS bias devices (MNR1, MN6, MNB) sit on 0.12 V of degeneration at their current and the PMOS ones (MPR1, MPR2, MP5, MPB) on 0.3 V. One drop for each family keeps its mirror ratios. The NMOS drop is small on purpose. MNR1's resistor subtracts from R_B in the loop, and at 0.3 V the loop was left with 22 % of R_B, so weak that ngspice's operating point at the cold corners was not the circuit's equilibrium (R5.4 in the Design review). At 0.12 V the rx bench converges at every corner without homotopy, and rx_slope agrees with rx within 0.004 %.
+MNR1 and MNR2 (K = 4) with the PMOS mirror MPR1, MPR2 form a beta multiplier whose current is set by R_B, six rppd units in series. The NMOS bias devices (MNR1, MN6, MNB) sit on 0.12 V of degeneration at their current and the PMOS ones (MPR1, MPR2, MP5, MPB) on 0.3 V. One drop for each family keeps its mirror ratios. The NMOS drop is small on purpose. MNR1's resistor subtracts from R_B in the loop, and at 0.3 V the loop was left with 22 % of R_B, so weak that ngspice's operating point at the cold corners was not the circuit's equilibrium (R5.4 in the Design review). At 0.12 V the rx bench on the schematic converges at every corner without homotopy, and rx_slope agrees with rx within 0.004 %.
 
 The cascode gates come from diodes that are slices of the cascodes themselves, MNC of MN9 and MPC of MP9, at the cascodes' current density. Their VGS therefore follows the cascodes' over process and temperature, and the resistors under them (RCN, RCP) set the VDS of the mirror devices. MPB feeds MNC and MNB draws from MPC, 5 uA each.
 
@@ -152,7 +152,7 @@ The loop meets offset_corners at every corner, but it is not adopted. Vx/Vy peak
 
 ## Cross-checks
 
-analysis/rx_slope.tcl and analysis/nullor.tcl run in `make test` after sign-off and read its spec/values.csv. The first holds rx_slope to rx within 0.5 % at every corner, and the largest difference is -0.0036 % (ss_27). It caught the reference fault R5.4, where rx_slope fell 19.7 % short of rx at ss_m40 before the NMOS bias drop was cut. The nullor bench checks the conveyor's sense and gain against its nullor equivalent (Design and Applications of CMOS Current Conveyors, sections 3.2.2 and 3.3), and analysis/nullor.tcl holds all 15 corners within its bounds, the worst ratio to the nodal solution being 0.99944 at sf_125.
+analysis/rx_slope.tcl and analysis/nullor.tcl run in `make test` after sign-off and read its spec/values.csv. The first holds rx_slope to rx within 0.5 % at every corner, and the largest difference is -0.0036 % (ss_27). It caught the reference fault R5.4, where rx_slope fell 19.7 % short of rx at ss_m40 before the NMOS bias drop was cut. After extraction a DC sweep was not enough. At ss_m40 ngspice reached some of its three points only through gmin stepping or its transient fallback, each left V(x) a few tens of uV apart, and rx_slope missed rx by 0.57 %. The bench now holds IX at -1, 0 and +1 uA for 30 us each in one transient and reads V(x) at the end of each hold, so each level follows from the last by time steps. A hold that still moves by 1e-4 of the slope over its last 5 us gives no figure. The transient starts from IX = 0, because ngspice's transient fallback for the operating point takes a source's value at time 0. On the extracted netlist the difference is then -0.06 % at ss_m40 and -0.01 % at sf_m40 (single-corner runs of `signoff sim ... rx`). The nullor bench checks the conveyor's sense and gain against its nullor equivalent (Design and Applications of CMOS Current Conveyors, sections 3.2.2 and 3.3), and analysis/nullor.tcl holds all 15 corners within its bounds, the worst ratio to the nodal solution being 0.99944 at sf_125.
 
 The sizing test compares gm from the committed tt_27 tables with the simulated gm at tt_27. MN2C, on the tables' length grid with its body on its source, agrees within 0.1 %. MNR1 and MPR1 stand on their degeneration above their bodies, which the tables lack, so their gm/ID is compared at the simulated current density, 9.98 against 9.88 and 8.01 against 7.93.
 
@@ -163,7 +163,7 @@ The benches are xschem testbenches in xschem/tb/ccii. `make netlist` netlists th
 | Bench | Analyses | Prints |
 |---|---|---|
 | vxvy | op, AC on Y | gain_1k, offset (Vx - Vy), offset_abs, bw |
-| rx | AC current into X, DC sweep of it over +-1 uA | rx_1k, rx_slope |
+| rx | AC current into X, and -1, 0 and +1 uA held in turn in a transient | rx_1k, rx_slope |
 | izix | AC current into X, op at Ix = 0 | gain_1k, bw, iz_offset |
 | supply | op | idd |
 | startup | a VDD ramp of 10 us, and a start at full supply from the zero state | iref ratio and start time, equilibria, started |
