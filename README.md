@@ -20,17 +20,17 @@ The table gives the worst figure of each conveyor row of the specification over 
 | `startup` | at least 1 | 1 | tt_27 | met (binding, layout only) |
 | `offset_corners` | at most 2 mV | 104.2 mV | sf_125 | missed (stretch, layout only) |
 | `bw_voltage` | at least 5 MHz | 14.99 MHz | ss_125 | met (stretch, layout only) |
-| `bw_current` | at least 5 MHz | 5.612 MHz | ss_125 | met (stretch, layout only) |
+| `bw_current` | at least 5 MHz | 5.611 MHz | ss_125 | met (stretch, layout only) |
 | `area` | at most 40000 um2 | 61970 um2 | the bounding box of ccii | missed (stretch, layout only) |
+| `ix_low` | at most -50 uA | -34.56 uA | ss_m40 | missed (stretch, layout only) |
+| `ix_high` | at least 50 uA | 18.81 uA | ss_m40 | missed (stretch, layout only) |
 | `startup_slow` | at least 1 | 1 | tt_27 | met (stretch, layout only) |
 | `noise_band_ecg` | at most 3.2 uV | 7.502 uV | ff_125 | missed (stretch, layout only) |
 | `psrr_50` | at least 60 dB | 63.74 dB | fs_27 | met (stretch, layout only) |
 
-Figures of `make test` at commit 2c64d55 (table written by analysis/results.tcl).
+Figures of `env HOME= bash .ci/run` at commit c172be8 (table written by analysis/results.tcl).
 
 <!-- end results table -->
-
-The start-up rows of the table come from `signoff sim signoff/acamp.toml startup startup_slow --samples 0` on the benches of the next commit, since the start-up bench of commit 2c64d55 still instanced the reference as a subcircuit, which the flat extracted conveyor lacks.
 
 We trim the conveyor for low offset at the typical corner, where the vxvy bench prints Vx - Vy = +15.04 uV on the schematic and -0.72 mV after extraction (offset_typical holds its magnitude). Away from tt and 27 C the systematic offset follows the NMOS and PMOS thresholds apart, and |Vx - Vy| (offset_corners) is above its stretch limit at 14 of the 15 corners. The random offset is offset_sigma, the sigma of Vx - Vy over 30 Monte Carlo samples at tt_27. noise_band_ecg is the conveyor's noise from 0.05 Hz to 150 Hz in half of the amplifier, and the revision of the conveyor brought it from 18.11 uV to 7.59 uV at the worst corner, 7.50 uV after extraction, still 2.3 times its limit (The CCII+ conveyor, Noise).
 
@@ -45,7 +45,7 @@ make          # installs what is missing, builds every netlist and layout, runs 
 make test     # the same, plus the unit tests and the cross-checks of Rx and of the nullor equivalent
 ```
 
-Sign-off simulates every bench on the RC-extracted conveyor, which takes most of the time. On a clean clone of commit a8d0fc7 with JOBS = 8 (nproc), `env HOME= bash .ci/run` (make test) took 62 min 6 s, with another flow on the machine for its first 15 minutes. The fault startup_removed took 35 min of it, since sign-off ran its start-up bench two corners at a time, and the next commit cut that bench from four conveyors to two. `env HOME= make` runs the same sign-off without the unit tests and cross-checks. JOBS sets the parallel runs of sign-off and of the gm/ID sweep and defaults to the number of cores. On a shared machine `make JOBS=2` caps them. Both commands also run in a bare environment. Where HOME is unset, empty or not writable, make points it at build/home for the tools, and make sets PWD itself.
+Sign-off simulates every bench on the RC-extracted conveyor, which takes most of the time. On a clean clone of commit c172be8 with JOBS = 8 (nproc), `env HOME= bash .ci/run` (make test) took 39 min 5 s, with a few single-corner simulations of ours on the machine beside it. Sign-off's spec stage took 23.7 min of it and its faults 13.3 min. `env HOME= make` runs the same sign-off without the unit tests and cross-checks. JOBS sets the parallel runs of sign-off and of the gm/ID sweep and defaults to the number of cores. On a shared machine `make JOBS=2` caps them. Both commands also run in a bare environment. Where HOME is unset, empty or not writable, make points it at build/home for the tools, and make sets PWD itself.
 
 The machine needs the following. `make` installs what it can and stops with a message where a tool is missing that no package provides.
 
