@@ -3,11 +3,10 @@
 
 source [file join [file dirname [file normalize [info script]]] values.tcl]
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
+source [file join [file dirname [file normalize [info script]]] before_after.tcl]
 
 namespace eval budget {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable processes {tt ss ff sf fs}
-    variable temperatures {m40 27 125}
 
     # half circuit and ECG band
     variable r_x 7.5k
@@ -20,33 +19,47 @@ namespace eval budget {
     variable bench_tolerance 0.01
 }
 
-# parse a corner name
-proc budget::corner {name} {
-    if {![regexp {^(tt|ss|ff|sf|fs)_(m?)(\d+)$} $name -> process minus degrees]} {
-        error "budget: '$name' is not a corner name (tt_27, ss_m40, ...)"
+# Corners of a configuration and of the limits file it includes, as name -> process, temp,
+# res and vdd
+proc budget::configuration {config} {
+    if {[catch {before_after::include $config} limits]} { error "budget: $limits" }
+    set corners [dict create]
+    foreach table [values::corner_tables [list $limits $config]] {
+        set keys [dict get $table keys]
+        set where "corner [dict get $keys name] in [dict get $table file]"
+        set corner [dict create]
+        foreach {key what} {process "MOS corner" temp temperature res "resistor corner" vdd supply} {
+            if {![dict exists $keys $key]} { error "budget: $where has no $key ($what)" }
+            dict set corner $key [dict get $keys $key]
+        }
+        foreach key {process res} {
+            if {![regexp {^\w+$} [dict get $corner $key]]} {
+                error "budget: $where has $key '[dict get $corner $key]', not a library section name"
+            }
+        }
+        foreach key {temp vdd} {
+            set value [dict get $corner $key]
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "budget: $where has $key '$value', not a number"
+            }
+        }
+        if {[dict get $corner vdd] <= 0} { error "budget: $where has vdd [dict get $corner vdd], not a supply" }
+        dict set corners [dict get $keys name] $corner
     }
-    set resistor [dict get {tt typ sf typ fs typ ss wcs ff bcs} $process]
-    set temp [expr {$minus eq "m" ? -$degrees : $degrees}]
-    return [dict create process $process temp $temp res $resistor]
+    return $corners
 }
 
-proc budget::corners {} {
-    variable processes
-    variable temperatures
-    set names {}
-    foreach process $processes {
-        foreach temp $temperatures { lappend names ${process}_$temp }
-    }
-    return $names
+proc budget::corner {corners name} {
+    if {![dict exists $corners $name]} { error "budget: the configuration names no corner '$name'" }
+    return [dict get $corners $name]
 }
 
-proc budget::deck {name netlist} {
+proc budget::deck {name corner netlist} {
     global env
     variable r_x
     variable r_z
     variable band
     variable points
-    set corner [corner $name]
     set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     lassign $band low high
 
@@ -57,7 +70,7 @@ proc budget::deck {name netlist} {
         ".lib [file join $models cornerMOShv.lib] mos_[dict get $corner process]" \
         ".lib [file join $models cornerRES.lib] res_[dict get $corner res]" \
         ".temp [dict get $corner temp]" \
-        ".param vdd=3.3" \
+        ".param vdd=[dict get $corner vdd]" \
         ".include [file normalize $netlist]" \
         ".options reltol=1e-6 vntol=1e-9" \
         "VDD VDD 0 {vdd}" \
@@ -247,16 +260,20 @@ proc budget::main {argv} {
     variable root
     set values [file join $root build signoff acamp spec values.csv]
     set out [file join $root build noise_budget]
+    set config [file join $root signoff acamp.toml]
     while {[string match -* [lindex $argv 0]]} {
-        set argv [lassign $argv option]
+        set argv [lassign $argv option value]
         switch -- $option {
-            -values { set argv [lassign $argv values] }
-            -out { set argv [lassign $argv out] }
+            -values { set values $value }
+            -out { set out $value }
+            -config { set config $value }
             default { error "budget: unknown option '$option'" }
         }
+        if {$value eq ""} { error "budget: option $option needs a value" }
     }
-    set names [expr {[llength $argv] ? $argv : [corners]}]
-    foreach name $names { corner $name }
+    set corners [configuration $config]
+    set names [expr {[llength $argv] ? $argv : [dict keys $corners]}]
+    foreach name $names { corner $corners $name }
     set bench [bench $values]
     set netlist [file join $root xschem ccii.spice]
 
@@ -265,7 +282,7 @@ proc budget::main {argv} {
     set totals [dict create]
     foreach name $names {
         if {![dict exists $bench $name]} { error "budget: [file tail $values] has no vn_half at $name" }
-        set raw [simulate [file join $out $name] [deck $name $netlist]]
+        set raw [simulate [file join $out $name] [deck $name [corner $corners $name] $netlist]]
         set result [shares [read_raw $raw]]
         dict set results $name $result
         dict set totals $name [dict get $result total]

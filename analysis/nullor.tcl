@@ -153,7 +153,11 @@ proc nullor::solve {circuit} {
         lappend vector $total
     }
 
-    set solution [eliminate $reduced $vector]
+    try {
+        set solution [eliminate $reduced $vector]
+    } trap {NULLOR SINGULAR} {message options} {
+        error [floating $circuit $nodes $columns $column_names [lindex [dict get $options -errorcode] 2]]
+    }
     set voltages [dict create]
     foreach node $nodes {
         set column [lsearch -exact $column_names [dict get $columns $node]]
@@ -177,6 +181,63 @@ proc nullor::groups {nodes pairs} {
     return $group
 }
 
+# "a", "a and b", "a, b and c"
+proc nullor::enumerate {names} {
+    if {[llength $names] < 2} { return [lindex $names 0] }
+    return "[join [lrange $names 0 end-1] {, }] and [lindex $names end]"
+}
+
+# The null vector of the reduced matrix is a pattern of column voltages that no current
+# law sees. We name the nodes it moves, and whether any conductance leaves them at all.
+proc nullor::floating {circuit nodes columns column_names null} {
+    set largest 0.0
+    foreach entry $null { set largest [expr {max($largest, [complex::abs $entry])}] }
+    set groups {}
+    foreach entry $null name $column_names {
+        if {[complex::abs $entry] > 1e-9 * $largest} { lappend groups $name }
+    }
+    set moved {}
+    set group_nodes [dict create]
+    foreach node $nodes {
+        set group [dict get $columns $node]
+        if {$group ni $groups} continue
+        lappend moved $node
+        dict lappend group_nodes $group $node
+    }
+
+    # groups tied by nullators
+    set ties {}
+    dict for {group members} $group_nodes {
+        if {[llength $members] > 1} {
+            set by [expr {[llength $members] == 2 ? "a nullator" : "nullators"}]
+            lappend ties [list $members $by]
+        }
+    }
+    if {[llength $ties] == 1 && [llength $groups] == 1} {
+        set subject "nodes [enumerate $moved] (tied by [lindex $ties 0 1])"
+    } elseif {[llength $ties]} {
+        set notes [lmap tie $ties { string cat [enumerate [lindex $tie 0]] " tied by " [lindex $tie 1] }]
+        set subject "nodes [enumerate $moved] ([join $notes {, }])"
+    } elseif {[llength $moved] == 1} {
+        set subject "node [lindex $moved 0]"
+    } else {
+        set subject "nodes [enumerate $moved]"
+    }
+    set verb [expr {[llength $moved] == 1 ? "floats" : "float"}]
+
+    # any conductance from the moved nodes to the rest
+    set leaves 0
+    foreach element $circuit {
+        lassign $element kind a b value
+        if {$kind ni {resistor admittance}} continue
+        if {$kind eq "admittance" && [complex::abs $value] == 0} continue
+        if {($a in $moved) != ($b in $moved)} { set leaves 1 }
+    }
+    if {!$leaves} { return "nullor: $subject $verb: no conductance to ground" }
+    set whose [expr {[llength $moved] == 1 ? "its voltage" : "their voltages"}]
+    return "nullor: $subject $verb: no current law fixes $whose"
+}
+
 # complex Gaussian elimination
 proc nullor::eliminate {matrix vector} {
     set size [llength $vector]
@@ -190,7 +251,7 @@ proc nullor::eliminate {matrix vector} {
             if {[complex::abs [lindex $matrix $r $k]] > [complex::abs [lindex $matrix $pivot $k]]} { set pivot $r }
         }
         if {[complex::abs [lindex $matrix $pivot $k]] <= 1e-12 * $largest} {
-            error "nullor: the reduced matrix is singular"
+            return -code error -errorcode [list NULLOR SINGULAR [null $matrix $k]] "nullor: the reduced matrix is singular"
         }
         if {$pivot != $k} {
             set line [lindex $matrix $k]
@@ -216,6 +277,22 @@ proc nullor::eliminate {matrix vector} {
             set total [complex::sub $total [complex::mul [lindex $matrix $k $c] [lindex $solution $c]]]
         }
         lset solution $k [complex::div $total [lindex $matrix $k $k]]
+    }
+    return $solution
+}
+
+# Null vector once column k has lost its pivot: x(k) = 1, the columns before it solve
+# back, and the columns after it stay at zero.
+proc nullor::null {matrix k} {
+    set size [llength $matrix]
+    set solution [lrepeat $size {0.0 0.0}]
+    lset solution $k {1.0 0.0}
+    for {set j [expr {$k - 1}]} {$j >= 0} {incr j -1} {
+        set total {0.0 0.0}
+        for {set c [expr {$j + 1}]} {$c <= $k} {incr c} {
+            set total [complex::sub $total [complex::mul [lindex $matrix $j $c] [lindex $solution $c]]]
+        }
+        lset solution $j [complex::div $total [lindex $matrix $j $j]]
     }
     return $solution
 }
@@ -248,7 +325,10 @@ proc nullor::predict {rx rz cz {rs ""} {rl ""} {frequency ""}} {
     foreach {name value} [list Rx $rx Rz $rz Cz $cz] {
         if {![string is double -strict $value]} { error "nullor: $name '$value' is not a number" }
     }
-    if {$rz <= 0} { error "nullor: Rz $rz is not positive" }
+    # A zero or negative Rx or Rz is no resistance, only a bad figure.
+    foreach {name value} [list Rx $rx Rz $rz] {
+        if {$value <= 0} { error "nullor: $name $value Ohm is not positive" }
+    }
 
     # 1 V source, Norton form
     set circuit [list [list current x [list [expr {1.0 / $rs}] 0.0]] [list resistor x 0 $rs] [list resistor z 0 $rl]]

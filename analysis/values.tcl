@@ -54,19 +54,62 @@ proc values::netlists {figures row} {
     return [dict keys [dict get $figures $row]]
 }
 
+# The [[corner]] tables of TOML files, in their order, each as a dict of its file, the line
+# of its header and its keys, with strings unquoted. Every line of a corner table must be
+# a key and one value, because a corner read wrongly would be simulated without a word.
+proc values::corner_tables {files} {
+    set tables {}
+    foreach file $files {
+        if {![file readable $file]} { error "values: no limits file $file" }
+        set f [open $file]
+        set text [read $f]
+        close $f
+
+        set name [file tail $file]
+        set table ""
+        set number 0
+        foreach line [split $text \n] {
+            incr number
+            set line [string trim $line]
+            if {[string index $line 0] eq "\["} {
+                if {$table ne ""} { lappend tables $table }
+                set table ""
+                if {[regexp {^\[\[\s*corner\s*\]\]\s*(#.*)?$} $line]} {
+                    set table [dict create file $name line $number keys [dict create]]
+                }
+                continue
+            }
+            if {$table eq "" || $line eq "" || [string index $line 0] eq "#"} continue
+
+            if {![regexp {^([A-Za-z0-9_]+)\s*=\s*(?:"([^"]*)"|([^"#\s]+))\s*(#.*)?$} $line -> key quoted bare]} {
+                error "values: $name line $number: unparsed line in a \[\[corner\]\] table: $line"
+            }
+            if {[dict exists $table keys $key]} { error "values: $name line $number: $key given twice in one \[\[corner\]\] table" }
+            if {$bare ne ""} { set quoted $bare }
+            dict set table keys $key $quoted
+        }
+        if {$table ne ""} { lappend tables $table }
+    }
+    if {![llength $tables]} {
+        set names [lmap file $files { file tail $file }]
+        error "values: [join $names { and }] [expr {[llength $names] == 1 ? "names" : "name"}] no corner"
+    }
+
+    # names, each given once
+    set seen [dict create]
+    foreach table $tables {
+        set where "[dict get $table file] line [dict get $table line]"
+        if {![dict exists $table keys name] || [dict get $table keys name] eq ""} {
+            error "values: $where: a \[\[corner\]\] table without name"
+        }
+        set corner [dict get $table keys name]
+        if {[dict exists $seen $corner]} { error "values: corner $corner is given twice, in [dict get $seen $corner] and $where" }
+        dict set seen $corner $where
+    }
+    return $tables
+}
+
 # names of the [[corner]] tables of a limits file, in their order
 proc values::corners {file} {
-    if {![file readable $file]} { error "values: no limits file $file" }
-    set f [open $file]
-    set text [read $f]
-    close $f
-    set names {}
-    set inside 0
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} { set inside [expr {$line eq {[[corner]]}}] }
-        if {$inside && [regexp {^name\s*=\s*"([^"]+)"} $line -> name]} { lappend names $name }
-    }
-    if {![llength $names]} { error "values: [file tail $file] names no corner" }
-    return $names
+    lmap table [corner_tables [list $file]] { dict get $table keys name }
 }

@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
-# Saturation margins of the sizing run's operating point, every MOS device but the diodes
+# Saturation margins of the sizing run's operating point, every MOS device but the diodes, and
+# the VDS difference of the lower pair of each Z mirror
 
 namespace eval margins {}
 
@@ -33,8 +34,8 @@ proc margins::devices {file} {
     return $devices
 }
 
-# rows of an operating point table, each {line corner device margin}
-proc margins::table {file} {
+# header and rows {line fields} of an operating point table, every value checked
+proc margins::parse {file columns} {
     if {![file readable $file]} { error "no table $file" }
     set f [open $file]
     set text [read $f]
@@ -50,10 +51,9 @@ proc margins::table {file} {
         set fields [split $line \t]
         if {$header eq ""} {
             set header $fields
-            foreach column {corner device margin} {
+            foreach column $columns {
                 if {$column ni $header} { error "$name has no column $column" }
             }
-            set indices [lmap column {corner device margin} { lsearch -exact $header $column }]
             continue
         }
         if {[llength $fields] != [llength $header]} {
@@ -66,12 +66,48 @@ proc margins::table {file} {
                 error "$name line $number: '$value' is not a number"
             }
         }
-        lassign [lmap i $indices { lindex $fields $i }] corner device margin
-        lappend rows [list $number $corner $device [expr {double($margin)}]]
+        lappend rows [list $number $fields]
     }
     if {$header eq ""} { error "$name has no header" }
     if {![llength $rows]} { error "$name holds no rows" }
-    return $rows
+    return [list $header $rows]
+}
+
+# rows of an operating point table, each {line corner device margin}
+proc margins::table {file} {
+    lassign [parse $file {corner device margin}] header rows
+    set indices [lmap column {corner device margin} { lsearch -exact $header $column }]
+    return [lmap row $rows {
+        lassign $row number fields
+        lassign [lmap i $indices { lindex $fields $i }] corner device margin
+        list $number $corner $device [expr {double($margin)}]
+    }]
+}
+
+# VDS of the first device less that of the second, for each pair at every corner of the
+# table, in corner order: {corner {first second difference} ...}
+proc margins::pairs {file pairs} {
+    lassign [parse $file {corner device vds}] header rows
+    set indices [lmap column {corner device vds} { lsearch -exact $header $column }]
+    set vds [dict create]
+    foreach row $rows {
+        lassign $row number fields
+        lassign [lmap i $indices { lindex $fields $i }] corner device value
+        dict set vds $corner $device [expr {double($value)}]
+    }
+    set result {}
+    dict for {corner devices} $vds {
+        set differences {}
+        foreach pair $pairs {
+            lassign $pair first second
+            foreach device $pair {
+                if {![dict exists $devices $device]} { error "[file tail $file] has no row for $device at $corner" }
+            }
+            lappend differences [list $first $second [expr {[dict get $devices $first] - [dict get $devices $second]}]]
+        }
+        lappend result $corner $differences
+    }
+    return $result
 }
 
 # failing lines, the least judged margin as {margin device corner}, and the counts of
@@ -111,13 +147,14 @@ proc margins::judge {rows devices least} {
 }
 
 proc margins::main {argv} {
-    set options [dict create -oppoint "" -netlist "" -least 0.1]
+    set usage "usage: margins.tcl -oppoint FILE -netlist FILE ?-least V? ?-pairs {FIRST SECOND ...}?"
+    set options [dict create -oppoint "" -netlist "" -least 0.1 -pairs {MN7 MN8 MP7 MP8}]
     foreach {key value} $argv {
-        if {![dict exists $options $key] || $value eq ""} { error "usage: margins.tcl -oppoint FILE -netlist FILE ?-least V?" }
+        if {![dict exists $options $key] || $value eq ""} { error $usage }
         dict set options $key $value
     }
     dict with options {}
-    if {${-oppoint} eq "" || ${-netlist} eq ""} { error "usage: margins.tcl -oppoint FILE -netlist FILE ?-least V?" }
+    if {${-oppoint} eq "" || ${-netlist} eq "" || [llength ${-pairs}] % 2} { error $usage }
     if {![string is double -strict ${-least}] || [regexp -nocase {nan|inf} ${-least}]} { error "the least margin '${-least}' is not a number" }
 
     set devices [devices ${-netlist}]
@@ -125,6 +162,14 @@ proc margins::main {argv} {
     lassign $lowest margin device corner
     foreach line $lines { puts $line }
     puts [format "margins: least %.4f V, %s at %s" $margin $device $corner]
+
+    # the Z mirrors' systematic error, printed without a bound
+    foreach {corner differences} [pairs ${-oppoint} [lmap {first second} ${-pairs} { list $first $second }]] {
+        puts "margins: VDS difference at $corner, [join [lmap item $differences {
+            lassign $item first second difference
+            format "%s - %s %+.1f mV" $first $second [expr {1e3 * $difference}]
+        }] {, }]"
+    }
     if {$failed} {
         puts [format "margins: FAIL, %d of %d margins below %g V" $failed $judged ${-least}]
         return 0

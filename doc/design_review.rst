@@ -229,10 +229,12 @@ architecture and the measured figures and found five faults, each checked agains
      - major
      - Bounds of -50 uA and +50 uA, several times the quiescent current; the MN10-doubled
        fault must still fail them, and MPC doubled is caught by the 0.1 V margin floor
-     - ix_low and ix_high at every corner (measured without a bound, done); the bounds, the
-       MN10 fault and the MPC fault (not built yet); the margin check with the MPB fault
-       (done, make margins and the fault mpb_doubled). The revision gives -34.1 uA and
-       +16.6 uA at ss_m40, short of these bounds (R5.1)
+     - ix_low and ix_high with these bounds at every corner (done, own stretch rows, missed
+       after extraction with -34.6 uA and +18.8 uA at ss_m40, R5.1); the margin check with
+       the MPB fault (done, make margins and the fault mpb_doubled). The MN10 fault is not
+       added: it drops ix_high to 17.1 uA at ff_125, but a stretch row's miss fails no
+       sign-off item. MPC doubled keeps 0.133 V of margin on MP7 and MP8 at ss_m40 in the
+       revision, so the margin check does not catch it. Both stand in own:review:R4.2
    * - R4.3
      - Corner and supply came from three places (a bench's interactive block, sign-off's
        corner, the datasheet's variables). A block that leaked into the sign-off decks would
@@ -289,8 +291,8 @@ others stand in signoff/pending or in the conveyor's open points.
      - A smaller drop across R7, R8, RN7 and RN8 or more VDS for the mirror devices; every
        step costs noise (The CCII+ conveyor, Noise, trade table), so the revision keeps
        0.12 V and lists the range
-     - ix_low and ix_high at every corner (done, measured); the bounds of R4.2 (not built
-       yet); own:review:R4.2
+     - ix_low and ix_high at every corner with the bounds of R4.2 (done, missed);
+       own:spec:ix_low and own:spec:ix_high
    * - R5.2
      - A current step of 0.1 I_Q into X with 1 pF on X overshoots Vx by 45.4 % at tt_27
        (49.1 % at ff_m40), against 25 %. |Zx| peaks at 2957 Ohm near 9.1 MHz against

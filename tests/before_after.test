@@ -53,7 +53,7 @@ test before_after-rows "conveyor rows only, binding first, then the specificatio
 test before_after-rows-signoff "the committed configuration and the limits file it includes" -body {
     set rows [before_after::rows [file join $root signoff acamp.toml]]
     list [llength $rows] [lmap row [lrange $rows 0 8] { dict get [lindex $row 0] name }] [lindex $rows end 1]
-} -result {32 {vx_vy_gain iz_ix_gain rx offset_sigma iz_ix_sigma supply_current offset_typical startup offset_corners} own}
+} -result {33 {vx_vy_gain iz_ix_gain rx offset_sigma iz_ix_sigma supply_current offset_typical startup offset_corners} own}
 
 test before_after-no-include "a configuration that includes no limits file fails" -body {
     set doc [file join [scratch before_after_no_include] ccii.md]
@@ -169,7 +169,7 @@ test before_after-717ebd0 "rx and vy_low of 717ebd0, compared with the files by 
         -extracted [file join $cases before_after_717ebd0_layout.csv] -doc $doc -commit 717ebd0]
     set lines [split [read_text $doc] \n]
     list $status [lsearch -inline $lines "| `rx` *"] [lsearch -inline $lines "| `vy_low` *"] [lsearch -inline $lines "| `vx_vy_gain` *"]
-} -result {{0 {before_after: 32 rows, written into ccii.md}} {| `rx` | binding | at most 3000 Ohm | 1757 Ohm | ss_125 | 1890 Ohm | ss_125 | +133.8 Ohm |} {| `vy_low` | own | none | 865 mV to 1.178 V | fs_m40 to sf_125 | 880.1 mV to 1.19 V | fs_m40 to sf_125 | least +15.06 mV, greatest +12.19 mV |} {| `vx_vy_gain` | binding | at least 0.98 V/V | 0.98711 V/V | fs_m40 | not measured |  |  |}}
+} -result {{0 {before_after: 33 rows, written into ccii.md}} {| `rx` | binding | at most 3000 Ohm | 1757 Ohm | ss_125 | 1890 Ohm | ss_125 | +133.8 Ohm |} {| `vy_low` | own | none | 865 mV to 1.178 V | fs_m40 to sf_125 | 880.1 mV to 1.19 V | fs_m40 to sf_125 | least +15.06 mV, greatest +12.19 mV |} {| `vx_vy_gain` | binding | at least 0.98 V/V | 0.98711 V/V | fs_m40 | not measured |  |  |}}
 
 # the layout picture
 

@@ -31,16 +31,23 @@ proc run_bench {bench replace} {
         ".temp 27" ".param vdd=3.3" ".include [file join $::root xschem ccii.spice]"] \n]
     regsub {^[^\n]*\n} $deck "$header\n" deck
     set log [spice::run [file join $::root build test bench_$bench] $deck $bench]
-    set printed {}
+    lassign [figures $bench $log] values failed
+    return [list [lsort -unique [dict keys $values]] $failed]
+}
+
+# printed figures of a log as a dict, and the names of the failed measures; any other
+# ngspice error is an error
+proc figures {bench log} {
+    set values [dict create]
     set failed {}
     foreach line [split $log \n] {
-        if {[regexp {^(\w+)\s+=\s+[-+0-9.eE]+} [string trim $line] -> name]} { lappend printed $name }
+        if {[regexp {^(\w+)\s+=\s+([-+0-9.eE]+)} [string trim $line] -> name value]} { dict set values $name $value }
         if {[regexp {^\s*meas \w+ (\w+) .* failed!} $line -> name]} { lappend failed $name }
         if {[regexp {^Error: (.*)$} $line -> text] && ![string match "measure *" $text]} {
             error "$bench: ngspice error: $text"
         }
     }
-    return [list [lsort -unique $printed] [lsort -unique $failed]]
+    return [list $values [lsort -unique $failed]]
 }
 
 test bench-vyrange-edge "vyrange without its upper edge still prints the lower one" -body {
@@ -57,6 +64,23 @@ test bench-zrange-edge "zrange without either edge still prints Rz at mid-rail" 
     lassign [run_bench zrange {{dc VHOLD 0 $top 10m} {dc VHOLD 1.2 2.1 10m}}] printed failed
     list [expr {"rz_mid" in $printed}] $failed [expr {[llength [lmap name $failed { expr {$name in [may_fail zrange] ? [continue] : $name} }]] == 0}]
 } -result {1 {z_high z_low} 1}
+
+# VDD into Z against the hand value of The CCII+ conveyor (Supply into Z): 70 pA/V, the output
+# conductance of the degenerated PMOS cascode at tt_27
+test bench-psrr-z "psrr prints its five figures, and psrr_z_50 within 10 % of 70 pA/V" -body {
+    set f [open [file join $root xschem tb ccii psrr.spice]]
+    set deck [read $f]
+    close $f
+    set header [join [list "* psrr at tt_27" ".lib cornerMOShv.lib mos_tt" ".lib cornerRES.lib res_typ" \
+        ".temp 27" ".param vdd=3.3" ".include [file join $root xschem ccii.spice]"] \n]
+    regsub {^[^\n]*\n} $deck "$header\n" deck
+    lassign [figures psrr [spice::run [file join $root build test bench_psrr_z] $deck psrr]] values failed
+    list [lsort [dict keys $values]] $failed [expr {abs([dict get $values psrr_z_50] / 70e-12 - 1) < 0.1}]
+} -result {{psrr_1k psrr_50 psrr_vss_1k psrr_vss_50 psrr_z_50} {} 1}
+
+test bench-figures-garbled "a log with an ngspice error fails" -body {
+    list [catch {figures psrr "psrr_50 = 6.4e+01\nError: no such vector iz_vdd"} message] $message
+} -result {1 {psrr: ngspice error: no such vector iz_vdd}}
 
 test bench-may-fail-missing "a bench without may_fail is refused" -body {
     list [catch {may_fail psrr} message] $message

@@ -8,14 +8,21 @@ set cases [file join $root tests cases]
 set check [file join $root checks margins.tcl]
 
 # exit status and every line the script prints
-proc run_check {args} {
+proc run_all {args} {
     set status [catch {exec [info nameofexecutable] $::check {*}$args 2>@1} output]
     regsub {\nchild process exited abnormally$} $output {} output
     list $status [split $output \n]
 }
 
+# the same without the VDS differences
+proc run_check {args} {
+    lassign [run_all {*}$args] status lines
+    list $status [lsearch -all -inline -not $lines "margins: VDS difference *"]
+}
+
 proc run_case {table {netlist netlist}} {
-    run_check -oppoint [file join $::cases margins_$table.tsv] -netlist [file join $::cases margins_$netlist.spice]
+    run_check -oppoint [file join $::cases margins_$table.tsv] -netlist [file join $::cases margins_$netlist.spice] \
+        -pairs {MN1 MP2}
 }
 
 # the bar
@@ -29,7 +36,8 @@ test margins-past "0.099 V fails" -body {
 } -result {1 {{margins: MN1 at tt_27 has 0.0990 V, below 0.1 V} {margins: least 0.0990 V, MN1 at tt_27} {margins: FAIL, 1 of 2 margins below 0.1 V}}}
 
 test margins-own-bar "the bar is an option" -body {
-    run_check -oppoint [file join $cases margins_inside.tsv] -netlist [file join $cases margins_netlist.spice] -least 0.2
+    run_check -oppoint [file join $cases margins_inside.tsv] -netlist [file join $cases margins_netlist.spice] -least 0.2 \
+        -pairs {MN1 MP2}
 } -result {1 {{margins: MN1 at tt_27 has 0.1010 V, below 0.2 V} {margins: least 0.1010 V, MN1 at tt_27} {margins: FAIL, 1 of 2 margins below 0.2 V}}}
 
 # the least margin, unequal values in both orders
@@ -91,7 +99,7 @@ test margins-no-netlist "a netlist that is not there fails" -body {
 
 test margins-usage "a table alone fails" -body {
     run_check -oppoint [file join $cases margins_inside.tsv]
-} -result {1 {{margins: FAIL, usage: margins.tcl -oppoint FILE -netlist FILE ?-least V?}}}
+} -result {1 {{margins: FAIL, usage: margins.tcl -oppoint FILE -netlist FILE ?-least V? ?-pairs {FIRST SECOND ...}?}}}
 
 test margins-bar-garbled "a bar that is not a number fails" -body {
     run_check -oppoint [file join $cases margins_inside.tsv] -netlist [file join $cases margins_netlist.spice] -least 0.1V
@@ -100,6 +108,34 @@ test margins-bar-garbled "a bar that is not a number fails" -body {
 test margins-bar-nan "a bar of NaN fails" -body {
     run_check -oppoint [file join $cases margins_inside.tsv] -netlist [file join $cases margins_netlist.spice] -least NaN
 } -result {1 {{margins: FAIL, the least margin 'NaN' is not a number}}}
+
+# VDS differences of the pairs, printed without a bound
+
+proc run_pairs {table pairs} {
+    lassign [run_all -oppoint [file join $::cases margins_$table.tsv] -netlist [file join $::cases margins_netlist.spice] \
+        -pairs $pairs] status lines
+    list $status [lsearch -all -inline $lines "margins: VDS difference *"] [lindex $lines end]
+}
+
+test margins-pairs-ab "the first device above at tt_27 and below at ff_125" -body {
+    run_pairs pairs {MN1 MP2}
+} -result {0 {{margins: VDS difference at tt_27, MN1 - MP2 +5.0 mV} {margins: VDS difference at ff_125, MN1 - MP2 -1.0 mV}} {margins: PASS}}
+
+test margins-pairs-ba "the pair in the other order changes both signs" -body {
+    run_pairs pairs {MP2 MN1}
+} -result {0 {{margins: VDS difference at tt_27, MP2 - MN1 -5.0 mV} {margins: VDS difference at ff_125, MP2 - MN1 +1.0 mV}} {margins: PASS}}
+
+test margins-pairs-missing "a device of a pair without a row at one corner fails" -body {
+    lindex [run_pairs pairs_missing {MN1 MD3}] end
+} -result {margins: FAIL, margins_pairs_missing.tsv has no row for MD3 at ff_125}
+
+test margins-pairs-odd "an odd list of pair devices fails" -body {
+    lindex [run_pairs pairs {MN1 MP2 MD3}] end
+} -result {margins: FAIL, usage: margins.tcl -oppoint FILE -netlist FILE ?-least V? ?-pairs {FIRST SECOND ...}?}
+
+test margins-pairs-no-vds "a table without VDS fails" -body {
+    lindex [run_pairs no_vds {MN1 MP2}] end
+} -result {margins: FAIL, margins_no_vds.tsv has no column vds}
 
 # The committed design may pass or fail; we hold only the verdict and the least margin
 # to a reading of our own.

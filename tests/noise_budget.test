@@ -115,19 +115,107 @@ test noise-budget-sum-past "devices 0.11 % above inoise_total squared" -body {
     budget::shares [budget::read_raw [budget_case sum_past.txt]]
 } -returnCodes error -result "budget: the devices add up to 6.6e-11 V^2, inoise_total is 6.593e-11 V^2"
 
-# corners
+test noise-budget-sum-below-inside "devices 0.09 % below inoise_total squared" -body {
+    format %.3f [expr {[dict get [budget::shares [budget::read_raw [budget_case sum_below_inside.txt]]] total] * 1e12}]
+} -result 66.059
 
-test noise-budget-corner "process, temperature and rppd corner of a name" -body {
-    list [budget::corner ss_m40] [budget::corner ff_125] [budget::corner sf_27]
-} -result {{process ss temp -40 res wcs} {process ff temp 125 res bcs} {process sf temp 27 res typ}}
+test noise-budget-sum-below-past "devices 0.11 % below inoise_total squared" -body {
+    budget::shares [budget::read_raw [budget_case sum_below_past.txt]]
+} -returnCodes error -result "budget: the devices add up to 6.6e-11 V^2, inoise_total is 6.607e-11 V^2"
+
+test noise-budget-no-device "a device and its source left out of the noise output" -body {
+    budget::shares [budget::read_raw [budget_case no_device.txt]]
+} -returnCodes error -result "budget: the devices add up to 6.5e-11 V^2, inoise_total is 6.6e-11 V^2"
+
+test noise-budget-garbled-variable "a variable line with a space for its last tab" -body {
+    budget::read_raw [budget_case garbled_variable.txt]
+} -returnCodes error -result "budget: noise_budget_garbled_variable.txt: unparsed variable line '\t12\tv(inoise_total_rx) voltage'"
+
+# corners, supply and resistor corner from the configuration
+
+test noise-budget-config "corners of the limits file, then those of the configuration" -body {
+    budget::configuration [budget_case config.toml]
+} -result {tt_27 {process tt temp 27 res typ vdd 3.3} ss_m40 {process ss temp -40 res wcs vdd 3.0}\
+    ff_125 {process ff temp 125 res bcs vdd 3.6} tt_85 {process tt temp 85 res typ vdd 3.3}}
+
+test noise-budget-config-signoff "every corner of the specification reaches the budget" -body {
+    set corners [budget::configuration [file join $root signoff acamp.toml]]
+    list [expr {[dict keys $corners] eq [values::corners [file join $root signoff acamp.limits.toml]]}] \
+        [dict get $corners ss_m40]
+} -result {1 {process ss temp -40 res wcs vdd 3.3}}
+
+test noise-budget-corner "a corner by its name" -body {
+    budget::corner [budget::configuration [budget_case config.toml]] ff_125
+} -result {process ff temp 125 res bcs vdd 3.6}
 
 test noise-budget-corner-bad "a name of no corner" -body {
-    budget::corner nokit_27
-} -returnCodes error -result "budget: 'nokit_27' is not a corner name (tt_27, ss_m40, ...)"
+    budget::corner [budget::configuration [budget_case config.toml]] nokit_27
+} -returnCodes error -result "budget: the configuration names no corner 'nokit_27'"
 
-test noise-budget-corners "fifteen corners" -body {
-    llength [budget::corners]
-} -result 15
+test noise-budget-deck "MOS and resistor sections, temperature and supply of the corner in the deck" -body {
+    set corner [budget::corner [budget::configuration [budget_case config.toml]] ss_m40]
+    set lines [lrange [split [budget::deck ss_m40 $corner [file join $root xschem ccii.spice]] \n] 1 4]
+    lmap line $lines { lmap word $line { file tail $word } }
+} -result {{.lib cornerMOShv.lib mos_ss} {.lib cornerRES.lib res_wcs} {.temp -40} {.param vdd=3.0}}
+
+test noise-budget-config-missing "a configuration that is not there" -body {
+    budget::configuration [budget_case absent.toml]
+} -returnCodes error -result "budget: no configuration [budget_case absent.toml]"
+
+test noise-budget-config-no-include "an include that is not there" -body {
+    budget::configuration [budget_case no_include.toml]
+} -returnCodes error -result "budget: noise_budget_no_include.toml includes tests/cases/noise_budget_absent_limits.toml, which is not there"
+
+test noise-budget-config-no-corners "no corner list in either file" -body {
+    budget::configuration [budget_case no_corners.toml]
+} -returnCodes error -result "values: noise_budget_no_corners_limits.toml and noise_budget_no_corners.toml name no corner"
+
+test noise-budget-config-no-res "a corner without its resistor corner" -body {
+    budget::configuration [budget_case no_res.toml]
+} -returnCodes error -result "budget: corner ss_m40 in noise_budget_no_res_limits.toml has no res (resistor corner)"
+
+test noise-budget-config-vdd "a supply that is no number" -body {
+    budget::configuration [budget_case vdd.toml]
+} -returnCodes error -result "budget: corner ss_m40 in noise_budget_vdd_limits.toml has vdd '3,3', not a number"
+
+test noise-budget-config-twice "a corner given again in the configuration" -body {
+    budget::configuration [budget_case twice.toml]
+} -returnCodes error -result "values: corner ss_m40 is given twice, in noise_budget_limits.toml line 12 and noise_budget_twice.toml line 5"
+
+test noise-budget-config-unparsed "a line of a corner table that is no key and value" -body {
+    values::corner_tables [list [budget_case unparsed_limits.toml]]
+} -returnCodes error -result "values: noise_budget_unparsed_limits.toml line 8: unparsed line in a \[\[corner\]\] table: temp 27"
+
+test noise-budget-config-no-name "a corner table without a name" -body {
+    values::corner_tables [list [budget_case no_name_limits.toml]]
+} -returnCodes error -result "values: noise_budget_no_name_limits.toml line 11: a \[\[corner\]\] table without name"
+
+# command line, stopped before any ngspice run
+
+proc budget_script {args} {
+    set status [catch {exec [info nameofexecutable] [file join $::root analysis noise_budget.tcl] {*}$args 2>@1} output]
+    list $status [lindex [split $output \n] 0]
+}
+
+test noise-budget-run-config "a corner of -config reaches the bench figures" -body {
+    budget_script -config [budget_case config.toml] -values [budget_case values.csv] -out [scratch noise_budget_run_config] tt_85
+} -result {1 {budget: noise_budget_values.csv has no vn_half at tt_85}}
+
+test noise-budget-run-no-config "a -config that is not there" -body {
+    budget_script -config [budget_case absent.toml] tt_27
+} -result [list 1 "budget: no configuration [budget_case absent.toml]"]
+
+test noise-budget-run-no-corner "a corner that the configuration does not name" -body {
+    budget_script -config [budget_case config.toml] -values [budget_case values.csv] nokit_27
+} -result {1 {budget: the configuration names no corner 'nokit_27'}}
+
+test noise-budget-option-no-value "an option without its value" -body {
+    budget::main {-config}
+} -returnCodes error -result "budget: option -config needs a value"
+
+test noise-budget-option-unknown "an unknown option" -body {
+    budget::main {-limits x}
+} -returnCodes error -result "budget: unknown option '-limits'"
 
 # bench figures and the comparison
 
@@ -154,6 +242,10 @@ test noise-budget-bench-no-row "no noise_band_ecg figures" -body {
 test noise-budget-compare-inside "the budget 0.99 % above the bench" -body {
     format %.4f [budget::compare tt_27 [expr {1.0099 * 1e-10}] 1e-5]
 } -result 1.0099
+
+test noise-budget-compare-low-inside "the budget 0.99 % below the bench" -body {
+    format %.4f [budget::compare tt_27 [expr {0.9901 * 1e-10}] 1e-5]
+} -result 0.9901
 
 test noise-budget-compare-high "the budget 1.01 % above the bench" -body {
     budget::compare tt_27 [expr {1.0101 * 1e-10}] 1e-5

@@ -75,7 +75,24 @@ test nullor-unpaired "a nullator without a norator" -body {
 
 test nullor-singular "a nullator and a norator across the same resistor" -body {
     nullor::solve {{current a {1 0}} {resistor a b 1} {nullator a b} {norator a b}}
-} -returnCodes error -result "nullor: the reduced matrix is singular"
+} -returnCodes error -result "nullor: nodes a and b (tied by a nullator) float: no conductance to ground"
+
+test nullor-floating-norator "an op-amp whose output touches only its norator" -body {
+    nullor::solve {{current n {1e-3 0}} {resistor n 0 1e3} {nullator n 0} {norator out 0}}
+} -returnCodes error -result "nullor: node out floats: no conductance to ground"
+
+test nullor-floating-pair "two resistors in series with no path to ground" -body {
+    nullor::solve {{current a {1 0}} {resistor a 0 1} {resistor b c 1} {resistor c d 1}}
+} -returnCodes error -result "nullor: nodes b, c and d float: no conductance to ground"
+
+test nullor-no-feedback "an op-amp with a load on its output but no feedback" -body {
+    # The load ties out to ground, but the norator takes over the current law at out,
+    # so nothing sets its voltage.
+    nullor::solve {
+        {current c {1 0}} {resistor c 0 1} {resistor d 0 1} {nullator c d}
+        {resistor out 0 1} {norator out 0}
+    }
+} -returnCodes error -result "nullor: node out floats: no current law fixes its voltage"
 
 test nullor-unknown "an element the solver does not know" -body {
     nullor::solve {{inductor a 0 1e-3}}
@@ -150,6 +167,27 @@ test nullor-worst-last "the last corner lies farther off, below" -body {
     lrange $lines end-2 end-1
 } -result {{worst against the nullor: ratio 0.995 at ss_125 schematic} {worst against Iz/Ix: -5.00e-04 at ss_125 schematic}}
 
+# Both tie files hold Rx 2.5 kOhm, Rz 9.9 MOhm and Cz 0 at both corners. In the opposite
+# file, vz/vs at ss_125 is written to 17 digits so that its ratio lies exactly as far below 1
+# as the one at tt_27 lies above, and Iz/Ix is set so that the two differences to it are
+# also exact opposites.
+
+test nullor-tie-equal "equal figures at both corners, in both corner orders" -body {
+    set forward [split [lindex [run_script nullor_tie_equal.csv] 1] \n]
+    set reversed [split [lindex [run_script nullor_tie_equal.csv [file join $cases nullor_limits_reversed.toml]] 1] \n]
+    list [lrange $forward end-2 end-1] [lrange $reversed end-2 end-1]
+} -result {{{worst against the nullor: ratio 1.005 at tt_27 schematic} {worst against Iz/Ix: +5.00e-04 at tt_27 schematic}} {{worst against the nullor: ratio 1.005 at ss_125 schematic} {worst against Iz/Ix: +5.00e-04 at ss_125 schematic}}}
+
+test nullor-tie-opposite "ratios 1.005 and 0.995, Iz/Ix differences +5e-4 and -5e-4, in both corner orders" -body {
+    set above [check_case nullor_tie_opposite.csv tt_27]
+    set below [check_case nullor_tie_opposite.csv ss_125]
+    set exact [expr {[dict get $above vz_difference] == -[dict get $below vz_difference] &&
+        [dict get $above gain_difference] == -[dict get $below gain_difference]}]
+    set forward [split [lindex [run_script nullor_tie_opposite.csv] 1] \n]
+    set reversed [split [lindex [run_script nullor_tie_opposite.csv [file join $cases nullor_limits_reversed.toml]] 1] \n]
+    list $exact [lrange $forward end-2 end-1] [lrange $reversed end-2 end-1]
+} -result {1 {{worst against the nullor: ratio 1.005 at tt_27 schematic} {worst against Iz/Ix: +5.00e-04 at tt_27 schematic}} {{worst against the nullor: ratio 0.995 at ss_125 schematic} {worst against Iz/Ix: -5.00e-04 at ss_125 schematic}}}
+
 # bad input
 
 test nullor-no-file "a values file that does not exist" -body {
@@ -165,6 +203,21 @@ test nullor-no-corner "Rz missing at one corner fails that corner" -body {
     set lines [split $output \n]
     list $status [lsearch -inline $lines "ss_125 *"] [last_line $output]
 } -result {1 {ss_125 schematic: cannot check: values: row nullor_rz has no figure at ss_125 on the schematic netlist} {nullor: 2 corners, 1 passed, 1 failed}}
+
+test nullor-rz-zero "Rz of zero at ss_125" -body {
+    lassign [run_script nullor_rz_zero.csv] status output
+    list $status [lsearch -inline [split $output \n] "ss_125 *"] [last_line $output]
+} -result {1 {ss_125 schematic: cannot check: nullor: Rz 0.0 Ohm is not positive} {nullor: 2 corners, 1 passed, 1 failed}}
+
+test nullor-rz-negative "Rz of -9.9 MOhm at tt_27" -body {
+    lassign [run_script nullor_rz_negative.csv] status output
+    list $status [lsearch -inline [split $output \n] "tt_27 *"] [last_line $output]
+} -result {1 {tt_27 schematic: cannot check: nullor: Rz -9900000.0 Ohm is not positive} {nullor: 2 corners, 1 passed, 1 failed}}
+
+test nullor-rx-zero "Rx of zero at ss_125" -body {
+    lassign [run_script nullor_rx_zero.csv] status output
+    list $status [lsearch -inline [split $output \n] "ss_125 *"] [last_line $output]
+} -result {1 {ss_125 schematic: cannot check: nullor: Rx 0.0 Ohm is not positive} {nullor: 2 corners, 1 passed, 1 failed}}
 
 test nullor-no-row "no Cz at all" -body {
     run_script nullor_no_row.csv

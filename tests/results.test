@@ -57,7 +57,7 @@ test results-rows-signoff "the rows of the committed specification and configura
     lmap spec [results::rows [list [file join $root signoff acamp.limits.toml] [file join $root signoff acamp.toml]]] {
         dict get $spec name
     }
-} -result {vx_vy_gain iz_ix_gain rx offset_sigma iz_ix_sigma supply_current offset_typical startup offset_corners bw_voltage bw_current area startup_slow noise_band_ecg psrr_50}
+} -result {vx_vy_gain iz_ix_gain rx offset_sigma iz_ix_sigma supply_current offset_typical startup offset_corners bw_voltage bw_current area ix_low ix_high startup_slow noise_band_ecg psrr_50}
 
 test results-spec-keys "every key of a spec table is read with its kind" -body {
     set spec [lindex [results::specs [file join $cases results_limits.toml]] 2]
@@ -138,7 +138,7 @@ test results-717ebd0 "the table of the sign-off figures of 717ebd0" -body {
     list $status {*}[lmap name {vx_vy_gain rx supply_current offset_corners noise_band_ecg psrr_50 area} {
         list $name {*}[lrange [dict get $rows $name] 1 3]
     }]
-} -result {{0 {results: 15 rows, 10 met, 3 missed, 2 not measured, written into README.md}} {vx_vy_gain {0.98711 V/V} fs_m40 {met (binding, schematic only)}} {rx {1757 Ohm} ss_125 {met (binding, schematic only)}} {supply_current {109.8 uA} ff_125 {met (binding, schematic only)}} {offset_corners {96.64 mV} sf_125 {missed (stretch, schematic only)}} {noise_band_ecg {18.11 uV} ff_125 {missed (stretch, schematic only)}} {psrr_50 {42.41 dB} ss_m40 {missed (stretch, schematic only)}} {area {} {} {not measured (stretch)}}}
+} -result {{0 {results: 17 rows, 12 met, 3 missed, 2 not measured, written into README.md}} {vx_vy_gain {0.98711 V/V} fs_m40 {met (binding, schematic only)}} {rx {1757 Ohm} ss_125 {met (binding, schematic only)}} {supply_current {109.8 uA} ff_125 {met (binding, schematic only)}} {offset_corners {96.64 mV} sf_125 {missed (stretch, schematic only)}} {noise_band_ecg {18.11 uV} ff_125 {missed (stretch, schematic only)}} {psrr_50 {42.41 dB} ss_m40 {missed (stretch, schematic only)}} {area {} {} {not measured (stretch)}}}
 
 # the README
 

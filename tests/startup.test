@@ -180,4 +180,170 @@ test startup-bench-odd-options "an option without its value fails" -body {
     lindex [script slow -ramps] 0
 } -result 1
 
+# MP1 with drain and source swapped, an equivalent netlist that once stopped on a too small
+# time step: the committed deck must give it the figures of the committed netlist
+
+source [file join $root analysis spice.tcl]
+
+set swapped [file join $cases ccii_mp1_swapped.spice]
+set swapped_header "* test input derived from xschem/ccii.spice with the drain and source of MP1 swapped (an equivalent netlist, not a fault)"
+set swapped_sed "sed -e '1c$swapped_header' -e 's/^XMP1 VSS Y A A /XMP1 A Y VSS A /' xschem/ccii.spice > tests/cases/ccii_mp1_swapped.spice"
+
+proc read_netlist {file} {
+    if {![file readable $file]} { error "startup: no netlist $file" }
+    set f [open $file]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# The case must be the committed netlist with its own header line and MP1 swapped.
+proc swapped_stale {committed case} {
+    set text [read_netlist $committed]
+    set old [read_netlist $case]
+    if {[regsub -all -line {^XMP1 VSS Y A A } $text {XMP1 A Y VSS A } text] != 1} {
+        error "startup: [file tail $committed] has no single line 'XMP1 VSS Y A A', so the swapped case cannot be derived from it"
+    }
+    set text "$::swapped_header\n[join [lrange [split $text \n] 1 end] \n]"
+    if {$old ne $text} {
+        error "startup: [file tail $case] is stale against [file tail $committed]; regenerate it in the project root with\n$::swapped_sed"
+    }
+    return ""
+}
+
+# first line of an ngspice log that tells of an error or an aborted analysis, or ""
+proc spice_problem {log} {
+    foreach line [split $log \n] {
+        if {[regexp {(doAnalyses: .*|Timestep too small.*)} $line -> text]} { return [string trim $text] }
+        if {[regexp -nocase {^\s*error\M} $line] || [string match "*simulation(s) aborted*" $line]} {
+            return [string trim $line]
+        }
+    }
+    return ""
+}
+
+# Figures of the committed startup deck on a netlist at a corner, for the 10 us ramp and the
+# zero start as sign-off's post line gives them.
+proc swapped_run {corner netlist} {
+    set headers {ff_m40 {mos_ff res_bcs -40} fs_27 {mos_fs res_typ 27}}
+    if {![dict exists $headers $corner]} { error "startup: no corner header for '$corner'" }
+    lassign [dict get $headers $corner] mos res temperature
+    set f [open [file join $::root xschem tb ccii startup.spice]]
+    set deck [read $f]
+    close $f
+    set header [join [list "* startup on [file tail $netlist] at $corner" ".lib cornerMOShv.lib $mos" \
+        ".lib cornerRES.lib $res" ".temp $temperature" ".param vdd=3.3" ".include $netlist"] \n]
+    set deck "$header\n[string range $deck [expr {[string first \n $deck] + 1}] end]"
+
+    set dir [file join $::root build test startup_[file rootname [file tail $netlist]]_$corner]
+    set failed [catch {spice::run $dir $deck startup} log]
+    if {$failed && [file readable [file join $dir deck.log]]} {
+        set f [open [file join $dir deck.log]]
+        set log [read $f]
+        close $f
+    }
+    set problem [spice_problem $log]
+    if {$failed || $problem ne ""} {
+        error "startup: ngspice on [file tail $netlist] at $corner: [expr {$problem ne "" ? $problem : $log}]"
+    }
+
+    set ramps $startup::ramps
+    set starts $startup::starts
+    set startup::ramps {10u 10e-6}
+    set startup::starts zero
+    try {
+        startup::figures $dir $corner [file join $::root sizing ccii_sizes.tcl]
+    } finally {
+        set startup::ramps $ramps
+        set startup::starts $starts
+    }
+}
+
+# Figures of the swapped run that stray from the committed run's: the counts must be equal,
+# the others within 1 %.
+proc swapped_differences {committed swapped} {
+    set differences {}
+    foreach name [lsort -unique [concat [dict keys $committed] [dict keys $swapped]]] {
+        if {![dict exists $swapped $name]} { lappend differences "$name in the committed run only"; continue }
+        if {![dict exists $committed $name]} { lappend differences "$name in the swapped run only"; continue }
+        set old [dict get $committed $name]
+        set new [dict get $swapped $name]
+        foreach value [list $old $new] {
+            if {![string is double -strict $value]} { error "startup: $name is '$value', not a number" }
+        }
+        if {$name in {started equilibria unsettled} ? $old != $new : abs($new - $old) > 0.01 * abs($old)} {
+            lappend differences "$name $old, swapped $new"
+        }
+    }
+    return $differences
+}
+
+test startup-swapped-current "the swapped case is the committed netlist with MP1 swapped" -body {
+    swapped_stale [file join $root xschem ccii.spice] $swapped
+} -result {}
+
+test startup-swapped-stale "a committed netlist that has moved on makes the case stale" -body {
+    set committed [file join [scratch startup_swapped_stale] ccii.spice]
+    set f [open $committed w]
+    puts -nonewline $f [string map {"w=55.84u l=4u" "w=56u l=4u"} [read_netlist [file join $root xschem ccii.spice]]]
+    close $f
+    swapped_stale $committed $swapped
+} -returnCodes error -result "startup: ccii_mp1_swapped.spice is stale against ccii.spice; regenerate it in the project root with\n$swapped_sed"
+
+test startup-swapped-no-mp1 "a committed netlist without the MP1 line cannot be swapped" -body {
+    swapped_stale $swapped $swapped
+} -returnCodes error -result "startup: ccii_mp1_swapped.spice has no single line 'XMP1 VSS Y A A', so the swapped case cannot be derived from it"
+
+test startup-swapped-no-case "no swapped case" -body {
+    swapped_stale [file join $root xschem ccii.spice] [file join $cases nothing.spice]
+} -returnCodes error -result "startup: no netlist [file join $cases nothing.spice]"
+
+test startup-swapped-within "t_start 0.99 % late and a ratio 0.99 % low are the same figures" -body {
+    swapped_differences {iref_ratio_10u 1.0000 t_start 1e-5 equilibria 1 started 1} \
+        {iref_ratio_10u 0.9901 t_start 1.0099e-5 equilibria 1 started 1}
+} -result {}
+
+test startup-swapped-late "t_start 1.01 % late" -body {
+    swapped_differences {t_start 1e-5 started 1} {t_start 1.0101e-5 started 1}
+} -result {{t_start 1e-5, swapped 1.0101e-5}}
+
+test startup-swapped-early "t_start 1.01 % early" -body {
+    swapped_differences {t_start 1e-5 started 1} {t_start 0.9899e-5 started 1}
+} -result {{t_start 1e-5, swapped 0.9899e-5}}
+
+test startup-swapped-counts "started and equilibria must be equal in both orders" -body {
+    list [swapped_differences {equilibria 1 started 1} {equilibria 2 started 0}] \
+        [swapped_differences {equilibria 2 started 0} {equilibria 1 started 1}]
+} -result {{{equilibria 1, swapped 2} {started 1, swapped 0}} {{equilibria 2, swapped 1} {started 0, swapped 1}}}
+
+test startup-swapped-unsettled "a swapped run that has not settled has other figures" -body {
+    swapped_differences {equilibria 1 started 1} {unsettled 1 started 0}
+} -result {{equilibria in the committed run only} {started 1, swapped 0} {unsettled in the swapped run only}}
+
+test startup-swapped-garbled "a figure that is no number" -body {
+    swapped_differences {t_start 1e-5} {t_start soon}
+} -returnCodes error -result "startup: t_start is 'soon', not a number"
+
+test startup-swapped-timestep "a transient that stops on a too small time step is a failed run" -body {
+    spice_problem [read_netlist [file join $cases startup_swapped_timestep.txt]]
+} -result {doAnalyses: TRAN:  Timestep too small; time = 2.28251e-06, timestep = 6.25e-19: trouble with node "xdut1.s5"}
+
+test startup-swapped-no-netlist "a run on a netlist that is not there fails" -body {
+    swapped_run ff_m40 [file join $cases nothing.spice]
+} -returnCodes error -result "startup: ngspice on nothing.spice at ff_m40: Error: Could not find include file [file join $cases nothing.spice]"
+
+test startup-swapped-corner "a corner without a header" -body {
+    swapped_run tt_27 $swapped
+} -returnCodes error -result "startup: no corner header for 'tt_27'"
+
+foreach corner {ff_m40 fs_27} {
+    test startup-swapped-$corner "the swapped netlist starts as the committed one at $corner" -body {
+        swapped_differences [swapped_run $corner [file join $root xschem ccii.spice]] [swapped_run $corner $swapped]
+    } -result {}
+}
+
+test startup-swapped-restored "the runs leave the ramps and starts of the bench as they were" -body {
+    list $startup::ramps $startup::starts
+} -result {{1u 1e-6 10u 10e-6 1m 1e-3} {zero full}}
+
 cleanupTests

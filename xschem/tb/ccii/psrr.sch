@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {psrr: rejection from VDD and from VSS to X of the CCII+} -200 -200 0 0 0.4 0.4 {}
+T {psrr: rejection from VDD and from VSS to X of the CCII+, and VDD into Z} -200 -200 0 0 0.4 0.4 {}
 C {vsource.sym} -160 0 0 0 {name=VDD value="dc \{vdd\} ac 1"}
 C {lab_pin.sym} -160 -30 0 0 {name=l_vdd lab=VDD}
 C {gnd.sym} -160 30 0 0 {name=l_vdd_0 lab=GND}
@@ -72,5 +72,9 @@ meas ac psrr_50 find psrr at=50
 meas ac psrr_1k find psrr at=1k
 meas ac psrr_vss_50 find psrr_vss at=50
 meas ac psrr_vss_1k find psrr_vss at=1k
+
+* current into Z, held at mid-rail, per volt on VDD
+let iz_vdd = abs(i(viz))
+meas ac psrr_z_50 find iz_vdd at=50
 .endc
 "}

@@ -88,7 +88,7 @@ The table gives tt_27 and the corner where each edge is tightest. `signoff sim s
 | Z low (V) | 0.653 | 0.853 | ff_125 | 0.896 |
 | Z high (V) | 2.464 | 2.379 | ff_m40 | 2.388 |
 
-The X-current range is the price of the mirrors' degeneration. A current of 50 uA into X adds 0.4 V of drop across RN7 at its 8 kOhm, which the NMOS mirror and its cascode no longer have, and the PMOS side loses the same. The architecture asks for at least -50 uA and +50 uA (R4.2 in the Design review), which this revision does not give. The trade is in the noise section below. For the amplifier the range is ample, since 5 mV across R1 = 15 kOhm is 0.33 uA. At the -40 C corners ngspice reaches some ixrange points beyond the edges only through its transient fallback, which sign-off notes.
+The X-current range is the price of the mirrors' degeneration. A current of 50 uA into X adds 0.4 V of drop across RN7 at its 8 kOhm, which the NMOS mirror and its cascode no longer have, and the PMOS side loses the same. The architecture asks for at least -50 uA and +50 uA (R4.2 in the Design review), which this revision does not give. The rows ix_low and ix_high now hold these bounds at every corner, so the shortfall stands in signoff/pending with its figures. The trade is in the noise section below. For the amplifier the range is ample, since 5 mV across R1 = 15 kOhm is 0.33 uA. At the -40 C corners ngspice reaches some ixrange points beyond the edges only through its transient fallback, which sign-off notes.
 
 ## Noise
 
@@ -117,6 +117,10 @@ The Z mirrors now carry 58 % and the reference 32 %, so the next gains must come
 | 0.25 V and 0.3 V | 120 and 120 | 7.06 | -20.1 to +9.9 | 6.76 |
 
 Without degeneration the mirrors give 115.4 uV2 at tt_27 instead of 22.7 uV2. More drop costs X-current range and more area costs current bandwidth, since the mirror pole is set by the degeneration resistance and the gate area together. A drop of 0.06 V, which still misses +50 uA at ss_m40, leaves vn_half at 8.31 uVrms. The reference's share falls only with longer devices, whose area grows as the square of the length at a fixed gm/ID. We put our best figure, 6.33 uVrms at tt_27 and 7.59 uVrms at ff_125, in the noise_band_ecg row of signoff/pending.
+
+## Supply into Z
+
+In the amplifier the output is the current at Z, and VDD reaches it through the PMOS Z mirror. The psrr bench holds Z at 1.65 V and prints the current into Z per volt on VDD at 50 Hz as psrr_z_50, without a bound until the amplifier sets one. The gates of MP8 and MP10 move with VDD, so the ripple current is VDD times the output conductance of the degenerated cascode. At tt_27 on the schematic the operating point gives ro8 = 4.44 MOhm, gm8 + gmb8 = 228 uS, R8 = 7.94 kOhm, ro10 = 3.45 MOhm and gm10 + gmb10 = 332 uS. That makes 12.5 MOhm under MP10 and 14.3 GOhm at Z, or 70 pA/V. The bench gives 67.6 pA/V at -2.7 degrees (an op and AC deck of our own on xschem/ccii.spice, tt_27). The NMOS side sees no VDD at its terminals. Its output resistance of 0.32 GOhm sets Rz and not this row.
 
 ## Offset over corners
 
@@ -152,7 +156,7 @@ The loop meets offset_corners at every corner, but it is not adopted. Vx/Vy peak
 
 ## Cross-checks
 
-analysis/rx_slope.tcl and analysis/nullor.tcl run in `make test` after sign-off and read its spec/values.csv. The first holds rx_slope to rx within 0.5 % at every corner, and the largest difference is -0.0036 % (ss_27). It caught the reference fault R5.4, where rx_slope fell 19.7 % short of rx at ss_m40 before the NMOS bias drop was cut. After extraction a DC sweep was not enough. At ss_m40 ngspice reached some of its three points only through gmin stepping or its transient fallback, each left V(x) a few tens of uV apart, and rx_slope missed rx by 0.57 %. The bench now holds IX at -1, 0 and +1 uA for 30 us each in one transient and reads V(x) at the end of each hold, so each level follows from the last by time steps. A hold that still moves by 1e-4 of the slope over its last 5 us gives no figure. The transient starts from IX = 0, because ngspice's transient fallback for the operating point takes a source's value at time 0. On the extracted netlist the difference is then -0.06 % at ss_m40 and -0.01 % at sf_m40 (single-corner runs of `signoff sim ... rx`). The nullor bench checks the conveyor's sense and gain against its nullor equivalent (Design and Applications of CMOS Current Conveyors, sections 3.2.2 and 3.3), and analysis/nullor.tcl holds all 15 corners within its bounds, the worst ratio to the nodal solution being 0.99944 at sf_125.
+analysis/rx_slope.tcl and analysis/nullor.tcl run in `make test` after sign-off and read its spec/values.csv. The first holds rx_slope to rx within 0.5 % at every corner, and the largest difference is -0.0036 % (ss_27). It caught the reference fault R5.4, where rx_slope fell 19.7 % short of rx at ss_m40 before the NMOS bias drop was cut. After extraction a DC sweep was not enough. At ss_m40 ngspice reached some of its three points only through gmin stepping or its transient fallback, each left V(x) a few tens of uV apart, and rx_slope missed rx by 0.57 %. The bench now holds IX at -1, 0 and +1 uA for 30 us each in one transient and reads V(x) at the end of each hold, so each level follows from the last by time steps. A hold that still moves by 1e-4 of the slope over its last 5 us gives no figure. The transient starts from IX = 0, because ngspice's transient fallback for the operating point takes a source's value at time 0. On the extracted netlist the difference is then -0.06 % at ss_m40 and -0.01 % at sf_m40 (single-corner runs of `signoff sim ... rx`). The script also holds rx at tt_27 within 5 % of its hand value 1/(gm3 + gm4) of MN4 and MP3 at the sizing run's operating point, 1840 Ohm in the corner table of the sizing run, against 1827 Ohm after extraction (-0.69 %), so a factor of 2 in the design or the bench shows. `make cross-checks` runs both scripts, prints each one's result, and fails if either fails. The nullor bench checks the conveyor's sense and gain against its nullor equivalent (Design and Applications of CMOS Current Conveyors, sections 3.2.2 and 3.3), and analysis/nullor.tcl holds all 15 corners within its bounds, the worst ratio to the nodal solution being 0.99944 at sf_125.
 
 The sizing test compares gm from the committed tt_27 tables with the simulated gm at tt_27. MN2C, on the tables' length grid with its body on its source, agrees within 0.1 %. MNR1 and MPR1 stand on their degeneration above their bodies, which the tables lack, so their gm/ID is compared at the simulated current density, 9.98 against 9.88 and 8.01 against 7.93.
 
@@ -173,7 +177,7 @@ The benches are xschem testbenches in xschem/tb/ccii. `make netlist` netlists th
 | zrange | DC sweeps of Z from rail to rail with Ix at -1 uA, +1 uA and 0 | rz_mid, z_low, z_high, where Iz/Ix leaves 0.99 to 1.01 or Rz falls below 90 MOhm |
 | noise | .noise with X open | vn_1k, vn_band |
 | noise_half | .noise in the amplifier half circuit | vn_half |
-| psrr | AC on VDD of one conveyor and on VSS of another | psrr_50, psrr_1k, psrr_vss_50, psrr_vss_1k |
+| psrr | AC on VDD of one conveyor and on VSS of another, Z held at 1.65 V | psrr_50, psrr_1k, psrr_vss_50, psrr_vss_1k, psrr_z_50 |
 | nullor | AC through 10 kOhm into X with 100 kOhm on Z, and Rx, Rz and Cz in the same terminations | vz_vs, rx_1k, rz_1k, cz |
 
 The noise, psrr and nullor benches run ngspice at its default tolerances, because a reltol of 1e-6 left the operating point of the revised conveyor to the transient fallback at several corners, which charged the half circuit's 1 F wrongly. The extracted conveyor has some 20,000 nodes, on which ngspice's Sparse solver took 6.5 minutes for one operating point of the vxvy bench and KLU 6 seconds, so sign-off sets KLU for every bench. KLU has no noise analysis, so the two noise benches turn Sparse back on. They add 1 TOhm from every node to ground, without which Sparse finds the matrix singular at the wires that Magic extracts with no DC path. Each noise analysis solves the operating point of every conveyor in its deck again, so the half circuit has a bench of its own. The bands are swept in 0.5 Hz steps, since ngspice integrates a power law between points, and the figures on the schematic moved by less than 0.002 % against the 0.05 Hz steps of before. The zrange bench runs at reltol 1e-4, because at 1e-6 no homotopy found the operating point of the extracted conveyor, and rz_mid on the schematic moved by at most 0.05 %. The start-up bench adds 10 TOhm from every node to ground (rshunt), which keeps the .ic of the zero start in the operating point at -40 C, and runs Gear integration with trtol=1 (the default is 7). Gear takes the 1 us ramp past a time step that the trapezoidal rule makes too small, and the shorter steps of trtol=1 take the extracted conveyor through the 10 us ramp, where the default stopped on a too small time step near 9 us.
