@@ -232,9 +232,10 @@ architecture and the measured figures and found five faults, each checked agains
      - ix_low and ix_high with these bounds at every corner (done, own stretch rows, missed
        after extraction with -34.6 uA and +18.8 uA at ss_m40, R5.1); the margin check with
        the MPB fault (done, make margins and the fault mpb_doubled). The MN10 fault is not
-       added: it drops ix_high to 17.1 uA at ff_125, but a stretch row's miss fails no
-       sign-off item. MPC doubled keeps 0.133 V of margin on MP7 and MP8 at ss_m40 in the
-       revision, so the margin check does not catch it. Both stand in own:review:R4.2
+       added: it drops ix_high to 17.1 uA at ff_125, but sign-off judges no stretch row, so
+       a fault aimed at one has nothing to fail. MPC doubled keeps 0.133 V of margin on MP7
+       and MP8 at ss_m40 in the revision, so the margin check does not catch it. Both stand
+       in own:review:R4.2
    * - R4.3
      - Corner and supply came from three places (a bench's interactive block, sign-off's
        corner, the datasheet's variables). A block that leaked into the sign-off decks would

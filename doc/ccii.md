@@ -120,7 +120,7 @@ Without degeneration the mirrors give 115.4 uV2 at tt_27 instead of 22.7 uV2. Mo
 
 ## Supply into Z
 
-In the amplifier the output is the current at Z, and VDD reaches it through the PMOS Z mirror. The psrr bench holds Z at 1.65 V and prints the current into Z per volt on VDD at 50 Hz as psrr_z_50, without a bound until the amplifier sets one. The gates of MP8 and MP10 move with VDD, so the ripple current is VDD times the output conductance of the degenerated cascode. At tt_27 on the schematic the operating point gives ro8 = 4.44 MOhm, gm8 + gmb8 = 228 uS, R8 = 7.94 kOhm, ro10 = 3.45 MOhm and gm10 + gmb10 = 332 uS. That makes 12.5 MOhm under MP10 and 14.3 GOhm at Z, or 70 pA/V. The bench gives 67.6 pA/V at -2.7 degrees (an op and AC deck of our own on xschem/ccii.spice, tt_27). The NMOS side sees no VDD at its terminals. Its output resistance of 0.32 GOhm sets Rz and not this row.
+In the amplifier the output is the current at Z, and VDD reaches it through the PMOS Z mirror. The psrr bench holds Z at 1.65 V and prints the current into Z per volt on VDD at 50 Hz as psrr_z_50, without a bound until the amplifier sets one. The gates of MP8 and MP10 move with VDD, so the ripple current is VDD times the output conductance of the degenerated cascode. At tt_27 on the schematic the operating point gives ro8 = 4.44 MOhm, gm8 + gmb8 = 228 uS, R8 = 7.94 kOhm, ro10 = 3.45 MOhm and gm10 + gmb10 = 332 uS. That makes 12.5 MOhm under MP10 and 14.3 GOhm at Z, or 70 pA/V. The bench gives 67.6 pA/V at -2.7 degrees (an op and AC deck of our own on xschem/ccii.spice, tt_27). Over the corners the psrr bench gives 41 pA/V (fs_m40) to 328 pA/V (ff_125) on the schematic, rising with temperature as ro falls, and 98 pA/V (ff_27) to 274 pA/V (sf_125) after extraction (Before and after extraction). At 27 C and below extraction adds about 30 pA/V, which a coupling of some 0.1 pF from VDD to Z would give at 50 Hz. We have not traced it. The NMOS side sees no VDD at its terminals. Its output resistance of 0.32 GOhm sets Rz and not this row.
 
 ## Offset over corners
 
@@ -229,7 +229,7 @@ The differences, at most 19 fF, move the mirror poles by a few per cent and do n
 
 ## Before and after extraction
 
-The table sets every row of the conveyor at its worst corner on the schematic and after RC extraction. The extracted figures are those of `make test` on a clean clone of commit 2c64d55, but for startup and startup_slow, which come from `signoff sim signoff/acamp.toml startup startup_slow --samples 0` on the split start-up benches, because the start-up bench of 2c64d55 still instanced the reference as a subcircuit. The schematic figures come from the command in the Makefile's before-after target, run on the same benches. The binding rows all hold after extraction. Wiring capacitance takes bw_voltage from 20.7 to 15.0 MHz and adds 0.28 pF to Cz at ss_125. The series units of the bias resistors raise the reference current by 4.4 % (Layout), and the supply current with it. Vx - Vy at tt_27 moves from +15 uV to -0.72 mV, well inside offset_typical, and we have not traced the move yet. offset_sigma falls by 17 %, within two standard errors of a 30-sample sigma (26 %), and iz_ix_sigma by 32 %, beyond them. The extracted netlist draws the mismatch of every finger and resistor unit on its own, and we have not checked yet whether that accounts for the drop.
+The table sets every row of the conveyor at its worst corner on the schematic and after RC extraction. The extracted figures are those of `env HOME= bash .ci/run` on a clean clone of commit cfea86b, and the schematic figures come from the command in the Makefile's before-after target, run on the same benches. The binding rows all hold after extraction. Wiring capacitance takes bw_voltage from 20.7 to 15.0 MHz and adds 0.28 pF to Cz at ss_125. The series units of the bias resistors raise the reference current by 4.4 % (Layout), and the supply current with it. Vx - Vy at tt_27 moves from +15 uV to -0.72 mV, well inside offset_typical, and we have not traced the move yet. offset_sigma falls by 17 %, within two standard errors of a 30-sample sigma (26 %), and iz_ix_sigma by 32 %, beyond them. The extracted netlist draws the mismatch of every finger and resistor unit on its own, and we have not checked yet whether that accounts for the drop.
 
 <!-- before_after: begin -->
 
@@ -244,31 +244,32 @@ The table sets every row of the conveyor at its worst corner on the schematic an
 | `offset_typical` | binding | at most 2 mV | 15.04 uV | tt_27 | 720.8 uV | tt_27 | +705.7 uV |
 | `startup` | binding | at least 1 | 1 | tt_27 | 1 | tt_27 | 0 |
 | `offset_corners` | stretch | at most 2 mV | 103.4 mV (missed) | sf_125 | 104.2 mV (missed) | sf_125 | +814.6 uV |
-| `bw_voltage` | stretch | at least 5 MHz | 20.65 MHz | ss_125 | 14.99 MHz | ss_125 | -5.657 MHz |
-| `bw_current` | stretch | at least 5 MHz | 6.033 MHz | ss_125 | 5.612 MHz | ss_125 | -421.9 kHz |
+| `bw_voltage` | stretch | at least 5 MHz | 20.65 MHz | ss_125 | 14.99 MHz | ss_125 | -5.659 MHz |
+| `bw_current` | stretch | at least 5 MHz | 6.033 MHz | ss_125 | 5.611 MHz | ss_125 | -422.8 kHz |
 | `area` | stretch | at most 40000 um2 | not measured |  | 61970 um2 (missed) | the bounding box of ccii |  |
 | `noise` | stretch | none | 4.335e-8 V/rtHz to 5.548e-8 V/rtHz | fs_m40 to sf_125 | 4.356e-8 V/rtHz to 5.578e-8 V/rtHz | fs_m40 to sf_125 | least +2.12e-10 V/rtHz, greatest +2.938e-10 V/rtHz |
 | `noise_band` | stretch | none | 3.128 uV to 4.043 uV | fs_m40 to sf_125 | 3.14 uV to 4.062 uV | fs_m40 to sf_125 | least +12.12 nV, greatest +19.48 nV |
 | `input_range` | stretch | none | 1.015 V to 1.25 V | ss_125 to ff_m40 | 970.4 mV to 1.208 V | ss_125 to ff_m40 | least -44.66 mV, greatest -42.53 mV |
 | `vy_low` | own | none | 911.9 mV to 1.215 V | fs_m40 to sf_125 | 928.3 mV to 1.239 V | fs_m40 to sf_125 | least +16.38 mV, greatest +24.02 mV |
-| `vy_high` | own | none | 2.091 V to 2.247 V | fs_m40 to sf_125 | 2.073 V to 2.218 V | fs_m40 to sf_125 | least -18.26 mV, greatest -28.77 mV |
-| `ix_low` | own | none | -60.86 uA to -34.06 uA | ff_125 to ss_m40 | -61.63 uA to -34.56 uA | ff_125 to ss_m40 | least -777.9 nA, greatest -503.8 nA |
-| `ix_high` | own | none | 16.62 uA to 54.11 uA | ss_m40 to ff_125 | 18.81 uA to 55.5 uA | ss_m40 to ff_125 | least +2.188 uA, greatest +1.394 uA |
-| `rz_mid` | own | none | 252.2 MOhm to 364.9 MOhm | ff_m40 to ss_125 | 274.5 MOhm to 387.5 MOhm | ff_m40 to ss_125 | least +22.28 MOhm, greatest +22.64 MOhm |
+| `vy_high` | own | none | 2.091 V to 2.247 V | fs_m40 to sf_125 | 2.073 V to 2.218 V | fs_m40 to sf_125 | least -18.27 mV, greatest -28.77 mV |
+| `ix_low` | own | at most -50 uA | -34.06 uA (missed) | ss_m40 | -34.56 uA (missed) | ss_m40 | -503.8 nA |
+| `ix_high` | own | at least 50 uA | 16.62 uA (missed) | ss_m40 | 18.81 uA (missed) | ss_m40 | +2.188 uA |
+| `rz_mid` | own | none | 252.2 MOhm to 364.9 MOhm | ff_m40 to ss_125 | 274.5 MOhm to 387.6 MOhm | ff_m40 to ss_125 | least +22.28 MOhm, greatest +22.66 MOhm |
 | `z_low` | own | none | 552.8 mV to 853.1 mV | ss_m40 to ff_125 | 571.1 mV to 886.1 mV | ss_m40 to ff_125 | least +18.31 mV, greatest +33.04 mV |
 | `z_high` | own | none | 2.379 V to 2.566 V | ff_m40 to ss_125 | 2.418 V to 2.562 V | ff_m40 to ss_125 | least +39.06 mV, greatest -3.626 mV |
 | `startup_slow` | own | at least 1 | 1 | tt_27 | 1 | tt_27 | 0 |
 | `noise_band_ecg` | own | at most 3.2 uV | 7.587 uV (missed) | ff_125 | 7.502 uV (missed) | ff_125 | -85.24 nV |
 | `psrr_50` | own | at least 60 dB | 64.03 dB | fs_27 | 63.74 dB | fs_27 | -0.2876 dB |
 | `psrr_1k` | own | none | 64.03 dB to 67.94 dB | fs_27 to sf_m40 | 63.74 dB to 67.66 dB | fs_27 to sf_m40 | least -0.2911 dB, greatest -0.2887 dB |
-| `psrr_vss_50` | own | none | 57.76 dB to 59.2 dB | sf_125 to fs_27 | 57.59 dB to 59.09 dB | sf_125 to fs_27 | least -0.1707 dB, greatest -0.1087 dB |
+| `psrr_vss_50` | own | none | 57.76 dB to 59.2 dB | sf_125 to fs_27 | 57.59 dB to 59.09 dB | sf_125 to fs_27 | least -0.1708 dB, greatest -0.1087 dB |
+| `psrr_z_50` | own | none | 4.084e-11 A/V to 3.282e-10 A/V | fs_m40 to ff_125 | 9.814e-11 A/V to 2.74e-10 A/V | ff_27 to sf_125 | least +5.729e-11 A/V, greatest -5.416e-11 A/V |
 | `rx_slope` | own | none | 1522 Ohm to 2207 Ohm | ff_m40 to ss_125 | 1503 Ohm to 2190 Ohm | ff_m40 to ss_125 | least -19.26 Ohm, greatest -17.58 Ohm |
 | `nullor_vz_vs` | own | none | -8.6457 V/V to -8.2402 V/V | ff_m40 to ss_125 | -8.6639 V/V to -8.2503 V/V | ff_m40 to ss_125 | least -0.018107 V/V, greatest -0.010065 V/V |
 | `nullor_rx` | own | none | 1564 Ohm to 2131 Ohm | ff_m40 to ss_125 | 1540 Ohm to 2116 Ohm | ff_m40 to ss_125 | least -23.83 Ohm, greatest -14.31 Ohm |
 | `nullor_rz` | own | none | 27.85 MOhm to 373.7 MOhm | sf_125 to ss_27 | 16.2 MOhm to 398.3 MOhm | sf_125 to ss_27 | least -11.65 MOhm, greatest +24.67 MOhm |
 | `nullor_cz` | own | none | 50.83 fF to 59.82 fF | ff_m40 to sf_125 | 329.3 fF to 358.3 fF | ff_m40 to sf_125 | least +278.5 fF, greatest +298.5 fF |
 
-Schematic figures from `build/signoff_schematic/spec/values.csv` and extracted figures from `build/signoff/acamp/spec/values.csv`, at commit 2c64d55 (table written by analysis/before_after.tcl).
+Schematic figures from `build/signoff_schematic/spec/values.csv` and extracted figures from `build/signoff/acamp/spec/values.csv`, at commit cfea86b (table written by analysis/before_after.tcl).
 
 <!-- before_after: end -->
 
