@@ -88,10 +88,10 @@ A device is resized in sizing/size.tcl, never in the sizes file. Change the budg
 | `make size-check` | sizes again into build/size_check, which sign-off holds to the committed files |
 | `make pictures` | exports the conveyor's schematics to doc/ccii.svg and doc/ccii_ref.svg and its floorplan to doc/ccii_layout.png |
 | `make check-structure` | builds the layouts and the netlists (`make layout` and `make netlist`), then runs the structure check (centroids, end dummies, rings) on every regression cell and on the conveyor |
-| `make margins` | operating point of the committed sizes at every corner, then the check that every device but the diodes keeps 0.1 V of VDS - VDSsat |
+| `make margins` | operating point of the committed sizes at every corner, then the check that every device but the diodes keeps 0.1 V of VDS - VDSsat, with the VDS difference of each Z mirror's lower pair printed |
 | `make signoff` | layout, netlists, tables and size check, then `signoff run signoff/acamp.toml -j $(JOBS)` |
 | `make unit` | the tcltest suites under tests/ |
-| `make cross-checks` | Rx from the DC slope against the AC bench, and the nodal solution of the nullor equivalent against the nullor and izix benches, on the figures of the last sign-off run |
+| `make cross-checks` | Rx from the DC slope against the AC bench and, at tt_27, against 1/(gm3 + gm4) of the sizing run, and the nodal solution of the nullor equivalent against the nullor and izix benches, on the figures of the last sign-off run; every check runs and the target fails if any failed |
 | `make test` | unit tests, the structure check, sign-off, the margin check and the cross-checks |
 | `make results` | writes the results table of this README from the figures of the last sign-off run |
 | `make before-after` | writes the table of The CCII+ conveyor that sets each row on the schematic beside the row after extraction |
@@ -107,7 +107,7 @@ A device is resized in sizing/size.tcl, never in the sizes file. Change the budg
 | checks | the structure check (structure.py, KLayout Python) and the saturation-margin check (margins.tcl) |
 | sizing | gm/ID sweep (gmid.tcl), table reader (tables.tcl), sizing script (size.tcl), sizes file reader (sizes.tcl), the committed tt, 27 C tables and the generated sizes file, corner table and operating-point table |
 | xschem | the conveyor's schematics and symbols (ccii, ccii_ref), its committed netlist ccii.spice, the project's xschemrc and the batch netlist driver netlist.tcl |
-| xschem/tb/ccii | the conveyor's testbenches (vxvy, rx, izix, supply, startup, vyrange, ixrange, zrange, noise, psrr, nullor) and the decks netlisted from them |
+| xschem/tb/ccii | the conveyor's testbenches (vxvy, rx, izix, supply, startup, startup_slow, vyrange, ixrange, zrange, noise, noise_half, psrr, nullor) and the decks netlisted from them |
 | analysis | the cross-checks (rx_slope.tcl, nullor.tcl) with their reader of sign-off's figures (values.tcl), the results table (results.tcl), the table before and after extraction (before_after.tcl), the noise budget of the conveyor (noise_budget.tcl) and the ngspice runner that it and the sizing script share (spice.tcl) |
 | xschem/regression | schematic netlists of the regression set and the script that types them out |
 | xschem/tb | testbench decks of the primitives, which sign-off runs on the extracted cells |

@@ -79,5 +79,7 @@ On the sizes of commit f32420a the least margin is 0.121 V, on MN9 at ff_125. Wi
 
 The margins are the simulator's own VDS and VDSsat of each device. We checked one device by hand at tt_27. The node voltages give VDS of MN9 as DN - N7 = 0.9210 V - 0.4614 V = 0.4597 V, against 0.460 V in the table. VDSsat lies near 2 ID/gm in moderate inversion, which gives 0.125 V for MN9 (gm/ID 16.0) against the model's 0.134 V, and 0.223 V for MN7 against 0.196 V. A factor of two or a sign would stand out.
 
-tests/margins.test covers margins of 0.099 V and 0.101 V, two devices with unequal margins in both orders for the least and for the judged set, a diode that is left out even below the floor, a device in the table but not in the netlist and the other way round, a device named twice in the netlist, a netlist without MOS devices, and a missing, empty or garbled table, a missing column and a short row.
+The script also prints, without a bound, the VDS difference of the lower pair of each Z mirror (MN7 - MN8 and MP7 - MP8, -pairs) at every corner, a figure of the mirrors' systematic error. As sized it is -5.1 to -7.1 mV for the NMOS pair and -0.5 to -1.0 mV for the PMOS pair. At tt_27 the node voltages of an op run of our own on xschem/ccii.spice (Z held at 1.65 V) give (N7 - SN7) - (N8 - SN8) = 0.34184 V - 0.34751 V = -5.67 mV and (SP7 - P7) - (SP8 - P8) = -0.67 mV, against -5.7 mV and -0.7 mV printed. With MN10 at twice its fingers the NMOS pair parts by -36.3 mV at tt_27.
+
+tests/margins.test covers margins of 0.099 V and 0.101 V, two devices with unequal margins in both orders for the least and for the judged set, a diode that is left out even below the floor, a device in the table but not in the netlist and the other way round, a device named twice in the netlist, a netlist without MOS devices, and a missing, empty or garbled table, a missing column and a short row. For the pairs it covers both orders of a pair, a pair device without a row at one corner, an odd list and a table without VDS.
 
