@@ -16,6 +16,7 @@ namespace eval rx_slope {
     variable hand_tolerance 0.05
 }
 source [file join $rx_slope::here values.tcl]
+source [file join $rx_slope::root checks margins.tcl]
 
 # per-corner lines and counts
 proc rx_slope::compare {figures corners} {
@@ -45,32 +46,19 @@ proc rx_slope::compare {figures corners} {
     return [list $lines $passed $failed]
 }
 
-# rx_ohm of one corner from the sizing run's table of corners
+# rx_ohm of one corner from the sizing run's table of corners, read as the margin check
+# reads the sizing run's tables
 proc rx_slope::hand_value {file corner} {
-    if {![file readable $file]} { error "no table of corners $file" }
-    set f [open $file]
-    set text [read $f]
-    close $f
-    set columns {}
-    foreach line [split $text \n] {
-        if {[string match "#*" $line] || [string trim $line] eq ""} continue
-        set fields [split $line \t]
-        if {![llength $columns]} {
-            set columns $fields
-            set index [lsearch -exact $columns rx_ohm]
-            if {[lindex $columns 0] ne "corner" || $index < 0} {
-                error "[file tail $file] has no header with the columns corner and rx_ohm"
-            }
-            continue
-        }
-        if {[lindex $fields 0] ne $corner} continue
+    lassign [margins::parse $file {corner rx_ohm}] header rows
+    set corner_index [lsearch -exact $header corner]
+    set index [lsearch -exact $header rx_ohm]
+    foreach row $rows {
+        set fields [lindex $row 1]
+        if {[lindex $fields $corner_index] ne $corner} continue
         set value [lindex $fields $index]
-        if {![string is double -strict $value] || $value <= 0} {
-            error "[file tail $file]: rx_ohm at $corner is '$value', not a positive resistance"
-        }
+        if {$value <= 0} { error "[file tail $file]: rx_ohm at $corner is $value, not a positive resistance" }
         return [expr {double($value)}]
     }
-    if {![llength $columns]} { error "[file tail $file] holds no table" }
     error "[file tail $file] has no row $corner"
 }
 

@@ -93,10 +93,10 @@ foreach {hand status checks verdict} {
 }
 
 foreach {name message} {
-    garbled   "rx_slope: FAIL, rx_slope_hand_garbled.tsv: rx_ohm at tt_27 is '1.5k', not a positive resistance"
-    negative  "rx_slope: FAIL, rx_slope_hand_negative.tsv: rx_ohm at tt_27 is '-1500', not a positive resistance"
+    garbled   "rx_slope: FAIL, rx_slope_hand_garbled.tsv line 3: '1.5k' is not a number"
+    negative  "rx_slope: FAIL, rx_slope_hand_negative.tsv: rx_ohm at tt_27 is -1500, not a positive resistance"
     no_row    "rx_slope: FAIL, rx_slope_hand_no_row.tsv has no row tt_27"
-    no_column "rx_slope: FAIL, rx_slope_hand_no_column.tsv has no header with the columns corner and rx_ohm"
+    no_column "rx_slope: FAIL, rx_slope_hand_no_column.tsv has no column rx_ohm"
 } {
     test rx-slope-hand-$name "a table of corners that is $name fails" -body {
         run_case pass $name
@@ -105,7 +105,7 @@ foreach {name message} {
 
 test rx-slope-hand-no-file "a table of corners that is not there fails" -body {
     run_case pass none
-} -result [list 1 "rx_slope: FAIL, no table of corners [file join $cases rx_slope_hand_none.tsv]"]
+} -result [list 1 "rx_slope: FAIL, no table [file join $cases rx_slope_hand_none.tsv]"]
 
 test rx-slope-rx-zero "an AC Rx of zero fails" -body {
     run_case rx_zero
