@@ -15,13 +15,6 @@ proc run_script {args} {
     list $status [lindex [split $output \n] end]
 }
 
-proc read_text {file} {
-    set f [open $file]
-    set text [read $f]
-    close $f
-    return $text
-}
-
 # Run on two values files of tests/cases with the small configuration, into a fresh note.
 # Returns the note's path and leaves the exit status and last line in ::last.
 proc run_case {name schematic extracted args} {

@@ -11,6 +11,15 @@ proc scratch {name} {
     return $dir
 }
 
+# a whole file
+proc read_text {file} {
+    if {![file readable $file]} { error "no file $file" }
+    set f [open $file]
+    set text [read $f]
+    close $f
+    return $text
+}
+
 # Run a Tcl script inside batch Magic from the project root; returns what it printed.
 proc magic_run {name script} {
     set dir [scratch $name]

@@ -26,13 +26,6 @@ proc run_case {name values args} {
     return $readme
 }
 
-proc read_text {file} {
-    set f [open $file]
-    set text [read $f]
-    close $f
-    return $text
-}
-
 # table lines of a README as a dict: row -> {limit worst where status}
 proc table {readme} {
     set rows [dict create]

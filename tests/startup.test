@@ -185,30 +185,17 @@ test startup-bench-odd-options "an option without its value fails" -body {
 
 source [file join $root analysis spice.tcl]
 
-set swapped [file join $cases ccii_mp1_swapped.spice]
-set swapped_header "* test input derived from xschem/ccii.spice with the drain and source of MP1 swapped (an equivalent netlist, not a fault)"
-set swapped_sed "sed -e '1c$swapped_header' -e 's/^XMP1 VSS Y A A /XMP1 A Y VSS A /' xschem/ccii.spice > tests/cases/ccii_mp1_swapped.spice"
-
-proc read_netlist {file} {
-    if {![file readable $file]} { error "startup: no netlist $file" }
-    set f [open $file]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-# The case must be the committed netlist with its own header line and MP1 swapped.
-proc swapped_stale {committed case} {
-    set text [read_netlist $committed]
-    set old [read_netlist $case]
+# the committed netlist with MP1's drain and source swapped, written under build/test
+proc swapped_netlist {committed} {
+    set text [read_text $committed]
     if {[regsub -all -line {^XMP1 VSS Y A A } $text {XMP1 A Y VSS A } text] != 1} {
-        error "startup: [file tail $committed] has no single line 'XMP1 VSS Y A A', so the swapped case cannot be derived from it"
+        error "startup: [file tail $committed] has no single line 'XMP1 VSS Y A A', so MP1 cannot be swapped"
     }
-    set text "$::swapped_header\n[join [lrange [split $text \n] 1 end] \n]"
-    if {$old ne $text} {
-        error "startup: [file tail $case] is stale against [file tail $committed]; regenerate it in the project root with\n$::swapped_sed"
-    }
-    return ""
+    set file [file join [scratch startup_swapped_netlist] ccii_mp1_swapped.spice]
+    set f [open $file w]
+    puts -nonewline $f $text
+    close $f
+    return $file
 }
 
 # first line of an ngspice log that tells of an error or an aborted analysis, or ""
@@ -278,25 +265,19 @@ proc swapped_differences {committed swapped} {
     return $differences
 }
 
-test startup-swapped-current "the swapped case is the committed netlist with MP1 swapped" -body {
-    swapped_stale [file join $root xschem ccii.spice] $swapped
-} -result {}
+test startup-swapped-netlist "the swapped netlist differs from the committed one in MP1's line alone" -body {
+    set old [split [read_text [file join $root xschem ccii.spice]] \n]
+    set new [split [read_text [swapped_netlist [file join $root xschem ccii.spice]]] \n]
+    list [expr {[llength $old] == [llength $new]}] [lmap a $old b $new { if {$a eq $b} continue; list $a $b }]
+} -match glob -result {1 {{{XMP1 VSS Y A A *} {XMP1 A Y VSS A *}}}}
 
-test startup-swapped-stale "a committed netlist that has moved on makes the case stale" -body {
-    set committed [file join [scratch startup_swapped_stale] ccii.spice]
-    set f [open $committed w]
-    puts -nonewline $f [string map {"w=55.84u l=4u" "w=56u l=4u"} [read_netlist [file join $root xschem ccii.spice]]]
+test startup-swapped-no-mp1 "a netlist without the MP1 line cannot be swapped" -body {
+    set file [file join [scratch startup_swapped_no_mp1] ccii.spice]
+    set f [open $file w]
+    puts -nonewline $f [regsub -all -line {^XMP1 .*$} [read_text [file join $root xschem ccii.spice]] {}]
     close $f
-    swapped_stale $committed $swapped
-} -returnCodes error -result "startup: ccii_mp1_swapped.spice is stale against ccii.spice; regenerate it in the project root with\n$swapped_sed"
-
-test startup-swapped-no-mp1 "a committed netlist without the MP1 line cannot be swapped" -body {
-    swapped_stale $swapped $swapped
-} -returnCodes error -result "startup: ccii_mp1_swapped.spice has no single line 'XMP1 VSS Y A A', so the swapped case cannot be derived from it"
-
-test startup-swapped-no-case "no swapped case" -body {
-    swapped_stale [file join $root xschem ccii.spice] [file join $cases nothing.spice]
-} -returnCodes error -result "startup: no netlist [file join $cases nothing.spice]"
+    swapped_netlist $file
+} -returnCodes error -result "startup: ccii.spice has no single line 'XMP1 VSS Y A A', so MP1 cannot be swapped"
 
 test startup-swapped-within "t_start 0.99 % late and a ratio 0.99 % low are the same figures" -body {
     swapped_differences {iref_ratio_10u 1.0000 t_start 1e-5 equilibria 1 started 1} \
@@ -325,7 +306,7 @@ test startup-swapped-garbled "a figure that is no number" -body {
 } -returnCodes error -result "startup: t_start is 'soon', not a number"
 
 test startup-swapped-timestep "a transient that stops on a too small time step is a failed run" -body {
-    spice_problem [read_netlist [file join $cases startup_swapped_timestep.txt]]
+    spice_problem [read_text [file join $cases startup_swapped_timestep.txt]]
 } -result {doAnalyses: TRAN:  Timestep too small; time = 2.28251e-06, timestep = 6.25e-19: trouble with node "xdut1.s5"}
 
 test startup-swapped-no-netlist "a run on a netlist that is not there fails" -body {
@@ -333,12 +314,13 @@ test startup-swapped-no-netlist "a run on a netlist that is not there fails" -bo
 } -returnCodes error -result "startup: ngspice on nothing.spice at ff_m40: Error: Could not find include file [file join $cases nothing.spice]"
 
 test startup-swapped-corner "a corner without a header" -body {
-    swapped_run tt_27 $swapped
+    swapped_run tt_27 [file join $root xschem ccii.spice]
 } -returnCodes error -result "startup: no corner header for 'tt_27'"
 
 foreach corner {ff_m40 fs_27} {
     test startup-swapped-$corner "the swapped netlist starts as the committed one at $corner" -body {
-        swapped_differences [swapped_run $corner [file join $root xschem ccii.spice]] [swapped_run $corner $swapped]
+        set committed [file join $root xschem ccii.spice]
+        swapped_differences [swapped_run $corner $committed] [swapped_run $corner [swapped_netlist $committed]]
     } -result {}
 }
 
