@@ -18,6 +18,13 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON_EXE ?= python3
 
+# CACE, pinned with the packages it imports, in a virtual environment of its own
+CACE_VENV := build/cace_venv
+CACE := $(CACE_VENV)/bin/cace
+CACE_PYTHON := $(CACE_VENV)/bin/python
+CACE_VERSION := 2.13.0
+CACE_RUN = $(CACE) --no-progress-bar --nofail -j $(JOBS)
+
 # cell names of the primitive regression set
 REGRESSION_CELLS = $(shell echo 'source layout/cells/regression_cells.tcl; puts [join [lmap e $$regression_cells {lindex $$e 0}]]' | tclsh)
 
@@ -28,7 +35,7 @@ CCII_BENCHES := vxvy rx izix supply startup startup_slow vyrange ixrange zrange 
 TOOLS := tclsh:tcl make:make patch:patch rsync:rsync git:git magic:magic netgen:netgen-lvs \
          klayout:klayout ngspice:ngspice xschem: signoff:
 
-.PHONY: all deps layout netlist decks check-structure signoff cross-checks unit test clean gmid size size-check pictures results margins before-after
+.PHONY: all deps layout netlist decks check-structure signoff cross-checks unit test clean gmid size size-check pictures results margins before-after cace-files cace-files-check cace-test datasheet mc
 
 all: deps layout netlist check-structure signoff
 
@@ -50,6 +57,14 @@ deps:
 	test -f $(MAGICRC) || { echo "deps: no $(PDK) kit under $(PDK_ROOT)"; exit 1; }
 	@$(PYTHON_EXE) -c 'import klayout.db' 2>/dev/null || $(PYTHON_EXE) -m pip install -q klayout || \
 	  { echo "deps: $(PYTHON_EXE) has no klayout module"; exit 1; }
+	@if [ "$$($(CACE) --version 2>/dev/null)" != "cace $(CACE_VERSION)" ]; then \
+	  echo "deps: installing CACE $(CACE_VERSION) into $(CACE_VENV)"; \
+	  rm -rf $(CACE_VENV); \
+	  python3 -m venv $(CACE_VENV) || { echo "deps: python3 cannot make a virtual environment for CACE"; exit 1; }; \
+	  $(CACE_VENV)/bin/pip install -q -r cace/requirements.txt || { echo "deps: CACE $(CACE_VERSION) did not install"; exit 1; }; \
+	fi; \
+	[ "$$($(CACE) --version 2>&1)" = "cace $(CACE_VERSION)" ] || { echo "deps: $(CACE) does not run as CACE $(CACE_VERSION)"; exit 1; }; \
+	$(CACE_PYTHON) -c 'import matplotlib, yaml' || { echo "deps: the CACE environment has no matplotlib or PyYAML"; exit 1; }
 
 layout:
 	rm -rf build/gds
@@ -75,13 +90,13 @@ check-structure: layout netlist
 	$(PYTHON_EXE) checks/structure.py --gds build/gds --schematic build/netlist/regression $(REGRESSION_CELLS)
 	$(PYTHON_EXE) checks/structure.py --gds build/gds --schematic build/netlist/ccii ccii
 
-signoff: layout netlist gmid size-check
+signoff: layout netlist gmid size-check cace-files-check
 	signoff run signoff/acamp.toml -j $(JOBS)
 
 unit: deps
 	tclsh tests/all.tcl
 
-test: unit check-structure signoff margins cross-checks
+test: unit check-structure signoff margins cross-checks cace-test
 
 # Rx from the DC slope and the nullor equivalent, on the figures of the last sign-off run;
 # every check runs and prints its result, and the target fails if any failed
@@ -138,3 +153,82 @@ pictures:
 
 clean:
 	rm -rf build
+
+# The conveyor's CACE datasheet (cace/ccii.yaml) on the benches under xschem/tb/ccii
+
+# the committed datasheet and corner library, written again after a change to the specification
+cace-files:
+	tclsh analysis/cace_datasheet.tcl
+
+# the same into build/, which sign-off holds to the committed files
+cace-files-check:
+	rm -rf build/cace/check
+	tclsh analysis/cace_datasheet.tcl -out build/cace/check -root ..
+
+# tt_27 on the schematic with the 30-run Monte Carlo; fails on a binding row or a result CACE did not give
+cace-test: deps netlist
+	rm -rf build/cace/test
+	tclsh analysis/cace_datasheet.tcl -out build/cace/test -corners typical -docs build/cace/test/doc \
+	  -runs build/cace/test/runs -library 0
+	$(CACE_RUN) build/cace/test/ccii.yaml -s schematic --run-path build/cace/test/runs >build/cace/test/cace.log 2>&1 || \
+	  { tail -n 40 build/cace/test/cace.log; echo "cace: CACE stopped"; exit 1; }
+	tclsh analysis/cace_results.tcl -run build/cace/test/runs -source schematic -datasheet build/cace/test/ccii.yaml \
+	  -out build/cace/test/schematic
+
+# sign-off's benches of the comparison, on the schematic at the three points
+COMPARE_BENCHES := vxvy izix rx supply noise noise_half
+
+# Every parameter at every corner on the schematic and on the RC-extracted layout, the
+# comparison with sign-off, the plots and the datasheet page under doc/datasheet/. The
+# extracted netlist is sign-off's own, from a run of the supply bench.
+datasheet: deps layout netlist
+	rm -rf build/cace/runs build/cace/schematic build/cace/rcx build/cace/extract build/cace/signoff doc/datasheet/cace
+	mkdir -p build/cace/netlist/rcx doc/datasheet
+	signoff sim signoff/acamp.toml supply --corner tt_27 --samples 0 --out build/cace/extract >build/cace/extract.log 2>&1 || \
+	  { tail -n 20 build/cace/extract.log; echo "datasheet: the extraction run failed"; exit 1; }
+	cp build/cace/extract/netlists/ccii.spice build/cace/netlist/rcx/ccii.spice
+	failed=""; \
+	for source in schematic rcx; do \
+	  $(CACE_RUN) cace/ccii.yaml -s $$source --run-path build/cace/runs/$$source >build/cace/$$source.log 2>&1 || \
+	    { tail -n 40 build/cace/$$source.log; echo "datasheet: CACE stopped on $$source"; exit 1; }; \
+	  tclsh analysis/cace_results.tcl -run build/cace/runs/$$source -source $$source -datasheet cace/ccii.yaml \
+	    -out build/cace/$$source || failed="$$failed $$source"; \
+	done; \
+	for point in "tt_27" "ff_125" "tt_27 --at vdd=3.0"; do \
+	  folder=build/cace/signoff/$$(echo $$point | tr -c 'a-z0-9_\n' '_'); \
+	  signoff sim signoff/acamp.toml $(COMPARE_BENCHES) --schematic --samples 0 --corner $$point -j $(JOBS) \
+	    --out $$folder >$$folder.log 2>&1; \
+	  test -f $$folder/spec/values.csv || { tail -n 20 $$folder.log; echo "datasheet: sign-off's run at $$point wrote no figures"; exit 1; }; \
+	done; \
+	tclsh analysis/cace_compare.tcl -cace build/cace/schematic/results.csv \
+	  $$(for values in build/cace/signoff/*/spec/values.csv; do echo -signoff $$values; done) \
+	  -out doc/datasheet/comparison.md || failed="$$failed comparison"; \
+	$(CACE_PYTHON) cace/scripts/plots.py --runs build/cace/schematic/runs.csv --runs build/cace/rcx/runs.csv \
+	  --results build/cace/schematic/results.csv --results build/cace/rcx/results.csv --out doc/datasheet/plots || exit 1; \
+	for page in doc/datasheet/cace/*.md; do \
+	  { echo "<!-- generated by CACE $(CACE_VERSION) under make datasheet; do not edit -->"; cat $$page; } >$$page.new && \
+	  mv $$page.new $$page; \
+	done; \
+	tclsh analysis/cace_page.tcl -results build/cace/schematic/results.csv -results build/cace/rcx/results.csv \
+	  -config signoff/acamp.toml -compare doc/datasheet/comparison.md \
+	  $$(test -f doc/datasheet/mc.md && echo -mc doc/datasheet/mc.md) -out doc/datasheet/README.md || exit 1; \
+	if [ -n "$$failed" ]; then echo "datasheet: failed:$$failed"; exit 1; fi; \
+	echo "datasheet: written into doc/datasheet"
+
+# 300 Monte Carlo runs at tt_27, sigma with its 95 % interval, histograms and the time taken
+MC_SAMPLES ?= 300
+MC_SOURCE ?= schematic
+mc: deps netlist
+	rm -rf build/cace/mc
+	tclsh analysis/cace_datasheet.tcl -out build/cace/mc -corners typical -only mc -samples $(MC_SAMPLES) \
+	  -docs build/cace/mc/doc -runs build/cace/mc/runs -library 0
+	start=$$(date +%s); \
+	$(CACE_RUN) build/cace/mc/ccii.yaml -s $(MC_SOURCE) --run-path build/cace/mc/runs >build/cace/mc/cace.log 2>&1 || \
+	  { tail -n 40 build/cace/mc/cace.log; echo "mc: CACE stopped"; exit 1; }; \
+	seconds=$$(( $$(date +%s) - start )); \
+	tclsh analysis/cace_results.tcl -run build/cace/mc/runs -source $(MC_SOURCE) -datasheet build/cace/mc/ccii.yaml \
+	  -out build/cace/mc/$(MC_SOURCE) && \
+	tclsh analysis/cace_mc.tcl -results build/cace/mc/$(MC_SOURCE)/results.csv -config signoff/acamp.toml \
+	  -seconds $$seconds -jobs $(JOBS) -plots plots/mc$(MC_SAMPLES)_ -out doc/datasheet/mc.md && \
+	$(CACE_PYTHON) cace/scripts/plots.py --results build/cace/mc/$(MC_SOURCE)/results.csv --histograms-only \
+	  --prefix mc$(MC_SAMPLES)_ --out doc/datasheet/plots

@@ -246,8 +246,12 @@ architecture and the measured figures and found five faults, each checked agains
        the comparisons also run at the greatest-current corner and at 3.0 V
      - tests/decks.test: no model library, temperature or supply in any committed deck,
        exactly one of each in every interactive netlist, and every bench run from xschem's
-       netlist against sign-off at tt_27 (done); the datasheet comparison at three points
-       (not built yet)
+       netlist against sign-off at tt_27 (done); analysis/cace_results.tcl holds every
+       netlist CACE simulated to one model section, temperature and supply, those of the
+       run's conditions (done); analysis/cace_compare.tcl compares the datasheet with
+       sign-off at tt_27, ff_125 and tt_27 at 3.0 V in `make datasheet`, and its tests fail
+       an ff_125 column that holds the tt_27 figures, Rx doubled and Iz/Ix of the wrong
+       sense (done)
    * - R4.4
      - A soft limit in the behavioural model leaves the 1 % window at a tenth of its limit,
        and noise only at Y misses the Z mirrors' share of vn_half

@@ -56,8 +56,3 @@ proc acamp_spiceinit {} {
     file rename -force $temporary $copy
 }
 acamp_spiceinit
-
-# true while netlist.tcl -deck writes a sign-off deck, which leaves each bench's corner block out
-proc acamp_writing_deck {} {
-    return [expr {[info exists ::acamp_deck] && $::acamp_deck ? "true" : "false"}]
-}

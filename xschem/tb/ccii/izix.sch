@@ -31,8 +31,8 @@ T {IX forces current into X} -60 160 0 0 0.2 0.2 {}
 C {isource.sym} -60 100 2 0 {name=IX value="dc 0 ac 1"}
 C {lab_pin.sym} -60 70 0 0 {name=l_ix lab=X}
 C {gnd.sym} -60 130 0 0 {name=l_ix_0 lab=GND}
-T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck)} 760 170 0 0 0.2 0.2 {}
-C {code_shown.sym} 760 240 0 0 {name=corner only_toplevel=true spice_ignore="tcleval([acamp_writing_deck])" value="
+T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck) and of CACE runs} 760 170 0 0 0.2 0.2 {}
+C {code_shown.sym} 760 240 0 0 {name=corner only_toplevel=true spice_ignore="tcleval([expr [info exists ::acamp_deck] || [string match /* CACE\{simpath\}]])" value="
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .temp 27
@@ -54,5 +54,37 @@ let gain_mag = abs(gain)
 let target = gain_mag[0] / sqrt(2)
 meas ac gain_1k find gain_re at=1k
 meas ac bw when gain_mag=$&target fall=1
+.endc
+"}
+T {CACE run of the datasheet: corner, netlist and result file from CACE, left out elsewhere} 760 730 0 0 0.2 0.2 {}
+C {code_shown.sym} 760 800 0 0 {name=cace only_toplevel=true spice_ignore="tcleval([expr ![string match /* CACE\{simpath\}]])" value="
+.lib CACE\{root\}/cace/corners.lib CACE\{corner\}
+.temp CACE\{temperature\}
+.param vdd=CACE\{vdd\}
+.option seed=CACE\{iterations=1\} klu
+.include CACE\{DUT_path\}
+.control
+set wr_singlescale
+set wr_vecnames
+dc IX -2u 2u 1u
+let gain_dc = (i(viz)[4] - i(viz)[0]) / 4u
+echo $&op1.iz_offset $&ac1.gain_1k $&ac1.bw $&gain_dc > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+if CACE\{curves=1\} > 0
+  setplot ac1
+  let gain_db = db(i(viz))
+  let phase_deg = cph(i(viz)) * 180 / pi
+  wrdata CACE\{simpath\}/izix_ac.txt gain_db phase_deg
+  dc IX 0 100u 5u
+  let iz = i(viz)
+  wrdata CACE\{simpath\}/izix_sweep_pos.txt iz
+  dc IX 0 -100u -5u
+  let iz = i(viz)
+  wrdata CACE\{simpath\}/izix_sweep_neg.txt iz
+  alter IX acmag = 0
+  alter VHOLD acmag = 1
+  ac dec 10 1 1g
+  let zz_mag = 1 / abs(i(viz))
+  wrdata CACE\{simpath\}/izix_zz.txt zz_mag
+end
 .endc
 "}

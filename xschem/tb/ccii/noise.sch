@@ -26,8 +26,8 @@ C {lab_pin.sym} 400 130 0 1 {name=l_viz_m lab=Z}
 C {vsource.sym} 520 100 0 0 {name=VHOLD value="\{vdd/2\}"}
 C {lab_pin.sym} 520 70 0 1 {name=l_vhold lab=HOLD}
 C {gnd.sym} 520 130 0 0 {name=l_vhold_0 lab=GND}
-T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck)} 800 250 0 0 0.2 0.2 {}
-C {code_shown.sym} 800 320 0 0 {name=corner only_toplevel=true spice_ignore="tcleval([acamp_writing_deck])" value="
+T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck) and of CACE runs} 800 250 0 0 0.2 0.2 {}
+C {code_shown.sym} 800 320 0 0 {name=corner only_toplevel=true spice_ignore="tcleval([expr [info exists ::acamp_deck] || [string match /* CACE\{simpath\}]])" value="
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .temp 27
@@ -54,5 +54,24 @@ print vn_1k
 noise v(X) VY lin 300 0.5 150
 let vn_band = inoise_total
 print vn_band
+.endc
+"}
+T {CACE run of the datasheet: corner, netlist and result file from CACE, left out elsewhere} 760 810 0 0 0.2 0.2 {}
+C {code_shown.sym} 760 880 0 0 {name=cace only_toplevel=true spice_ignore="tcleval([expr ![string match /* CACE\{simpath\}]])" value="
+.lib CACE\{root\}/cace/corners.lib CACE\{corner\}
+.temp CACE\{temperature\}
+.param vdd=CACE\{vdd\}
+.option seed=CACE\{iterations=1\} klu
+.include CACE\{DUT_path\}
+.control
+set wr_singlescale
+set wr_vecnames
+echo $&noise1.vn_1k $&vn_band > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+if CACE\{curves=1\} > 0
+  noise v(X) VY dec 5 0.1 100meg
+  setplot previous
+  let vn_density = inoise_spectrum
+  wrdata CACE\{simpath\}/noise_density.txt vn_density
+end
 .endc
 "}

@@ -32,8 +32,8 @@ C {lab_pin.sym} 1120 130 0 1 {name=l_rz2_m lab=MID}
 C {vsource.sym} 1240 100 0 0 {name=VMID value="\{vdd/2\}"}
 C {lab_pin.sym} 1240 70 0 1 {name=l_vmid lab=MID}
 C {gnd.sym} 1240 130 0 0 {name=l_vmid_0 lab=GND}
-T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck)} 800 250 0 0 0.2 0.2 {}
-C {code_shown.sym} 800 320 0 0 {name=corner only_toplevel=true spice_ignore="tcleval([acamp_writing_deck])" value="
+T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck) and of CACE runs} 800 250 0 0 0.2 0.2 {}
+C {code_shown.sym} 800 320 0 0 {name=corner only_toplevel=true spice_ignore="tcleval([expr [info exists ::acamp_deck] || [string match /* CACE\{simpath\}]])" value="
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .temp 27
@@ -53,5 +53,18 @@ option sparse
 noise v(Z2) VY2 lin 300 0.05 150
 let vn_half = inoise_total
 print vn_half
+.endc
+"}
+T {CACE run of the datasheet: corner, netlist and result file from CACE, left out elsewhere} 760 810 0 0 0.2 0.2 {}
+C {code_shown.sym} 760 880 0 0 {name=cace only_toplevel=true spice_ignore="tcleval([expr ![string match /* CACE\{simpath\}]])" value="
+.lib CACE\{root\}/cace/corners.lib CACE\{corner\}
+.temp CACE\{temperature\}
+.param vdd=CACE\{vdd\}
+.option seed=CACE\{iterations=1\} klu
+.include CACE\{DUT_path\}
+.control
+set wr_singlescale
+set wr_vecnames
+echo $&vn_half > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}

@@ -78,8 +78,8 @@ C {gnd.sym} 2300 270 0 0 {name=l_iz3_0 lab=GND}
 C {res.sym} 2450 240 0 0 {name=RL3 value=100k m=1}
 C {lab_pin.sym} 2450 210 0 1 {name=l_rl3_p lab=Z_DRIVE3}
 C {lab_pin.sym} 2450 270 0 1 {name=l_rl3_m lab=MID}
-T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck)} 500 330 0 0 0.2 0.2 {}
-C {code_shown.sym} 500 400 0 0 {name=corner only_toplevel=true spice_ignore="tcleval([acamp_writing_deck])" value="
+T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck) and of CACE runs} 500 330 0 0 0.2 0.2 {}
+C {code_shown.sym} 500 400 0 0 {name=corner only_toplevel=true spice_ignore="tcleval([expr [info exists ::acamp_deck] || [string match /* CACE\{simpath\}]])" value="
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .temp 27

@@ -53,8 +53,8 @@ T {VSS2 moves the second conveyor's VSS} 620 440 0 0 0.2 0.2 {}
 C {vsource.sym} 640 500 0 0 {name=VSS2 value="dc 0 ac 1"}
 C {lab_pin.sym} 640 470 0 1 {name=l_vss2 lab=VSS2}
 C {gnd.sym} 640 530 0 0 {name=l_vss2_0 lab=GND}
-T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck)} 600 930 0 0 0.2 0.2 {}
-C {code_shown.sym} 600 1000 0 0 {name=corner only_toplevel=true spice_ignore="tcleval([acamp_writing_deck])" value="
+T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck) and of CACE runs} 600 930 0 0 0.2 0.2 {}
+C {code_shown.sym} 600 1000 0 0 {name=corner only_toplevel=true spice_ignore="tcleval([expr [info exists ::acamp_deck] || [string match /* CACE\{simpath\}]])" value="
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .temp 27
@@ -76,5 +76,21 @@ meas ac psrr_vss_1k find psrr_vss at=1k
 * current into Z, held at mid-rail, per volt on VDD
 let iz_vdd = abs(i(viz))
 meas ac psrr_z_50 find iz_vdd at=50
+.endc
+"}
+T {CACE run of the datasheet: corner, netlist and result file from CACE, left out elsewhere} 760 1490 0 0 0.2 0.2 {}
+C {code_shown.sym} 760 1560 0 0 {name=cace only_toplevel=true spice_ignore="tcleval([expr ![string match /* CACE\{simpath\}]])" value="
+.lib CACE\{root\}/cace/corners.lib CACE\{corner\}
+.temp CACE\{temperature\}
+.param vdd=CACE\{vdd\}
+.option seed=CACE\{iterations=1\} klu
+.include CACE\{DUT_path\}
+.control
+set wr_singlescale
+set wr_vecnames
+echo $&psrr_50 $&psrr_1k $&psrr_vss_50 $&psrr_vss_1k $&psrr_z_50 > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+let psrr_db = psrr
+let psrr_vss_db = psrr_vss
+wrdata CACE\{simpath\}/psrr_ac.txt psrr_db psrr_vss_db
 .endc
 "}

@@ -31,8 +31,8 @@ T {IX forces current into X: 1 A of AC, and three held DC levels in the transien
 C {isource.sym} -60 100 2 0 {name=IX value="dc 0 ac 1 pwl(0 0 0.1u -1u 30u -1u 30.1u 0 60u 0 60.1u 1u 90u 1u)"}
 C {lab_pin.sym} -60 70 0 0 {name=l_ix lab=X}
 C {gnd.sym} -60 130 0 0 {name=l_ix_0 lab=GND}
-T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck)} 760 170 0 0 0.2 0.2 {}
-C {code_shown.sym} 760 240 0 0 {name=corner only_toplevel=true spice_ignore="tcleval([acamp_writing_deck])" value="
+T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck) and of CACE runs} 760 170 0 0 0.2 0.2 {}
+C {code_shown.sym} 760 240 0 0 {name=corner only_toplevel=true spice_ignore="tcleval([expr [info exists ::acamp_deck] || [string match /* CACE\{simpath\}]])" value="
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .temp 27
@@ -61,6 +61,24 @@ if abs(late - early) < 1e-4 * abs(late)
   print rx_slope
 else
   echo rx_slope: V(x) still moves at the end of a hold, no figure
+end
+.endc
+"}
+T {CACE run of the datasheet: corner, netlist and result file from CACE, left out elsewhere} 760 730 0 0 0.2 0.2 {}
+C {code_shown.sym} 760 800 0 0 {name=cace only_toplevel=true spice_ignore="tcleval([expr ![string match /* CACE\{simpath\}]])" value="
+.lib CACE\{root\}/cace/corners.lib CACE\{corner\}
+.temp CACE\{temperature\}
+.param vdd=CACE\{vdd\}
+.option seed=CACE\{iterations=1\} klu
+.include CACE\{DUT_path\}
+.control
+set wr_singlescale
+set wr_vecnames
+echo $&ac1.rx_1k $&rx_slope > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+if CACE\{curves=1\} > 0
+  ac dec 10 1 1g
+  let zx_mag = abs(v(x))
+  wrdata CACE\{simpath\}/rx_zx.txt zx_mag
 end
 .endc
 "}

@@ -73,8 +73,8 @@ C {lab_pin.sym} 1800 1090 0 1 {name=l_rb5_m lab=rb5}
 C {sg13g2_pr/rppd.sym} 1800 1150 0 0 {name=RB6 w="tcleval([ccii_rb w])" l="tcleval([ccii_rb l])" model=rppd body=0 b=0 value="" spiceprefix=X format="@spiceprefix@name @pinlist @body @model w=@w l=@l b=@b"}
 C {lab_pin.sym} 1800 1120 0 1 {name=l_rb6_p lab=rb5}
 C {gnd.sym} 1800 1180 0 0 {name=l_rb6_m lab=0}
-T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck)} 1000 490 0 0 0.2 0.2 {}
-C {code_shown.sym} 1000 560 0 0 {name=corner only_toplevel=true spice_ignore="tcleval([acamp_writing_deck])" value="
+T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck) and of CACE runs} 1000 490 0 0 0.2 0.2 {}
+C {code_shown.sym} 1000 560 0 0 {name=corner only_toplevel=true spice_ignore="tcleval([expr [info exists ::acamp_deck] || [string match /* CACE\{simpath\}]])" value="
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .temp 27

@@ -27,8 +27,8 @@ C {lab_pin.sym} 400 130 0 1 {name=l_viz_m lab=Z}
 C {vsource.sym} 520 100 0 0 {name=VHOLD value="\{vdd/2\}"}
 C {lab_pin.sym} 520 70 0 1 {name=l_vhold lab=HOLD}
 C {gnd.sym} 520 130 0 0 {name=l_vhold_0 lab=GND}
-T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck)} 760 170 0 0 0.2 0.2 {}
-C {code_shown.sym} 760 240 0 0 {name=corner only_toplevel=true spice_ignore="tcleval([acamp_writing_deck])" value="
+T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck) and of CACE runs} 760 170 0 0 0.2 0.2 {}
+C {code_shown.sym} 760 240 0 0 {name=corner only_toplevel=true spice_ignore="tcleval([expr [info exists ::acamp_deck] || [string match /* CACE\{simpath\}]])" value="
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .temp 27
@@ -50,5 +50,32 @@ let gain_mag = abs(gain)
 let target = gain_mag[0] / sqrt(2)
 meas ac gain_1k find gain_re at=1k
 meas ac bw when gain_mag=$&target fall=1
+.endc
+"}
+T {CACE run of the datasheet: corner, netlist and result file from CACE, left out elsewhere} 760 730 0 0 0.2 0.2 {}
+C {code_shown.sym} 760 800 0 0 {name=cace only_toplevel=true spice_ignore="tcleval([expr ![string match /* CACE\{simpath\}]])" value="
+.lib CACE\{root\}/cace/corners.lib CACE\{corner\}
+.temp CACE\{temperature\}
+.param vdd=CACE\{vdd\}
+.option seed=CACE\{iterations=1\} klu
+.include CACE\{DUT_path\}
+.control
+set wr_singlescale
+set wr_vecnames
+let vmid = op1.v(vdd) / 2
+let low = vmid - 10m
+let high = vmid + 10m
+dc VY $&low $&high 5m
+let gain_dc = (v(x)[4] - v(x)[0]) / 20m
+echo $&op1.offset $&op1.offset_abs $&ac1.gain_1k $&ac1.bw $&gain_dc > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+if CACE\{curves=1\} > 0
+  setplot ac1
+  let gain_db = db(v(x) / v(y))
+  let phase_deg = cph(v(x) / v(y)) * 180 / pi
+  wrdata CACE\{simpath\}/vxvy_ac.txt gain_db phase_deg
+  dc VY 0.6 2.7 25m
+  let vx = v(x)
+  wrdata CACE\{simpath\}/vxvy_sweep.txt vx
+end
 .endc
 "}

@@ -31,8 +31,8 @@ T {IX steps the current into X} -60 160 0 0 0.2 0.2 {}
 C {isource.sym} -60 100 2 0 {name=IX value=0}
 C {lab_pin.sym} -60 70 0 0 {name=l_ix lab=X}
 C {gnd.sym} -60 130 0 0 {name=l_ix_0 lab=GND}
-T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck)} 760 170 0 0 0.2 0.2 {}
-C {code_shown.sym} 760 240 0 0 {name=corner only_toplevel=true spice_ignore="tcleval([acamp_writing_deck])" value="
+T {Corner of a run from the schematic, left out of the committed decks (netlist.tcl -deck) and of CACE runs} 760 170 0 0 0.2 0.2 {}
+C {code_shown.sym} 760 240 0 0 {name=corner only_toplevel=true spice_ignore="tcleval([expr [info exists ::acamp_deck] || [string match /* CACE\{simpath\}]])" value="
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .temp 27

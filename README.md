@@ -42,7 +42,7 @@ On a fresh machine, from a clone:
 
 ```
 make          # installs what is missing, builds every netlist and layout, runs the structure check and sign-off
-make test     # the same, plus the unit tests and the cross-checks of Rx and of the nullor equivalent
+make test     # the same, plus the unit tests, the cross-checks of Rx and of the nullor equivalent, and the CACE datasheet at tt_27
 ```
 
 Sign-off simulates every bench on the RC-extracted conveyor, which takes most of the time. On a clean clone of commit c172be8 with JOBS = 8 (nproc), `env HOME= bash .ci/run` (make test) took 39 min 5 s, with a few single-corner simulations of ours on the machine beside it. Sign-off's spec stage took 23.7 min of it and its faults 13.3 min. `env HOME= make` runs the same sign-off without the unit tests and cross-checks. JOBS sets the parallel runs of sign-off and of the gm/ID sweep and defaults to the number of cores. On a shared machine `make JOBS=2` caps them. Both commands also run in a bare environment. Where HOME is unset, empty or not writable, make points it at build/home for the tools, and make sets PWD itself.
@@ -57,6 +57,7 @@ The machine needs the following. `make` installs what it can and stops with a me
 | Tcl with its standard library, patch, rsync, git | Debian packages tcl, tcllib, patch, rsync and git, installed by `make` where missing |
 | ngspice, Magic, Netgen, KLayout | Debian packages ngspice, magic, netgen-lvs and klayout, installed by `make` where missing |
 | KLayout's Python module, in `$PYTHON_EXE` or else python3 | installed by `make` with pip where missing |
+| CACE 2.13.0 with the packages it imports (cace/requirements.txt) | installed by `make` with pip into the virtual environment build/cace_venv, from python3 |
 
 Installing the Debian packages needs root, because make calls apt-get. Without root, have an administrator install the listed packages and the KLayout module first, and make then installs nothing.
 
@@ -74,7 +75,7 @@ signoff sim signoff/acamp.toml vxvy --corner tt_27
 
 which prints its figures and the rows they bear on, and writes the same two files under build/signoff/acamp.sim.vxvy/spec. It runs the committed netlists (xschem/ccii.spice and the decks in xschem/tb/ccii), so after a change to a schematic run `make decks` first. `--samples 0` leaves the Monte Carlo out, and `--at vdd=3.0` moves the supply.
 
-A bench can also be run from xschem's window. Every conveyor testbench in xschem/tb/ccii carries a corner block (tt, 27 C, 3.3 V through the kit's cornerMOShv and cornerRES libraries) that xschem writes into the netlist when the bench is netlisted from its window. Open it with `cd xschem && xschem tb/ccii/vxvy.sch`, and Netlist and then Simulate run the bench at tt_27. Netlists and results land in build/simulations, where the kit's .spiceinit is copied. For another corner, edit the text of the block. The decks that sign-off runs are netlisted by `make decks` with a switch that leaves the block out, so sign-off chooses the corner.
+A bench can also be run from xschem's window. Every conveyor testbench in xschem/tb/ccii carries a corner block (tt, 27 C, 3.3 V through the kit's cornerMOShv and cornerRES libraries) that xschem writes into the netlist when the bench is netlisted from its window. Open it with `cd xschem && xschem tb/ccii/vxvy.sch`, and Netlist and then Simulate run the bench at tt_27. Netlists and results land in build/simulations, where the kit's .spiceinit is copied. For another corner, edit the text of the block. The decks that sign-off runs are netlisted by `make decks` with a switch that leaves the block out, so sign-off chooses the corner. The same attribute leaves the block out when CACE netlists the bench, and a second block, kept only in CACE's runs, takes the corner, temperature and supply from the datasheet's conditions and writes the result file.
 
 A device is resized in sizing/size.tcl, never in the sizes file. Change the budget or the choices at its top and run `make size`, which writes the sizes file, both corner tables and the conveyor's netlist. `make size-check` sizes again into build/size_check, and sign-off holds the committed files to that run, so any change to the sizes file that size.tcl would not make fails sign-off. Sizing of the conveyor, section Resizing a device, gives an example.
 
@@ -92,7 +93,10 @@ A device is resized in sizing/size.tcl, never in the sizes file. Change the budg
 | `make signoff` | layout, netlists, tables and size check, then `signoff run signoff/acamp.toml -j $(JOBS)` |
 | `make unit` | the tcltest suites under tests/ |
 | `make cross-checks` | Rx from the DC slope against the AC bench and, at tt_27, against 1/(gm3 + gm4) of the sizing run, and the nodal solution of the nullor equivalent against the nullor and izix benches, on the figures of the last sign-off run; every check runs and the target fails if any failed |
-| `make test` | unit tests, the structure check, sign-off, the margin check and the cross-checks |
+| `make test` | unit tests, the structure check, sign-off, the margin check, the cross-checks, and the CACE datasheet on the schematic at tt_27 with its 30-run Monte Carlo (`make cace-test`) |
+| `make datasheet` | the CACE datasheet at every corner on the schematic and on the RC-extracted layout, its comparison with sign-off at three points, the plots and the page doc/datasheet/README.md |
+| `make mc` | 300 Monte Carlo runs at tt_27 through CACE, with sigma, its 95 % interval, histograms and the time taken, into doc/datasheet/mc.md (`MC_SOURCE=rcx` for the extracted netlist) |
+| `make cace-files` | writes the datasheet cace/ccii.yaml and its corner library cace/corners.lib again from the specification; `make cace-files-check` writes them into build/cace/check, which sign-off holds to the committed files |
 | `make results` | writes the results table of this README from the figures of the last sign-off run |
 | `make before-after` | writes the table of The CCII+ conveyor that sets each row on the schematic beside the row after extraction |
 | `make clean` | removes build/ |
@@ -108,11 +112,12 @@ A device is resized in sizing/size.tcl, never in the sizes file. Change the budg
 | sizing | gm/ID sweep (gmid.tcl), table reader (tables.tcl), sizing script (size.tcl), sizes file reader (sizes.tcl), the committed tt, 27 C tables and the generated sizes file, corner table and operating-point table |
 | xschem | the conveyor's schematics and symbols (ccii, ccii_ref), its committed netlist ccii.spice, the project's xschemrc and the batch netlist driver netlist.tcl |
 | xschem/tb/ccii | the conveyor's testbenches (vxvy, rx, izix, supply, startup, startup_slow, vyrange, ixrange, zrange, noise, noise_half, psrr, nullor) and the decks netlisted from them |
-| analysis | the cross-checks (rx_slope.tcl, nullor.tcl) with their reader of sign-off's figures (values.tcl), the results table (results.tcl), the table before and after extraction (before_after.tcl), the noise budget of the conveyor (noise_budget.tcl) and the ngspice runner that it and the sizing script share (spice.tcl) |
+| cace | the conveyor's CACE datasheet (ccii.yaml) and its corner library, both written by analysis/cace_datasheet.tcl, the pinned packages of the CACE environment, and the scripts CACE runs (sigma.py) or that draw the datasheet's plots (plots.py) |
+| analysis | the cross-checks (rx_slope.tcl, nullor.tcl) with their reader of sign-off's figures (values.tcl), the results table (results.tcl), the table before and after extraction (before_after.tcl), the noise budget of the conveyor (noise_budget.tcl), the ngspice runner that it and the sizing script share (spice.tcl), and the CACE datasheet's generator, collector, comparison with sign-off, Monte Carlo statistics and page (cace.tcl, cace_datasheet.tcl, cace_results.tcl, cace_compare.tcl, cace_mc.tcl, cace_page.tcl) |
 | xschem/regression | schematic netlists of the regression set and the script that types them out |
 | xschem/tb | testbench decks of the primitives, which sign-off runs on the extracted cells |
 | signoff | sign-off configuration, the locked limits and the open items |
-| doc | design notes and the design review |
+| doc | design notes and the design review; doc/datasheet holds the generated datasheet |
 | tests | tcltest suites, inputs in tests/cases, planted faults in tests/faults |
 
 The design notes in doc describe the primitives (Layout primitives), the structure and margin checks (Structure and margin checks), the sizing (Sizing of the conveyor) and the conveyor (The CCII+ conveyor).

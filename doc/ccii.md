@@ -162,7 +162,7 @@ The sizing test compares gm from the committed tt_27 tables with the simulated g
 
 ## Benches
 
-The benches are xschem testbenches in xschem/tb/ccii. `make netlist` netlists them into build/, where sign-off holds the committed decks to them, and `make decks` writes the committed decks again. The supply is {vdd}, Y and Z are held at mid-rail ({vdd/2}), X has 1 pF to ground and a zero-volt source in series with Z measures the current into it. The design current of the start-up bench is the reference current that the sizing run predicts at each corner, written into the sizes file. Each bench also runs from xschem's Simulate at tt, 27 C and 3.3 V, with a corner block of the schematic that `make decks` and `make netlist` leave out of the decks that sign-off runs.
+The benches are xschem testbenches in xschem/tb/ccii. `make netlist` netlists them into build/, where sign-off holds the committed decks to them, and `make decks` writes the committed decks again. The supply is {vdd}, Y and Z are held at mid-rail ({vdd/2}), X has 1 pF to ground and a zero-volt source in series with Z measures the current into it. The design current of the start-up bench is the reference current that the sizing run predicts at each corner, written into the sizes file. Each bench also runs from xschem's Simulate at tt, 27 C and 3.3 V, with a corner block of the schematic that `make decks` and `make netlist` leave out of the decks that sign-off runs, and that CACE's netlists leave out too (Datasheet).
 
 | Bench | Analyses | Prints |
 |---|---|---|

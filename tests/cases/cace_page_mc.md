@@ -1,0 +1,3 @@
+## Monte Carlo summary
+
+A summary for the datasheet tests.
