@@ -151,14 +151,6 @@ proc cace_datasheet::relative {from to} {
     expr {$path eq "" ? "." : $path}
 }
 
-proc cace_datasheet::write {file text} {
-    file mkdir [file dirname $file]
-    set f [open $file.[pid] w]
-    puts -nonewline $f $text
-    close $f
-    file rename -force $file.[pid] $file
-}
-
 proc cace_datasheet::main {argv} {
     set root $cace::root
     set options [dict create -config [file join $root signoff acamp.toml] -out [file join $root cace] \
@@ -180,9 +172,9 @@ proc cace_datasheet::main {argv} {
     set paths [list root $relative schematic xschem layout build/gds netlist build/cace/netlist \
         documentation [dict get $options -docs] templates xschem/tb/ccii scripts cace/scripts runs [dict get $options -runs]]
 
-    write [file join $out ccii.yaml] [datasheet [dict get $options -config] $generator $typical $samples $paths [dict get $options -only]]
+    cace::write_file [file join $out ccii.yaml] [datasheet [dict get $options -config] $generator $typical $samples $paths [dict get $options -only]]
     if {[dict get $options -library]} {
-        write [file join $out corners.lib] "[corner_library [cace::corner_set [dict get $options -config]] $generator]\n"
+        cace::write_file [file join $out corners.lib] "[corner_library [cace::corner_set [dict get $options -config]] $generator]\n"
     }
     puts "cace_datasheet: wrote [file join $out ccii.yaml]"
 }

@@ -117,11 +117,7 @@ proc cace_mc::main {argv} {
     }
     puts "cace_mc: $timing"
     if {[dict exists $options -out]} {
-        set out [dict get $options -out]
-        file mkdir [file dirname $out]
-        set f [open $out w]
-        puts $f [join $table \n]
-        close $f
+        cace::write_file [dict get $options -out] "[join $table \n]\n"
     }
     expr {![llength [lsearch -all -index 8 $lines missed]]}
 }

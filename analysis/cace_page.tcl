@@ -560,18 +560,7 @@ proc cace_page::main {argv} {
 
     lassign [page $options] text count missed
     set out [dict get $options -out]
-    file mkdir [file dirname $out]
-    set temporary $out.new
-    if {[catch {
-        set f [open $temporary w]
-        puts -nonewline $f $text
-        close $f
-        file rename -force $temporary $out
-    } message]} {
-        catch {close $f}
-        file delete $temporary
-        error "cannot write $out: $message"
-    }
+    cace::write_file $out $text
 
     foreach entry $missed {
         lassign $entry row point source

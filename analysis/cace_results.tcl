@@ -252,12 +252,7 @@ proc cace_results::judge {runs statistics parameters rows corners source summary
 }
 
 proc cace_results::write_csv {file header lines} {
-    file mkdir [file dirname $file]
-    set f [open $file.[pid] w]
-    puts $f $header
-    foreach line $lines { puts $f [join $line ,] }
-    close $f
-    file rename -force $file.[pid] $file
+    cace::write_file $file "[join [concat [list $header] [lmap line $lines { join $line , }]] \n]\n"
 }
 
 proc cace_results::main {argv} {
@@ -312,7 +307,7 @@ proc cace_results::main {argv} {
         lappend results [list $source $parameter $row [lindex $first 1] [lindex $first 2] [lindex $first 3] "" $value]
     }
     set out [dict get $options -out]
-    write_csv [file join $out results.csv] "source,parameter,result,corner,temperature,vdd,iteration,value" $results
+    write_csv [file join $out results.csv] $cace::results_header $results
     write_csv [file join $out runs.csv] "source,parameter,corner,temperature,vdd,iteration,folder" $folders
 
     foreach failure $failures { puts "cace_results: FAIL $failure" }
