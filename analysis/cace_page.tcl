@@ -534,21 +534,20 @@ proc cace_page::page {options} {
         lappend lines "" "!\[$title\](plots/$name.png)"
     }
 
-    foreach key {-mc -compare} {
-        if {[dict get $options $key] ne ""} { lappend lines {*}[include_file [dict get $options $key]] }
-    }
+    foreach file [dict get $options -mc] { lappend lines {*}[include_file $file] }
+    if {[dict get $options -compare] ne ""} { lappend lines {*}[include_file [dict get $options -compare]] }
     lappend lines ""
     list [join $lines \n] $count $missed
 }
 
 proc cace_page::main {argv} {
-    set usage "usage: cace_page.tcl -results FILE -results FILE -config FILE ?-mc FILE? ?-compare FILE? -out FILE"
-    set options [dict create -results {} -config "" -mc "" -compare "" -out ""]
+    set usage "usage: cace_page.tcl -results FILE -results FILE -config FILE ?-mc FILE ...? ?-compare FILE? -out FILE"
+    set options [dict create -results {} -config "" -mc {} -compare "" -out ""]
     if {[llength $argv] % 2} { error $usage }
     foreach {key value} $argv {
         if {![dict exists $options $key] || $value eq ""} { error $usage }
-        if {$key eq "-results"} {
-            dict lappend options -results $value
+        if {$key in {-results -mc}} {
+            dict lappend options $key $value
         } else {
             dict set options $key $value
         }
