@@ -188,7 +188,9 @@ datasheet: deps layout netlist
 # CACE on both netlists, each run collected and judged
 datasheet-runs:
 	rm -rf build/cace/runs build/cace/schematic build/cace/rcx build/cace/extract doc/datasheet/cace
-	mkdir -p build/cace/netlist/rcx doc/datasheet
+	mkdir -p build/cace/netlist/rcx build/cace/runs doc/datasheet
+	echo "commit $$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with changes')" \
+	  >build/cace/runs/commit
 	signoff sim signoff/acamp.toml supply --corner tt_27 --samples 0 --out build/cace/extract >build/cace/extract.log 2>&1 || \
 	  { tail -n 20 build/cace/extract.log; echo "datasheet: the extraction run failed"; exit 1; }
 	cp build/cace/extract/netlists/ccii.spice build/cace/netlist/rcx/ccii.spice
@@ -224,7 +226,8 @@ datasheet-page:
 	  --results build/cace/schematic/results.csv --results build/cace/rcx/results.csv --out doc/datasheet/plots || exit 1; \
 	tclsh analysis/cace_page.tcl -results build/cace/schematic/results.csv -results build/cace/rcx/results.csv \
 	  -config signoff/acamp.toml -compare doc/datasheet/comparison.md \
-	  $$(for mc in doc/datasheet/mc_*.md; do test -f $$mc && echo -mc $$mc; done) -out doc/datasheet/README.md || exit 1; \
+	  $$(for mc in doc/datasheet/mc_schematic.md doc/datasheet/mc_rcx.md; do test -f $$mc && echo -mc $$mc; done) \
+	  -run "$$(cat build/cace/runs/commit)" -out doc/datasheet/README.md || exit 1; \
 	if [ -n "$$failed" ]; then echo "datasheet: failed:$$failed"; exit 1; fi; \
 	echo "datasheet: written into doc/datasheet"
 

@@ -504,7 +504,7 @@ proc cace_page::page {options} {
 
     set sources [lmap file [dict get $options -results] { string cat "`" [before_after::shown $file] "`" }]
     lappend lines "" "## Figures at the corners" "" \
-        "The figures come from the CACE datasheet of the conveyor, run by `make datasheet` on the schematic netlist\
+        "The figures come from the CACE datasheet of the conveyor, run by `make datasheet`[expr {[dict get $options -run] eq "" ? "" : " at [dict get $options -run]"}] on the schematic netlist\
         and on the RC-extracted layout, and are read from [join $sources { and }]."
 
     set missed {}
@@ -541,8 +541,8 @@ proc cace_page::page {options} {
 }
 
 proc cace_page::main {argv} {
-    set usage "usage: cace_page.tcl -results FILE -results FILE -config FILE ?-mc FILE ...? ?-compare FILE? -out FILE"
-    set options [dict create -results {} -config "" -mc {} -compare "" -out ""]
+    set usage "usage: cace_page.tcl -results FILE -results FILE -config FILE ?-mc FILE ...? ?-compare FILE? ?-run TEXT? -out FILE"
+    set options [dict create -results {} -config "" -mc {} -compare "" -run "" -out ""]
     if {[llength $argv] % 2} { error $usage }
     foreach {key value} $argv {
         if {![dict exists $options $key] || $value eq ""} { error $usage }

@@ -31,13 +31,6 @@ proc config_of {name} {
     return $file
 }
 
-test cace-datasheet-committed "the committed datasheet and corner library are what the specification writes" -body {
-    set written [run_script committed -root ..]
-    set out [file join $root build test cace_datasheet committed]
-    list $written [expr {[read_text [file join $out ccii.yaml]] eq [read_text [file join $root cace ccii.yaml]]}] \
-        [expr {[read_text [file join $out corners.lib]] eq [read_text [file join $root cace corners.lib]]}]
-} -result [list [list 0 "cace_datasheet: wrote [file join $root build test cace_datasheet committed ccii.yaml]"] 1 1]
-
 test cace-datasheet-limits "the limits of the specification stand in the datasheet" -body {
     run_script limits
     set parameters [dict get [sheet limits] parameters]

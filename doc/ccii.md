@@ -273,6 +273,41 @@ Schematic figures from `build/signoff_schematic/spec/values.csv` and extracted f
 
 <!-- before_after: end -->
 
+## Datasheet
+
+The conveyor's datasheet is a CACE datasheet, cace/ccii.yaml, that CACE 2.13.0 runs from the virtual environment `make deps` makes in build/cace_venv. Each parameter runs one of the benches above, and CACE netlists the bench schematic itself, so a bench is drawn once for xschem, sign-off and CACE. Beside its interactive corner block every bench that CACE runs carries a second code block. Both blocks test CACE's placeholder for the run folder in their spice_ignore attribute, which CACE replaces by an absolute path before it netlists. So the CACE block stays out of xschem's own netlists and of sign-off's decks, and the corner block stays out of CACE's netlists. The CACE block loads cace/corners.lib at the run's process, sets the temperature, vdd and the ngspice seed from CACE's conditions, and echoes the bench's figures into CACE's result file after the bench's own control script has run. Where the condition curves is 1 it also writes the curves of the plots, which the Monte Carlo runs leave out.
+
+analysis/cace_datasheet.tcl writes the datasheet and the corner library from signoff/acamp.toml and the limits file (`make cace-files`), and sign-off holds both committed files to a fresh write. A result takes its limit from the rows whose figure it is, the tightest where two rows share a figure. The corner library pairs each process with the rppd corner of the specification's corners, and the 15 corners are the product of the conditions corner and temperature at 3.3 V. A sibling parameter NAME_vdd runs tt_27 at 3.0 V and 3.6 V. The Monte Carlo parameters run at tt with the kit's mismatch sections, and iteration N takes the seed N, as sign-off's sample N does, so the two runs draw the same samples.
+
+| Parameter | Bench | Results |
+|---|---|---|
+| vx_vy_gain | vxvy | offset, offset_abs, gain_1k, bw, gain_dc (slope of a 20 mV DC sweep of Y about mid-rail) |
+| rx | rx | rx_1k, rx_slope |
+| iz_ix_gain | izix | iz_offset, gain_1k, bw, gain_dc (slope of a DC sweep of Ix over +-2 uA) |
+| supply_current | supply | idd |
+| noise | noise | vn_1k, vn_band |
+| noise_half | noise_half | vn_half |
+| psrr | psrr | psrr_50, psrr_1k, psrr_vss_50, psrr_vss_1k, psrr_z_50 |
+| offset_mc | vxvy | offset of each run, offset_sigma (cace/scripts/sigma.py) |
+| iz_ix_mc | izix | gain_1k of each run, iz_ix_sigma |
+
+CACE marks a result Fail wherever a stretch row is missed and knows no corner list, so its exit status does not judge the conveyor. analysis/cace_results.tcl does. It reads every run folder, holds the netlist of each run to one model section, temperature and supply (those of the run's conditions), wants a verdict from CACE for every result, computes the Monte Carlo sigmas again from the runs and holds CACE's to them, and judges the binding rows at their own corners. It writes build/cace/SOURCE/results.csv and runs.csv, from which analysis/cace_page.tcl and cace/scripts/plots.py write doc/datasheet/README.md and its plots.
+
+`make test` runs the datasheet on the schematic at tt_27 with the 30-run Monte Carlo (`make cace-test`, 13 s with 4 jobs). `make datasheet` runs all 16 parameters at all their conditions on both netlists, 179 runs each. The extracted netlist is sign-off's own, from a run of the supply bench. At commit f94fc55 with JOBS = 7 the schematic took 17 s and the extracted netlist 15 min 26 s, and both met all 115 checks, with every binding row held at every corner and at both supply points. The full datasheet is not part of CI, because it would take the run from about 41 to about 58 of its 60 minutes.
+
+The comparison (doc/datasheet/comparison.md) sets CACE's figures on the schematic beside sign-off's at tt_27, at ff_125 (the greatest supply current) and at tt_27 and 3.0 V. Every compared figure comes from the same bench as sign-off's and is held within 1e-4, and the DC slopes gain_dc and rx_slope, which are other measurements, are held within 2 % of the AC rows. All 36 figures pass, the worst same-bench difference being +4.0e-6 (iz_ix_gain at ff_125) and the worst of the DC slopes -2.25e-5 (rx_slope at 3.0 V). The Monte Carlo agrees exactly as well. With sign-off's seeds CACE's 30 runs give offset_sigma 0.7302 mV and iz_ix_sigma 0.1438 % on the schematic and 0.6071 mV and 0.09806 % after extraction, sign-off's figures in Before and after extraction.
+
+`make mc` runs the two Monte Carlo parameters 300 times at tt_27 and gives each sigma with its 95 % interval from the chi-square quantiles (doc/datasheet/mc_schematic.md and mc_rcx.md). On the schematic it took 59 s with 8 jobs, and on the extracted netlist of `make datasheet` (`MC_SOURCE=rcx`) 24 min 53 s, both at commit 2aab2c2, the second with edits to the page scripts in the tree.
+
+| Row | Netlist | sigma of 300 runs | 95 % interval | 30 runs |
+|---|---|---|---|---|
+| offset_sigma | schematic | 0.6331 mV | 0.5861 to 0.6882 mV | 0.7302 mV |
+| offset_sigma | extracted | 0.6503 mV | 0.6021 to 0.7070 mV | 0.6071 mV |
+| iz_ix_sigma | schematic | 0.1328 % | 0.1230 to 0.1444 % | 0.1438 % |
+| iz_ix_sigma | extracted | 0.1170 % | 0.1083 to 0.1272 % | 0.09806 % |
+
+Both rows hold with their whole intervals, at a third of the offset limit and a quarter of the Iz/Ix limit. The 300 runs settle the drop of offset_sigma after extraction that the 30 samples showed (Before and after extraction): the two sigmas lie 3 % apart, well inside each other's interval. iz_ix_sigma falls by 12 % after extraction against the 32 % of 30 samples, and the two intervals just overlap, so a smaller real drop remains, which we have not traced.
+
 ## Open points
 
 - The layout covers 61,973 um2 against the 40,000 um2 of the area row. Interdigitated strips for the matched groups, in place of unit arrays, and resistors of fewer and longer units would take the most off (Layout).
