@@ -174,7 +174,7 @@ proc cace_datasheet::main {argv} {
 
     cace::write_file [file join $out ccii.yaml] [datasheet [dict get $options -config] $generator $typical $samples $paths [dict get $options -only]]
     if {[dict get $options -library]} {
-        cace::write_file [file join $out corners.lib] "[corner_library [cace::corner_set [dict get $options -config]] $generator]\n"
+        cace::write_file [file join $out corners.spice] "[corner_library [cace::corner_set [dict get $options -config]] $generator]\n"
     }
     puts "cace_datasheet: wrote [file join $out ccii.yaml]"
 }

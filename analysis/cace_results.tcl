@@ -85,7 +85,7 @@ proc cace_results::check_netlist {file conditions} {
         if {[regexp -nocase {^\.temp\s+(\S+)} $line -> value]} { lappend temperatures $value }
         if {[regexp -nocase {^\.param\s+vdd\s*=\s*(\S+)} $line -> value]} { lappend supplies $value }
     }
-    set want [list [list corners.lib [dict get $conditions corner]]]
+    set want [list [list corners.spice [dict get $conditions corner]]]
     if {$libraries ne $want} { error "$file loads the models [join $libraries {, }] where the run's corner is [dict get $conditions corner]" }
     if {$temperatures ne [list [dict get $conditions temperature]]} {
         error "$file sets the temperature [join $temperatures {, }] where the run's is [dict get $conditions temperature]"

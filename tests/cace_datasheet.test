@@ -65,7 +65,7 @@ test cace-datasheet-typical "-corners typical writes no supply points and no cor
 test cace-datasheet-pass "a limits case of two processes at two temperatures" -body {
     set written [run_script pass -config [config_of pass]]
     set out [file join $root build test cace_datasheet pass]
-    set library [split [read_text [file join $out corners.lib]] \n]
+    set library [split [read_text [file join $out corners.spice]] \n]
     list $written [dict get [sheet pass] parameters vx_vy_gain conditions] \
         [lsearch -all -inline $library ".lib *"] [lsearch -all -inline $library "*RES*"]
 } -result [list [list 0 "cace_datasheet: wrote [file join $root build test cace_datasheet pass ccii.yaml]"] \

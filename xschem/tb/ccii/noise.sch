@@ -58,7 +58,7 @@ print vn_band
 "}
 T {CACE run of the datasheet: corner, netlist and result file from CACE, left out elsewhere} 760 810 0 0 0.2 0.2 {}
 C {code_shown.sym} 760 880 0 0 {name=cace only_toplevel=true spice_ignore="tcleval([expr ![string match /* CACE\{simpath\}]])" value="
-.lib CACE\{root\}/cace/corners.lib CACE\{corner\}
+.lib CACE\{root\}/cace/corners.spice CACE\{corner\}
 .temp CACE\{temperature\}
 .param vdd=CACE\{vdd\}
 .option seed=CACE\{iterations=1\} klu

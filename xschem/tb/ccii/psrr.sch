@@ -80,7 +80,7 @@ meas ac psrr_z_50 find iz_vdd at=50
 "}
 T {CACE run of the datasheet: corner, netlist and result file from CACE, left out elsewhere} 760 1490 0 0 0.2 0.2 {}
 C {code_shown.sym} 760 1560 0 0 {name=cace only_toplevel=true spice_ignore="tcleval([expr ![string match /* CACE\{simpath\}]])" value="
-.lib CACE\{root\}/cace/corners.lib CACE\{corner\}
+.lib CACE\{root\}/cace/corners.spice CACE\{corner\}
 .temp CACE\{temperature\}
 .param vdd=CACE\{vdd\}
 .option seed=CACE\{iterations=1\} klu

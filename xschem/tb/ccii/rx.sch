@@ -66,7 +66,7 @@ end
 "}
 T {CACE run of the datasheet: corner, netlist and result file from CACE, left out elsewhere} 760 730 0 0 0.2 0.2 {}
 C {code_shown.sym} 760 800 0 0 {name=cace only_toplevel=true spice_ignore="tcleval([expr ![string match /* CACE\{simpath\}]])" value="
-.lib CACE\{root\}/cace/corners.lib CACE\{corner\}
+.lib CACE\{root\}/cace/corners.spice CACE\{corner\}
 .temp CACE\{temperature\}
 .param vdd=CACE\{vdd\}
 .option seed=CACE\{iterations=1\} klu

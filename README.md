@@ -96,7 +96,7 @@ A device is resized in sizing/size.tcl, never in the sizes file. Change the budg
 | `make test` | unit tests, the structure check, sign-off, the margin check, the cross-checks, and the CACE datasheet on the schematic at tt_27 with its 30-run Monte Carlo (`make cace-test`) |
 | `make datasheet` | the CACE datasheet at every corner on the schematic and on the RC-extracted layout, its comparison with sign-off at three points, the plots and the page doc/datasheet/README.md |
 | `make mc` | 300 Monte Carlo runs at tt_27 through CACE, with sigma, its 95 % interval, histograms and the time taken, into doc/datasheet/mc_schematic.md (`MC_SOURCE=rcx` for the extracted netlist of `make datasheet`, into mc_rcx.md) |
-| `make cace-files` | writes the datasheet cace/ccii.yaml and its corner library cace/corners.lib again from the specification; `make cace-files-check` writes them into build/cace/check, which sign-off holds to the committed files |
+| `make cace-files` | writes the datasheet cace/ccii.yaml and its corner library cace/corners.spice again from the specification; `make cace-files-check` writes them into build/cace/check, which sign-off holds to the committed files |
 | `make results` | writes the results table of this README from the figures of the last sign-off run |
 | `make before-after` | writes the table of The CCII+ conveyor that sets each row on the schematic beside the row after extraction |
 | `make clean` | removes build/ |

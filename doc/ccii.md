@@ -229,7 +229,7 @@ The differences, at most 19 fF, move the mirror poles by a few per cent and do n
 
 ## Before and after extraction
 
-The table sets every row of the conveyor at its worst corner on the schematic and after RC extraction. The extracted figures are those of `env HOME= bash .ci/run` on a clean clone of commit cfea86b, and the schematic figures come from the command in the Makefile's before-after target, run on the same benches. The binding rows all hold after extraction. Wiring capacitance takes bw_voltage from 20.7 to 15.0 MHz and adds 0.28 pF to Cz at ss_125. The series units of the bias resistors raise the reference current by 4.4 % (Layout), and the supply current with it. Vx - Vy at tt_27 moves from +15 uV to -0.72 mV, well inside offset_typical, and we have not traced the move yet. offset_sigma falls by 17 %, within two standard errors of a 30-sample sigma (26 %), and iz_ix_sigma by 32 %, beyond them. The extracted netlist draws the mismatch of every finger and resistor unit on its own, and we have not checked yet whether that accounts for the drop.
+The table sets every row of the conveyor at its worst corner on the schematic and after RC extraction. The extracted figures are those of `env HOME= bash .ci/run` on a clean clone of commit cfea86b, and the schematic figures come from the command in the Makefile's before-after target, run on the same benches. The binding rows all hold after extraction. Wiring capacitance takes bw_voltage from 20.7 to 15.0 MHz and adds 0.28 pF to Cz at ss_125. The series units of the bias resistors raise the reference current by 4.4 % (Layout), and the supply current with it. Vx - Vy at tt_27 moves from +15 uV to -0.72 mV, well inside offset_typical, and we have not traced the move yet. offset_sigma falls by 17 %, within two standard errors of a 30-sample sigma (26 %), and iz_ix_sigma by 32 %, beyond them. The extracted netlist draws the mismatch of every finger and resistor unit on its own, and we have not checked yet whether that accounts for the drop. With 300 runs of each netlist (Datasheet) offset_sigma no longer moves, and iz_ix_sigma falls by 12 %.
 
 <!-- before_after: begin -->
 
@@ -275,7 +275,7 @@ Schematic figures from `build/signoff_schematic/spec/values.csv` and extracted f
 
 ## Datasheet
 
-The conveyor's datasheet is a CACE datasheet, cace/ccii.yaml, that CACE 2.13.0 runs from the virtual environment `make deps` makes in build/cace_venv. Each parameter runs one of the benches above, and CACE netlists the bench schematic itself, so a bench is drawn once for xschem, sign-off and CACE. Beside its interactive corner block every bench that CACE runs carries a second code block. Both blocks test CACE's placeholder for the run folder in their spice_ignore attribute, which CACE replaces by an absolute path before it netlists. So the CACE block stays out of xschem's own netlists and of sign-off's decks, and the corner block stays out of CACE's netlists. The CACE block loads cace/corners.lib at the run's process, sets the temperature, vdd and the ngspice seed from CACE's conditions, and echoes the bench's figures into CACE's result file after the bench's own control script has run. Where the condition curves is 1 it also writes the curves of the plots, which the Monte Carlo runs leave out.
+The conveyor's datasheet is a CACE datasheet, cace/ccii.yaml, that CACE 2.13.0 runs from the virtual environment `make deps` makes in build/cace_venv. Each parameter runs one of the benches above, and CACE netlists the bench schematic itself, so a bench is drawn once for xschem, sign-off and CACE. Beside its interactive corner block every bench that CACE runs carries a second code block. Both blocks test CACE's placeholder for the run folder in their spice_ignore attribute, which CACE replaces by an absolute path before it netlists. So the CACE block stays out of xschem's own netlists and of sign-off's decks, and the corner block stays out of CACE's netlists. The CACE block loads cace/corners.spice at the run's process, sets the temperature, vdd and the ngspice seed from CACE's conditions, and echoes the bench's figures into CACE's result file after the bench's own control script has run. Where the condition curves is 1 it also writes the curves of the plots, which the Monte Carlo runs leave out.
 
 analysis/cace_datasheet.tcl writes the datasheet and the corner library from signoff/acamp.toml and the limits file (`make cace-files`), and sign-off holds both committed files to a fresh write. A result takes its limit from the rows whose figure it is, the tightest where two rows share a figure. The corner library pairs each process with the rppd corner of the specification's corners, and the 15 corners are the product of the conditions corner and temperature at 3.3 V. A sibling parameter NAME_vdd runs tt_27 at 3.0 V and 3.6 V. The Monte Carlo parameters run at tt with the kit's mismatch sections, and iteration N takes the seed N, as sign-off's sample N does, so the two runs draw the same samples.
 
@@ -293,7 +293,7 @@ analysis/cace_datasheet.tcl writes the datasheet and the corner library from sig
 
 CACE marks a result Fail wherever a stretch row is missed and knows no corner list, so its exit status does not judge the conveyor. analysis/cace_results.tcl does. It reads every run folder, holds the netlist of each run to one model section, temperature and supply (those of the run's conditions), wants a verdict from CACE for every result, computes the Monte Carlo sigmas again from the runs and holds CACE's to them, and judges the binding rows at their own corners. It writes build/cace/SOURCE/results.csv and runs.csv, from which analysis/cace_page.tcl and cace/scripts/plots.py write doc/datasheet/README.md and its plots.
 
-`make test` runs the datasheet on the schematic at tt_27 with the 30-run Monte Carlo (`make cace-test`, 13 s with 4 jobs). `make datasheet` runs all 16 parameters at all their conditions on both netlists, 179 runs each. The extracted netlist is sign-off's own, from a run of the supply bench. At commit f94fc55 with JOBS = 7 the schematic took 17 s and the extracted netlist 15 min 26 s, and both met all 115 checks, with every binding row held at every corner and at both supply points. The full datasheet is not part of CI, because it would take the run from about 41 to about 58 of its 60 minutes.
+`make test` runs the datasheet on the schematic at tt_27 with the 30-run Monte Carlo (`make cace-test`, whose CACE step took 13 s with 4 jobs in a run of ours). `make datasheet` runs all 16 parameters at all their conditions on both netlists, 179 runs each. The extracted netlist is sign-off's own, from a run of the supply bench. At commit f94fc55 with JOBS = 7 the schematic took 17 s and the extracted netlist 15 min 26 s, and both met all 115 checks, with every binding row held at every corner and at both supply points. The full datasheet is not part of CI, because it would take the run from about 41 to about 58 of its 60 minutes.
 
 The comparison (doc/datasheet/comparison.md) sets CACE's figures on the schematic beside sign-off's at tt_27, at ff_125 (the greatest supply current) and at tt_27 and 3.0 V. Every compared figure comes from the same bench as sign-off's and is held within 1e-4, and the DC slopes gain_dc and rx_slope, which are other measurements, are held within 2 % of the AC rows. All 36 figures pass, the worst same-bench difference being +4.0e-6 (iz_ix_gain at ff_125) and the worst of the DC slopes -2.25e-5 (rx_slope at 3.0 V). The Monte Carlo agrees exactly as well. With sign-off's seeds CACE's 30 runs give offset_sigma 0.7302 mV and iz_ix_sigma 0.1438 % on the schematic and 0.6071 mV and 0.09806 % after extraction, sign-off's figures in Before and after extraction.
 
