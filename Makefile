@@ -187,10 +187,11 @@ datasheet: deps layout netlist
 
 # CACE on both netlists, each run collected and judged
 datasheet-runs:
-	rm -rf build/cace/runs build/cace/schematic build/cace/rcx build/cace/extract doc/datasheet/cace
+	rm -rf build/cace/runs build/cace/schematic build/cace/rcx build/cace/extract
 	mkdir -p build/cace/netlist/rcx build/cace/runs doc/datasheet
 	echo "commit $$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo ' with changes')" \
 	  >build/cace/runs/commit
+	rm -rf doc/datasheet/cace
 	signoff sim signoff/acamp.toml supply --corner tt_27 --samples 0 --out build/cace/extract >build/cace/extract.log 2>&1 || \
 	  { tail -n 20 build/cace/extract.log; echo "datasheet: the extraction run failed"; exit 1; }
 	cp build/cace/extract/netlists/ccii.spice build/cace/netlist/rcx/ccii.spice

@@ -293,7 +293,7 @@ analysis/cace_datasheet.tcl writes the datasheet and the corner library from sig
 
 CACE marks a result Fail wherever a stretch row is missed and knows no corner list, so its exit status does not judge the conveyor. analysis/cace_results.tcl does. It reads every run folder, holds the netlist of each run to one model section, temperature and supply (those of the run's conditions), wants a verdict from CACE for every result, computes the Monte Carlo sigmas again from the runs and holds CACE's to them, and judges the binding rows at their own corners. It writes build/cace/SOURCE/results.csv and runs.csv, from which analysis/cace_page.tcl and cace/scripts/plots.py write doc/datasheet/README.md and its plots.
 
-`make test` runs the datasheet on the schematic at tt_27 with the 30-run Monte Carlo (`make cace-test`, whose CACE step took 13 s with 4 jobs in a run of ours). `make datasheet` runs all 16 parameters at all their conditions on both netlists, 179 runs each. The extracted netlist is sign-off's own, from a run of the supply bench. At commit f94fc55 with JOBS = 7 the schematic took 17 s and the extracted netlist 15 min 26 s, and both met all 115 checks, with every binding row held at every corner and at both supply points. The full datasheet is not part of CI, because it would take the run from about 41 to about 58 of its 60 minutes.
+`make test` runs the datasheet on the schematic at tt_27 with the 30-run Monte Carlo (`make cace-test`, whose CACE step took 13 s with 4 jobs in a run of ours). `make datasheet` runs all 16 parameters at all their conditions on both netlists, 179 runs each. The extracted netlist is sign-off's own, from a run of the supply bench. At commit 4416aa9 with JOBS = 8 the schematic took 14 s and the extracted netlist 14 min 20 s (15 min 21 s for the whole target), and both met all 115 checks, with every binding row held at every corner and at both supply points. Against the first run, at f94fc55, the schematic figures are the same to every printed digit, but the extracted ones moved at the cold corners, by up to 2.3e-4 in gain_dc at sf_m40 and 1 Ohm in rx at ss_m40 (own:study:op_fallback). The full datasheet is not part of CI, because it would take the run from about 41 to about 58 of its 60 minutes.
 
 The comparison (doc/datasheet/comparison.md) sets CACE's figures on the schematic beside sign-off's at tt_27, at ff_125 (the greatest supply current) and at tt_27 and 3.0 V. Every compared figure comes from the same bench as sign-off's and is held within 1e-4, and the DC slopes gain_dc and rx_slope, which are other measurements, are held within 2 % of the AC rows. All 36 figures pass, the worst same-bench difference being +4.0e-6 (iz_ix_gain at ff_125) and the worst of the DC slopes -2.25e-5 (rx_slope at 3.0 V). The Monte Carlo agrees exactly as well. With sign-off's seeds CACE's 30 runs give offset_sigma 0.7302 mV and iz_ix_sigma 0.1438 % on the schematic and 0.6071 mV and 0.09806 % after extraction, sign-off's figures in Before and after extraction.
 

@@ -30,7 +30,7 @@ Each table names the rows of the specification, or our own rows of the sign-off 
 
 ## Figures at the corners
 
-The figures come from the CACE datasheet of the conveyor, run by `make datasheet` at commit f94fc55 on the schematic netlist and on the RC-extracted layout, and are read from `build/cace/schematic/results.csv` and `build/cace/rcx/results.csv`.
+The figures come from the CACE datasheet of the conveyor, run by `make datasheet` at commit 4416aa9 on the schematic netlist and on the RC-extracted layout, and are read from `build/cace/schematic/results.csv` and `build/cace/rcx/results.csv`.
 
 ### Vx/Vy gain at 1 kHz
 
@@ -71,7 +71,7 @@ Result `gain_dc` of `vx_vy_gain`. No row bounds this figure.
 | ff_m40 | 0.99833 V/V | 0.99830 V/V |
 | ff_27 | 0.99835 V/V | 0.99832 V/V |
 | ff_125 | 0.99829 V/V | 0.99825 V/V |
-| sf_m40 | 0.99833 V/V | 0.99793 V/V |
+| sf_m40 | 0.99833 V/V | 0.99816 V/V |
 | sf_27 | 0.99835 V/V | 0.99833 V/V |
 | sf_125 | 0.99828 V/V | 0.99824 V/V |
 | fs_m40 | 0.99821 V/V | 0.99818 V/V |
@@ -89,7 +89,7 @@ Result `bw` of `vx_vy_gain`, judged against the row `bw_voltage`.
 | tt_27 | 24.89 MHz | 18.02 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
 | tt_m40 | 26.23 MHz | 19.15 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
 | tt_125 | 23.63 MHz | 16.88 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
-| ss_m40 | 22.99 MHz | 17.04 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
+| ss_m40 | 22.99 MHz | 17.03 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
 | ss_27 | 21.80 MHz | 16.02 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
 | ss_125 | 20.65 MHz | 14.99 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
 | ff_m40 | 30.33 MHz | 21.75 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
@@ -113,8 +113,8 @@ Result `offset` of `vx_vy_gain`. No row bounds this figure.
 | tt_27 | 0.01504 mV | -0.7208 mV |
 | tt_m40 | 31.49 mV | 30.71 mV |
 | tt_125 | -55.93 mV | -56.70 mV |
-| ss_m40 | 38.78 mV | 38.08 mV |
-| ss_27 | 6.663 mV | 6.029 mV |
+| ss_m40 | 38.78 mV | 38.09 mV |
+| ss_27 | 6.663 mV | 6.028 mV |
 | ss_125 | -50.08 mV | -50.74 mV |
 | ff_m40 | 26.29 mV | 25.38 mV |
 | ff_27 | -4.518 mV | -5.382 mV |
@@ -126,7 +126,7 @@ Result `offset` of `vx_vy_gain`. No row bounds this figure.
 | fs_27 | 49.64 mV | 48.95 mV |
 | fs_125 | -7.248 mV | -7.961 mV |
 | tt_27 at 3.0 V | 0.1063 mV | -0.6292 mV |
-| tt_27 at 3.6 V | -0.08569 mV | -0.8197 mV |
+| tt_27 at 3.6 V | -0.08569 mV | -0.8198 mV |
 
 ### Systematic offset |Vx - Vy|
 
@@ -138,8 +138,8 @@ Result `offset_abs` of `vx_vy_gain`, judged against the rows `offset_typical` an
 | tt_27 | 0.01504 mV | 0.7208 mV | at most 2 mV | `offset_corners` | stretch | met | met |
 | tt_m40 | 31.49 mV | 30.71 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
 | tt_125 | 55.93 mV | 56.70 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
-| ss_m40 | 38.78 mV | 38.08 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
-| ss_27 | 6.663 mV | 6.029 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
+| ss_m40 | 38.78 mV | 38.09 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
+| ss_27 | 6.663 mV | 6.028 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
 | ss_125 | 50.08 mV | 50.74 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
 | ff_m40 | 26.29 mV | 25.38 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
 | ff_27 | 4.518 mV | 5.382 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
@@ -151,7 +151,7 @@ Result `offset_abs` of `vx_vy_gain`, judged against the rows `offset_typical` an
 | fs_27 | 49.64 mV | 48.95 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
 | fs_125 | 7.248 mV | 7.961 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
 | tt_27 at 3.0 V | 0.1063 mV | 0.6292 mV | at most 2 mV | `offset_corners` | stretch | met | met |
-| tt_27 at 3.6 V | 0.08569 mV | 0.8197 mV | at most 2 mV | `offset_corners` | stretch | met | met |
+| tt_27 at 3.6 V | 0.08569 mV | 0.8198 mV | at most 2 mV | `offset_corners` | stretch | met | met |
 
 ### Rx at 1 kHz
 
@@ -162,7 +162,7 @@ Result `rx_1k` of `rx`, judged against the row `rx`.
 | tt_27 | 1847 Ohm | 1827 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
 | tt_m40 | 1719 Ohm | 1698 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
 | tt_125 | 1973 Ohm | 1956 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
-| ss_m40 | 1924 Ohm | 1902 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
+| ss_m40 | 1924 Ohm | 1903 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
 | ss_27 | 2067 Ohm | 2046 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
 | ss_125 | 2207 Ohm | 2190 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
 | ff_m40 | 1522 Ohm | 1503 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
@@ -232,15 +232,15 @@ Result `gain_dc` of `iz_ix_gain`. No row bounds this figure.
 | Corner | Schematic | Extracted |
 |---|---|---|
 | tt_27 | 1.0001 A/A | 1.0001 A/A |
-| tt_m40 | 1.0002 A/A | 1.0002 A/A |
+| tt_m40 | 1.0002 A/A | 1.0001 A/A |
 | tt_125 | 1.0001 A/A | 1.0001 A/A |
-| ss_m40 | 1.0005 A/A | 0.99993 A/A |
+| ss_m40 | 1.0005 A/A | 0.99995 A/A |
 | ss_27 | 1.0001 A/A | 1.0001 A/A |
 | ss_125 | 1.0001 A/A | 1.0001 A/A |
 | ff_m40 | 1.0002 A/A | 1.0002 A/A |
 | ff_27 | 1.0001 A/A | 1.0001 A/A |
 | ff_125 | 1.0001 A/A | 1.0001 A/A |
-| sf_m40 | 1.0002 A/A | 1.0002 A/A |
+| sf_m40 | 1.0002 A/A | 1.0001 A/A |
 | sf_27 | 1.0001 A/A | 1.0001 A/A |
 | sf_125 | 1.0001 A/A | 1.0001 A/A |
 | fs_m40 | 1.0002 A/A | 1.0002 A/A |
@@ -256,18 +256,18 @@ Result `bw` of `iz_ix_gain`, judged against the row `bw_current`.
 | Corner | Schematic | Extracted | Limit | Row | Kind | Schematic verdict | Extracted verdict |
 |---|---|---|---|---|---|---|---|
 | tt_27 | 7.034 MHz | 6.584 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
-| tt_m40 | 7.473 MHz | 6.986 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
+| tt_m40 | 7.473 MHz | 6.985 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
 | tt_125 | 6.532 MHz | 6.124 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
-| ss_m40 | 6.907 MHz | 6.403 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
+| ss_m40 | 6.907 MHz | 6.401 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
 | ss_27 | 6.501 MHz | 6.034 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
 | ss_125 | 6.033 MHz | 5.610 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
-| ff_m40 | 8.138 MHz | 7.675 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
+| ff_m40 | 8.138 MHz | 7.674 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
 | ff_27 | 7.664 MHz | 7.237 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
 | ff_125 | 7.122 MHz | 6.735 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
 | sf_m40 | 7.508 MHz | 7.034 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
 | sf_27 | 7.064 MHz | 6.627 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
 | sf_125 | 6.558 MHz | 6.162 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
-| fs_m40 | 7.431 MHz | 6.932 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
+| fs_m40 | 7.431 MHz | 6.931 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
 | fs_27 | 6.998 MHz | 6.536 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
 | fs_125 | 6.501 MHz | 6.082 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
 | tt_27 at 3.0 V | 6.988 MHz | 6.541 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
@@ -282,8 +282,8 @@ Result `iz_offset` of `iz_ix_gain`. No row bounds this figure.
 | tt_27 | 2.539 nA | 3.398 nA |
 | tt_m40 | 2.801 nA | 3.505 nA |
 | tt_125 | 2.257 nA | 3.396 nA |
-| ss_m40 | 7.710 nA | 2.927 nA |
-| ss_27 | 2.128 nA | 2.826 nA |
+| ss_m40 | 7.710 nA | 1.581 nA |
+| ss_27 | 2.128 nA | 2.825 nA |
 | ss_125 | 1.850 nA | 2.770 nA |
 | ff_m40 | 3.367 nA | 4.255 nA |
 | ff_27 | 3.069 nA | 4.153 nA |
@@ -501,14 +501,14 @@ Result `psrr_z_50` of `psrr`. The row `psrr_z_50` has no bound.
 | ss_m40 | 0.04346 nA/V | 0.1004 nA/V |
 | ss_27 | 0.06015 nA/V | 0.09904 nA/V |
 | ss_125 | 0.2739 nA/V | 0.2507 nA/V |
-| ff_m40 | 0.05690 nA/V | 0.1017 nA/V |
+| ff_m40 | 0.05690 nA/V | 0.1018 nA/V |
 | ff_27 | 0.07762 nA/V | 0.09814 nA/V |
 | ff_125 | 0.3282 nA/V | 0.2734 nA/V |
 | sf_m40 | 0.05654 nA/V | 0.09843 nA/V |
 | sf_27 | 0.07289 nA/V | 0.09833 nA/V |
 | sf_125 | 0.3092 nA/V | 0.2740 nA/V |
 | fs_m40 | 0.04084 nA/V | 0.1047 nA/V |
-| fs_27 | 0.06126 nA/V | 0.09934 nA/V |
+| fs_27 | 0.06126 nA/V | 0.09935 nA/V |
 | fs_125 | 0.2865 nA/V | 0.2507 nA/V |
 | tt_27 at 3.0 V | 0.07198 nA/V | 0.09892 nA/V |
 | tt_27 at 3.6 V | 0.07342 nA/V | 0.09809 nA/V |
