@@ -20,7 +20,7 @@ The table gives the worst figure of each conveyor row of the specification over 
 | `startup` | at least 1 | 1 | tt_27 | met (binding, layout only) |
 | `offset_corners` | at most 2 mV | 104.2 mV | sf_125 | missed (stretch, layout only) |
 | `bw_voltage` | at least 5 MHz | 14.99 MHz | ss_125 | met (stretch, layout only) |
-| `bw_current` | at least 5 MHz | 5.611 MHz | ss_125 | met (stretch, layout only) |
+| `bw_current` | at least 5 MHz | 5.609 MHz | ss_125 | met (stretch, layout only) |
 | `area` | at most 40000 um2 | 61970 um2 | the bounding box of ccii | missed (stretch, layout only) |
 | `ix_low` | at most -50 uA | -34.56 uA | ss_m40 | missed (stretch, layout only) |
 | `ix_high` | at least 50 uA | 18.81 uA | ss_m40 | missed (stretch, layout only) |
@@ -28,7 +28,7 @@ The table gives the worst figure of each conveyor row of the specification over 
 | `noise_band_ecg` | at most 3.2 uV | 7.502 uV | ff_125 | missed (stretch, layout only) |
 | `psrr_50` | at least 60 dB | 63.74 dB | fs_27 | met (stretch, layout only) |
 
-Figures of `env HOME= bash .ci/run` at commit c172be8 (table written by analysis/results.tcl).
+Figures of `env HOME= bash .ci/run` at commit a68e697 (table written by analysis/results.tcl).
 
 <!-- end results table -->
 
@@ -45,7 +45,7 @@ make          # installs what is missing, builds every netlist and layout, runs 
 make test     # the same, plus the unit tests, the cross-checks of Rx and of the nullor equivalent, and the CACE datasheet at tt_27
 ```
 
-Sign-off simulates every bench on the RC-extracted conveyor, which takes most of the time. On a clean clone of commit c172be8 with JOBS = 8 (nproc), `env HOME= bash .ci/run` (make test) took 39 min 5 s, with a few single-corner simulations of ours on the machine beside it. Sign-off's spec stage took 23.7 min of it and its faults 13.3 min. `env HOME= make` runs the same sign-off without the unit tests and cross-checks. JOBS sets the parallel runs of sign-off and of the gm/ID sweep and defaults to the number of cores. On a shared machine `make JOBS=2` caps them. Both commands also run in a bare environment. Where HOME is unset, empty or not writable, make points it at build/home for the tools, and make sets PWD itself.
+Sign-off simulates every bench on the RC-extracted conveyor, which takes most of the time. On a clean clone of commit a68e697 with JOBS = 8 (nproc), `env HOME= bash .ci/run` (make test) took 40 min 34 s, with nothing else running on the machine. Sign-off's spec stage took 24.3 min of it and its faults 13.3 min. `env HOME= make` runs the same sign-off without the unit tests and cross-checks. JOBS sets the parallel runs of sign-off and of the gm/ID sweep and defaults to the number of cores. On a shared machine `make JOBS=2` caps them. Both commands also run in a bare environment. Where HOME is unset, empty or not writable, make points it at build/home for the tools, and make sets PWD itself.
 
 The machine needs the following. `make` installs what it can and stops with a message where a tool is missing that no package provides.
 
