@@ -35,6 +35,9 @@ C {code_shown.sym} 760 240 0 0 {name=corner only_toplevel=true spice_ignore="tcl
 .param vdd=3.3
 "}
 C {code_shown.sym} -200 240 0 0 {name=control only_toplevel=true value="
+* Gmin stepping from the start: at ff_m40 plain Newton took one extracted netlist to a false
+* operating point with 136 mA through the bias resistors
+.options noopiter
 .control
 set num_threads=1
 op
