@@ -208,19 +208,3 @@ proc cace::load_results {file} {
     if {![dict size $figures]} { error "$name holds no figures" }
     return $figures
 }
-
-# A file written through a temporary name, so that a reader never sees half of it
-proc cace::write_file {file text} {
-    file mkdir [file dirname $file]
-    set temporary $file.[pid]
-    if {[catch {
-        set f [open $temporary w]
-        puts -nonewline $f $text
-        close $f
-        file rename -force $temporary $file
-    } message]} {
-        catch {close $f}
-        file delete $temporary
-        error "cannot write $file: $message"
-    }
-}

@@ -172,9 +172,9 @@ proc cace_datasheet::main {argv} {
     set paths [list root $relative schematic xschem layout build/gds netlist build/cace/netlist \
         documentation [dict get $options -docs] templates xschem/tb/ccii scripts cace/scripts runs [dict get $options -runs]]
 
-    cace::write_file [file join $out ccii.yaml] [datasheet [dict get $options -config] $generator $typical $samples $paths [dict get $options -only]]
+    results::write_file [file join $out ccii.yaml] [datasheet [dict get $options -config] $generator $typical $samples $paths [dict get $options -only]]
     if {[dict get $options -library]} {
-        cace::write_file [file join $out corners.spice] "[corner_library [cace::corner_set [dict get $options -config]] $generator]\n"
+        results::write_file [file join $out corners.spice] "[corner_library [cace::corner_set [dict get $options -config]] $generator]\n"
     }
     puts "cace_datasheet: wrote [file join $out ccii.yaml]"
 }

@@ -118,7 +118,7 @@ proc cace_mc::main {argv} {
     }
     puts "cace_mc: $timing"
     if {[dict exists $options -out]} {
-        cace::write_file [dict get $options -out] "[join $table \n]\n"
+        results::write_file [dict get $options -out] "[join $table \n]\n"
     }
     expr {![llength [lsearch -all -index 8 $lines missed]]}
 }

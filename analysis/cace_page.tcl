@@ -559,7 +559,7 @@ proc cace_page::main {argv} {
 
     lassign [page $options] text count missed
     set out [dict get $options -out]
-    cace::write_file $out $text
+    results::write_file $out $text
 
     foreach entry $missed {
         lassign $entry row point source

@@ -252,7 +252,7 @@ proc cace_results::judge {runs statistics parameters rows corners source summary
 }
 
 proc cace_results::write_csv {file header lines} {
-    cace::write_file $file "[join [concat [list $header] [lmap line $lines { join $line , }]] \n]\n"
+    results::write_file $file "[join [concat [list $header] [lmap line $lines { join $line , }]] \n]\n"
 }
 
 proc cace_results::main {argv} {

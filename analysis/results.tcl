@@ -269,11 +269,16 @@ proc results::replace_between {file lines begin_marker end_marker what} {
     lassign $places begin end
     if {$end < $begin} { error "[file tail $file]: the end marker stands before the begin marker" }
 
-    set new [join [concat [lrange $old 0 $begin] $lines [lrange $old $end end]] \n]
-    set temporary $file.new
+    write_file $file [join [concat [lrange $old 0 $begin] $lines [lrange $old $end end]] \n]
+}
+
+# A file written through a temporary name, so that a reader never sees half of it
+proc results::write_file {file text} {
+    file mkdir [file dirname $file]
+    set temporary $file.[pid]
     if {[catch {
         set f [open $temporary w]
-        puts -nonewline $f $new
+        puts -nonewline $f $text
         close $f
         file rename -force $temporary $file
     } message]} {
