@@ -64,10 +64,10 @@ namespace eval ccii {
 
     # Blocks in their rings. A lone device is drawn in rows of fingers, matched devices as a
     # unit array whose map gives the members the letters A, B, ... in order; rows counts the
-    # rows without dummies, units the series units of each resistor. Arrays keep to two rows
-    # and devices to three, so that every diffusion lies within the 20 um of LU.a and LU.b of
-    # its ring. Each row of the floorplan is listed from the axis outwards, so MP1 and MP3, and
-    # MN2 and MN4, sit on either side of it.
+    # rows without dummies, units the series units of each resistor. The rows keep every part
+    # of every diffusion within the 20 um of LU.a and LU.b of its ring: nb, whose 7.6 um units
+    # are the tallest NMOS units, takes one row. Each row of the floorplan is listed from the
+    # axis outwards, so MP1 and MP3, and MN2 and MN4, sit on either side of it.
     variable floorplan {
         top {
             left  {mp1 pm pb}
@@ -89,7 +89,7 @@ namespace eval ccii {
         mn2c {members {MN2C}               rows 1}
         nm   {members {MN7 MN8}            rows 2}
         nc   {members {MN9 MN10 MNC}       rows 2}
-        nb   {members {MNR1 MNR2 MN6 MNB}  rows 2}
+        nb   {members {MNR1 MNR2 MN6 MNB}  rows 1}
         ms1  {members {MS1}                rows 1}
         ms2  {members {MS2}                rows 1}
         rz   {members {R7 R8 RN7 RN8}      rows 1 units 6}

@@ -202,14 +202,14 @@ layout/cells/ccii.tcl draws the whole conveyor in Magic, start-up and reference 
 | mn2c | MN2C | 2 fingers | isolated p-well on D2 |
 | nm | MN7, MN8 | array, 2 rows of 6 units | p+ on VSS |
 | nc | MN9, MN10, MNC | array, 2 rows of 7 units | p+ on VSS |
-| nb | MNR1, MNR2, MN6, MNB | array, 2 rows of 8 units | p+ on VSS |
+| nb | MNR1, MNR2, MN6, MNB | array, 1 row of 16 units | p+ on VSS |
 | ms1, ms2 | MS1, MS2 | one finger each | p+ on VSS |
 | rz | R7, R8, RN7, RN8 | rppd array, 6 units each | p+ on VSS |
 | rp | RPR1, RPR2, RPB | rppd array, 12 units each | p+ on VSS |
 | rn | RNR1, RNB | rppd array, 4 units each | p+ on VSS |
 | r5, r6, rcn, rcp, rb | R5, R6, RCN, RCP, R_B | rppd arrays of 6, 2, 16, 16 and 6 units | p+ on VSS |
 
-The Z mirrors and the bias families are unit arrays rather than the mirror generator's strips, because each device has a degeneration resistor of its own and so a source of its own, which a strip of shared source regions cannot give. Every array has a ring of dummy units and every row of fingers a dummy at each end, and the dummies sit on the body or on the neighbouring region with their gates, so LVS drops them. The maps give each device of an array its centroid at the array's centre, because the second half of the units in reading order is the first half turned by 180 degrees. The matched groups are the reference pair with its bias copies (nb), the reference's PMOS mirror with its copies (pb), the two Z mirrors and their cascodes (nm, nc, pm, pc) and the resistors of the same families (rz, rp, rn). Arrays keep to two rows of units and devices to four rows of fingers, so that every diffusion lies within the 20 um of LU.a and LU.b from its ring.
+The Z mirrors and the bias families are unit arrays rather than the mirror generator's strips, because each device has a degeneration resistor of its own and so a source of its own, which a strip of shared source regions cannot give. Every array has a ring of dummy units and every row of fingers a dummy at each end, and the dummies sit on the body or on the neighbouring region with their gates, so LVS drops them. The maps give each device of an array its centroid at the array's centre, because the second half of the units in reading order is the first half turned by 180 degrees. The matched groups are the reference pair with its bias copies (nb), the reference's PMOS mirror with its copies (pb), the two Z mirrors and their cascodes (nm, nc, pm, pc) and the resistors of the same families (rz, rp, rn). Arrays keep to at most two rows of units and devices to four rows of fingers, so that every part of every diffusion lies within the 20 um of LU.a and LU.b from its ring. The bias family nb, whose 7.6 um units are the tallest NMOS units, takes one row: its ring's inner box is 33.0 um high, so no point inside lies farther than 16.5 um from the ring.
 
 An rppd longer than about 12 um is cut into equal series units, whose lengths add up to the schematic's within 0.01 %, which LVS compares. Each unit brings two heads of 35 Ohm um / w, so the extracted resistors are a little higher than the schematic's, from 1.2 % (R6, two units) to 2.6 % (RPR1, RPR2 and RPB, twelve units) at the typical corner by the unit formula of Layout primitives. R_B is six units in the schematic too, but RNR1 subtracts from R_B in the loop of the beta multiplier, so its three extra heads raise the reference current by 4.4 % at tt_27 (the start-up bench's iref ratio, 1.0437 after extraction against 0.9993 on the schematic), and the supply current with it. LVS holds the lengths within 1 %, which leaves no room to shorten the units by the 0.28 um that a pair of heads is worth.
 

@@ -58,7 +58,7 @@ With a 3 nm shift the difference is 0.003 um and the case fails, with 2 nm it is
 
 ## LU.b and wide-metal spacing
 
-The kit's rules LU.b (N+ Activ in the p-well within 20 um of a p+ tie) and the wide-metal spacings (M1.e to M5.e and the TopMetal2 rule) are part of the kit's KLayout deck, which sign-off's drc runs on every cell, and they are judged there only. We do not measure them again with scripts of our own, because every check that sign-off makes is left to sign-off (ACAMP architecture, Primitives).
+The kit's rules LU.b (N+ Activ in the p-well within 20 um of a p+ tie) and the wide-metal spacings (M1.e to M5.e and the TopMetal2 rule) are part of the kit's KLayout deck, which sign-off's drc runs on every cell, and they are judged there only. We do not measure them again with scripts of our own, because every check that sign-off makes is left to sign-off (ACAMP architecture, Primitives). The deck's LU.b flags an N+ diffusion only when no part of it lies within 20 um of a tie, while the rule bounds every part, so the conveyor's floorplan chooses the rows of each block to keep every part within 20 um (The CCII+ conveyor, Layout).
 
 ## Tests
 
