@@ -39,6 +39,9 @@ C {code_shown.sym} 760 240 0 0 {name=corner only_toplevel=true spice_ignore="tcl
 .param vdd=3.3
 "}
 C {code_shown.sym} -200 240 0 0 {name=control only_toplevel=true value="
+* gmin stepping from the start: plain Newton takes some extractions of the conveyor to a
+* false operating point
+.options noopiter
 .options reltol=1e-6 vntol=1e-9
 .control
 set num_threads=1

@@ -40,6 +40,9 @@ C {code_shown.sym} 800 320 0 0 {name=corner only_toplevel=true spice_ignore="tcl
 .param vdd=3.3
 "}
 C {code_shown.sym} -200 320 0 0 {name=control only_toplevel=true value="
+* gmin stepping from the start: plain Newton takes some extractions of the conveyor to a
+* false operating point
+.options noopiter
 * 1 TOhm from every node to ground lets Sparse factor the extracted conveyor, whose floating
 * wires hang on 1e15 Ohm only
 .options rshunt=1e12

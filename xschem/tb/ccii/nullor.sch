@@ -86,6 +86,9 @@ C {code_shown.sym} 500 400 0 0 {name=corner only_toplevel=true spice_ignore="tcl
 .param vdd=3.3
 "}
 C {code_shown.sym} -200 400 0 0 {name=control only_toplevel=true value="
+* gmin stepping from the start: plain Newton takes some extractions of the conveyor to a
+* false operating point
+.options noopiter
 .control
 set num_threads=1
 ac dec 20 100 10meg

@@ -61,6 +61,9 @@ C {code_shown.sym} 600 1000 0 0 {name=corner only_toplevel=true spice_ignore="tc
 .param vdd=3.3
 "}
 C {code_shown.sym} -200 1000 0 0 {name=control only_toplevel=true value="
+* gmin stepping from the start: plain Newton takes some extractions of the conveyor to a
+* false operating point
+.options noopiter
 .control
 set num_threads=1
 

@@ -39,6 +39,9 @@ C {code_shown.sym} 760 240 0 0 {name=corner only_toplevel=true spice_ignore="tcl
 .param vdd=3.3
 "}
 C {code_shown.sym} -200 240 0 0 {name=control only_toplevel=true value="
+* gmin stepping from the start: plain Newton takes some extractions of the conveyor to a
+* false operating point
+.options noopiter
 * abstol=1e-15 because Rz is read from pA steps of Iz; reltol=1e-4, because at 1e-6 the op of the
 * extracted conveyor fails every homotopy
 .options reltol=1e-4 vntol=1e-9 abstol=1e-15
