@@ -11,28 +11,28 @@ The table gives the worst figure of each conveyor row of the specification over 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | `vx_vy_gain` | at least 0.98 V/V | 0.99818 V/V | fs_m40 | met (binding, layout only) |
-| `iz_ix_gain` | 0.99 to 1.01 A/A | 1.0002 A/A | ff_m40 | met (binding, layout only) |
-| `rx` | at most 3000 Ohm | 2190 Ohm | ss_125 | met (binding, layout only) |
-| `offset_sigma` | at most 2 mV | 607.1 uV | tt_27, sigma of 30 samples | met (binding, layout only) |
-| `iz_ix_sigma` | at most 0.005 | 0.0009806 | tt_27, sigma/mean of 30 samples | met (binding, layout only) |
-| `supply_current` | at most 150 uA | 104.1 uA | ff_125 | met (binding, layout only) |
-| `offset_typical` | at most 2 mV | 720.8 uV | tt_27 | met (binding, layout only) |
+| `iz_ix_gain` | 0.99 to 1.01 A/A | 1.0002 A/A | fs_m40 | met (binding, layout only) |
+| `rx` | at most 3000 Ohm | 2192 Ohm | ss_125 | met (binding, layout only) |
+| `offset_sigma` | at most 2 mV | 609.2 uV | tt_27, sigma of 30 samples | met (binding, layout only) |
+| `iz_ix_sigma` | at most 0.005 | 0.00084863 | tt_27, sigma/mean of 30 samples | met (binding, layout only) |
+| `supply_current` | at most 150 uA | 103.9 uA | ff_125 | met (binding, layout only) |
+| `offset_typical` | at most 2 mV | 673.5 uV | tt_27 | met (binding, layout only) |
 | `startup` | at least 1 | 1 | tt_27 | met (binding, layout only) |
 | `offset_corners` | at most 2 mV | 104.2 mV | sf_125 | missed (stretch, layout only) |
-| `bw_voltage` | at least 5 MHz | 14.99 MHz | ss_125 | met (stretch, layout only) |
-| `bw_current` | at least 5 MHz | 5.609 MHz | ss_125 | met (stretch, layout only) |
-| `area` | at most 40000 um2 | 61970 um2 | the bounding box of ccii | missed (stretch, layout only) |
-| `ix_low` | at most -50 uA | -34.56 uA | ss_m40 | missed (stretch, layout only) |
-| `ix_high` | at least 50 uA | 18.81 uA | ss_m40 | missed (stretch, layout only) |
+| `bw_voltage` | at least 5 MHz | 14.8 MHz | ss_125 | met (stretch, layout only) |
+| `bw_current` | at least 5 MHz | 5.598 MHz | ss_125 | met (stretch, layout only) |
+| `area` | at most 40000 um2 | 66050 um2 | the bounding box of ccii | missed (stretch, layout only) |
+| `ix_low` | at most -50 uA | -34.52 uA | ss_m40 | missed (stretch, layout only) |
+| `ix_high` | at least 50 uA | 18.74 uA | ss_m40 | missed (stretch, layout only) |
 | `startup_slow` | at least 1 | 1 | tt_27 | met (stretch, layout only) |
-| `noise_band_ecg` | at most 3.2 uV | 7.502 uV | ff_125 | missed (stretch, layout only) |
+| `noise_band_ecg` | at most 3.2 uV | 7.497 uV | ff_125 | missed (stretch, layout only) |
 | `psrr_50` | at least 60 dB | 63.74 dB | fs_27 | met (stretch, layout only) |
 
-Figures of `env HOME= bash .ci/run` at commit a68e697 (table written by analysis/results.tcl).
+Figures of `env HOME= bash .ci/run` at commit a635825 (table written by analysis/results.tcl).
 
 <!-- end results table -->
 
-We trim the conveyor for low offset at the typical corner, where the vxvy bench prints Vx - Vy = +15.04 uV on the schematic and -0.72 mV after extraction (offset_typical holds its magnitude). Away from tt and 27 C the systematic offset follows the NMOS and PMOS thresholds apart, and |Vx - Vy| (offset_corners) is above its stretch limit at 14 of the 15 corners. The random offset is offset_sigma, the sigma of Vx - Vy over 30 Monte Carlo samples at tt_27. noise_band_ecg is the conveyor's noise from 0.05 Hz to 150 Hz in half of the amplifier, and the revision of the conveyor brought it from 18.11 uV to 7.59 uV at the worst corner, 7.50 uV after extraction, still 2.3 times its limit (The CCII+ conveyor, Noise).
+We trim the conveyor for low offset at the typical corner, where the vxvy bench prints Vx - Vy = +15.04 uV on the schematic and -0.67 mV after extraction (offset_typical holds its magnitude). Away from tt and 27 C the systematic offset follows the NMOS and PMOS thresholds apart, and |Vx - Vy| (offset_corners) is above its stretch limit at 14 of the 15 corners. The random offset is offset_sigma, the sigma of Vx - Vy over 30 Monte Carlo samples at tt_27. noise_band_ecg is the conveyor's noise from 0.05 Hz to 150 Hz in half of the amplifier, and the revision of the conveyor brought it from 18.11 uV to 7.59 uV at the worst corner, 7.50 uV after extraction, still 2.3 times its limit (The CCII+ conveyor, Noise).
 
 Everything that is built and everything still open is listed in signoff/pending, a row each with its reason and figure. CI prints that list on every run.
 

@@ -180,7 +180,7 @@ The benches are xschem testbenches in xschem/tb/ccii. `make netlist` netlists th
 | psrr | AC on VDD of one conveyor and on VSS of another, Z held at 1.65 V | psrr_50, psrr_1k, psrr_vss_50, psrr_vss_1k, psrr_z_50 |
 | nullor | AC through 10 kOhm into X with 100 kOhm on Z, and Rx, Rz and Cz in the same terminations | vz_vs, rx_1k, rz_1k, cz |
 
-The noise, psrr and nullor benches run ngspice at its default tolerances, because a reltol of 1e-6 left the operating point of the revised conveyor to the transient fallback at several corners, which charged the half circuit's 1 F wrongly. The extracted conveyor has some 20,000 nodes, on which ngspice's Sparse solver took 6.5 minutes for one operating point of the vxvy bench and KLU 6 seconds, so sign-off sets KLU for every bench. KLU has no noise analysis, so the two noise benches turn Sparse back on. They add 1 TOhm from every node to ground, without which Sparse finds the matrix singular at the wires that Magic extracts with no DC path. Each noise analysis solves the operating point of every conveyor in its deck again, so the half circuit has a bench of its own. The bands are swept in 0.5 Hz steps, since ngspice integrates a power law between points, and the figures on the schematic moved by less than 0.002 % against the 0.05 Hz steps of before. The zrange bench runs at reltol 1e-4, because at 1e-6 no homotopy found the operating point of the extracted conveyor, and rz_mid on the schematic moved by at most 0.05 %. The start-up bench adds 10 TOhm from every node to ground (rshunt), which keeps the .ic of the zero start in the operating point at -40 C, and runs Gear integration with trtol=1 (the default is 7). Gear takes the 1 us ramp past a time step that the trapezoidal rule makes too small, and the shorter steps of trtol=1 take the extracted conveyor through the 10 us ramp, where the default stopped on a too small time step near 9 us.
+Every bench but the two start-up benches starts its operating point with gmin stepping (`.options noopiter`), because plain Newton takes some extractions of the conveyor to a false operating point, with X at 43.5 V in the vxvy bench at ff_m40 in one and 0.27 A into Z in the zrange bench at fs_125 in another (own:study:op_fallback). The noise, psrr and nullor benches run ngspice at its default tolerances, because a reltol of 1e-6 left the operating point of the revised conveyor to the transient fallback at several corners, which charged the half circuit's 1 F wrongly. The extracted conveyor has some 20,000 nodes, on which ngspice's Sparse solver took 6.5 minutes for one operating point of the vxvy bench and KLU 6 seconds, so sign-off sets KLU for every bench. KLU has no noise analysis, so the two noise benches turn Sparse back on. They add 1 TOhm from every node to ground, without which Sparse finds the matrix singular at the wires that Magic extracts with no DC path. Each noise analysis solves the operating point of every conveyor in its deck again, so the half circuit has a bench of its own. The bands are swept in 0.5 Hz steps, since ngspice integrates a power law between points, and the figures on the schematic moved by less than 0.002 % against the 0.05 Hz steps of before. The zrange bench runs at reltol 1e-4, because at 1e-6 no homotopy found the operating point of the extracted conveyor, and rz_mid on the schematic moved by at most 0.05 %. The start-up bench adds 10 TOhm from every node to ground (rshunt), which keeps the .ic of the zero start in the operating point at -40 C, and runs Gear integration with trtol=1 (the default is 7). Gear takes the 1 us ramp past a time step that the trapezoidal rule makes too small, and the shorter steps of trtol=1 take the extracted conveyor through the 10 us ramp, where the default stopped on a too small time step near 9 us.
 
 ## Layout
 
@@ -211,11 +211,11 @@ layout/cells/ccii.tcl draws the whole conveyor in Magic, start-up and reference 
 
 The Z mirrors and the bias families are unit arrays rather than the mirror generator's strips, because each device has a degeneration resistor of its own and so a source of its own, which a strip of shared source regions cannot give. Every array has a ring of dummy units and every row of fingers a dummy at each end, and the dummies sit on the body or on the neighbouring region with their gates, so LVS drops them. The maps give each device of an array its centroid at the array's centre, because the second half of the units in reading order is the first half turned by 180 degrees. The matched groups are the reference pair with its bias copies (nb), the reference's PMOS mirror with its copies (pb), the two Z mirrors and their cascodes (nm, nc, pm, pc) and the resistors of the same families (rz, rp, rn). Arrays keep to at most two rows of units and devices to four rows of fingers, so that every part of every diffusion lies within the 20 um of LU.a and LU.b from its ring. The bias family nb, whose 7.6 um units are the tallest NMOS units, takes one row: its ring's inner box is 33.0 um high, so no point inside lies farther than 16.5 um from the ring.
 
-An rppd longer than about 12 um is cut into equal series units, whose lengths add up to the schematic's within 0.01 %, which LVS compares. Each unit brings two heads of 35 Ohm um / w, so the extracted resistors are a little higher than the schematic's, from 1.2 % (R6, two units) to 2.6 % (RPR1, RPR2 and RPB, twelve units) at the typical corner by the unit formula of Layout primitives. R_B is six units in the schematic too, but RNR1 subtracts from R_B in the loop of the beta multiplier, so its three extra heads raise the reference current by 4.4 % at tt_27 (the start-up bench's iref ratio, 1.0437 after extraction against 0.9993 on the schematic), and the supply current with it. LVS holds the lengths within 1 %, which leaves no room to shorten the units by the 0.28 um that a pair of heads is worth.
+An rppd longer than about 12 um is cut into equal series units, whose lengths add up to the schematic's within 0.01 %, which LVS compares. Each unit brings two heads of 35 Ohm um / w, so the extracted resistors are a little higher than the schematic's, from 1.2 % (R6, two units) to 2.6 % (RPR1, RPR2 and RPB, twelve units) at the typical corner by the unit formula of Layout primitives. R_B is six units in the schematic too, but RNR1 subtracts from R_B in the loop of the beta multiplier, so its three extra heads raise the reference current by 4.3 % at tt_27 (the start-up bench's iref ratio, 1.0425 after extraction against 0.9993 on the schematic, at commit a635825), and the supply current with it. LVS holds the lengths within 1 %, which leaves no room to shorten the units by the 0.28 um that a pair of heads is worth.
 
 Every signal net has one Metal2 track in the channel, and Metal3 wires rise to it from the Metal1 straps of the blocks. Tracks are packed from the left, and where a wire from the top row would cross one from the bottom row in the same column, the top row's net takes the higher track (layout/lib/route.tcl). VDD and VSS run on 2 um Metal2 rails above and below the rows, joined by 2 um Metal3 rails at the ends, and each block's supply wires leave on its side away from the channel. The conveyor draws at most 101 uA, far below what a 2 um rail carries. The rails keep 0.48 um apart and the tracks 0.24 um (Mn.e), the space the kit's deck asks next to wires wider than 0.39 um. VDD, VSS, Y, X and Z are ports labelled on Metal2, and every other net is labelled on its track with its name in the schematic, a net of the reference as xref_NET.
 
-The tracks of a matched pair do not have equal lengths, since each net's track spans its own pins. The extracted wiring capacitance at tt_27 shows how far apart the pairs lie.
+The tracks of a matched pair do not have equal lengths, since each net's track spans its own pins. The wiring capacitance of each net, the sum of the capacitors on it in the netlist that sign-off extracted in `env HOME= bash .ci/run` at commit a635825, shows how far apart the pairs lie.
 
 | Pair | Wiring capacitance (fF) |
 |---|---|
@@ -223,53 +223,53 @@ The tracks of a matched pair do not have equal lengths, since each net's track s
 | SP7, SP8 (sources of MP7, MP8) | 149, 139 |
 | N7, N8 (drains of MN7, MN8) | 73, 75 |
 | SN7, SN8 (sources of MN7, MN8) | 92, 79 |
-| xref_SR1, xref_SR2 (sources of MPR1, MPR2) | 236, 255 |
+| xref_SR1, xref_SR2 (sources of MPR1, MPR2) | 243, 255 |
 
-The differences, at most 19 fF, move the mirror poles by a few per cent and do not enter the DC match. The layout covers 61,973 um2, against the 40,000 um2 of the area row, which it misses. The unit arrays give every finger its own diffusion and a ring of dummy units, which doubles a small group, and the rows are ragged. The gate area is 7521 um2.
+The differences, at most 18 fF, move the mirror poles by a few per cent and do not enter the DC match. The layout covers 66,046 um2, against the 40,000 um2 of the area row, which it misses. The unit arrays give every finger its own diffusion and a ring of dummy units, which doubles a small group, and the rows are ragged. The gate area is 7521 um2.
 
 ## Before and after extraction
 
-The table sets every row of the conveyor at its worst corner on the schematic and after RC extraction. The extracted figures are those of `env HOME= bash .ci/run` on a clean clone of commit cfea86b, and the schematic figures come from the command in the Makefile's before-after target, run on the same benches. The binding rows all hold after extraction. Wiring capacitance takes bw_voltage from 20.7 to 15.0 MHz and adds 0.28 pF to Cz at ss_125. The series units of the bias resistors raise the reference current by 4.4 % (Layout), and the supply current with it. Vx - Vy at tt_27 moves from +15 uV to -0.72 mV, well inside offset_typical, and we have not traced the move yet. offset_sigma falls by 17 %, within two standard errors of a 30-sample sigma (26 %), and iz_ix_sigma by 32 %, beyond them. The extracted netlist draws the mismatch of every finger and resistor unit on its own, and we have not checked yet whether that accounts for the drop. With 300 runs of each netlist (Datasheet) offset_sigma no longer moves, and iz_ix_sigma falls by 12 %.
+The table sets every row of the conveyor at its worst corner on the schematic and after RC extraction. The extracted figures are those of `env HOME= bash .ci/run` on a clean clone of commit a635825, whose spec stage ran whole while its fault stage stopped on a patch that no longer applied, and the schematic figures come from the command in the Makefile's before-after target, run on the same benches. The binding rows all hold after extraction. In that run the zrange bench gave no z_low or z_high at fs_125, because with 1 uA into X its sweep settled at a false operating point that sinks 0.27 A at Z. With gmin stepping, with which the benches now start, the same netlist gives 0.836 V and 2.545 V there (own:study:op_fallback). Wiring capacitance takes bw_voltage from 20.7 to 14.8 MHz and adds 0.28 pF to Cz at ss_125. The series units of the bias resistors raise the reference current by 4.3 % (Layout), and the supply current with it. Vx - Vy at tt_27 moves from +15 uV to -0.67 mV, well inside offset_typical, and we have not traced the move yet. offset_sigma falls by 17 %, within two standard errors of a 30-sample sigma (26 %), and iz_ix_sigma by 41 %, beyond them. The extracted netlist draws the mismatch of every finger and resistor unit on its own, and we have not checked yet whether that accounts for the drop. With 300 runs of each netlist (Datasheet) offset_sigma no longer moves, and iz_ix_sigma falls by 12 %.
 
 <!-- before_after: begin -->
 
 | Row | Kind | Bound | Schematic | Where | Extracted | Where | Change |
 |---|---|---|---|---|---|---|---|
-| `vx_vy_gain` | binding | at least 0.98 V/V | 0.99821 V/V | fs_m40 | 0.99818 V/V | fs_m40 | -3.51e-5 V/V |
-| `iz_ix_gain` | binding | 0.99 to 1.01 A/A | 1.0002 A/A | fs_m40 | 1.0002 A/A | ff_m40 | 0 A/A |
-| `rx` | binding | at most 3000 Ohm | 2207 Ohm | ss_125 | 2190 Ohm | ss_125 | -17.59 Ohm |
-| `offset_sigma` | binding | at most 2 mV | 730.2 uV | tt_27, sigma of 30 samples | 607.1 uV | tt_27, sigma of 30 samples | -123.2 uV |
-| `iz_ix_sigma` | binding | at most 0.005 | 0.0014374 | tt_27, sigma/mean of 30 samples | 0.0009806 | tt_27, sigma/mean of 30 samples | -0.00045676 |
-| `supply_current` | binding | at most 150 uA | 100.6 uA | ff_125 | 104.1 uA | ff_125 | +3.423 uA |
-| `offset_typical` | binding | at most 2 mV | 15.04 uV | tt_27 | 720.8 uV | tt_27 | +705.7 uV |
+| `vx_vy_gain` | binding | at least 0.98 V/V | 0.99821 V/V | fs_m40 | 0.99818 V/V | fs_m40 | -3.41e-5 V/V |
+| `iz_ix_gain` | binding | 0.99 to 1.01 A/A | 1.0002 A/A | fs_m40 | 1.0002 A/A | fs_m40 | +1e-6 A/A |
+| `rx` | binding | at most 3000 Ohm | 2207 Ohm | ss_125 | 2192 Ohm | ss_125 | -15.2 Ohm |
+| `offset_sigma` | binding | at most 2 mV | 730.2 uV | tt_27, sigma of 30 samples | 609.2 uV | tt_27, sigma of 30 samples | -121.1 uV |
+| `iz_ix_sigma` | binding | at most 0.005 | 0.0014374 | tt_27, sigma/mean of 30 samples | 0.00084863 | tt_27, sigma/mean of 30 samples | -0.00058873 |
+| `supply_current` | binding | at most 150 uA | 100.6 uA | ff_125 | 103.9 uA | ff_125 | +3.256 uA |
+| `offset_typical` | binding | at most 2 mV | 15.04 uV | tt_27 | 673.5 uV | tt_27 | +658.4 uV |
 | `startup` | binding | at least 1 | 1 | tt_27 | 1 | tt_27 | 0 |
-| `offset_corners` | stretch | at most 2 mV | 103.4 mV (missed) | sf_125 | 104.2 mV (missed) | sf_125 | +814.6 uV |
-| `bw_voltage` | stretch | at least 5 MHz | 20.65 MHz | ss_125 | 14.99 MHz | ss_125 | -5.659 MHz |
-| `bw_current` | stretch | at least 5 MHz | 6.033 MHz | ss_125 | 5.611 MHz | ss_125 | -422.8 kHz |
-| `area` | stretch | at most 40000 um2 | not measured |  | 61970 um2 (missed) | the bounding box of ccii |  |
-| `noise` | stretch | none | 4.335e-8 V/rtHz to 5.548e-8 V/rtHz | fs_m40 to sf_125 | 4.356e-8 V/rtHz to 5.578e-8 V/rtHz | fs_m40 to sf_125 | least +2.12e-10 V/rtHz, greatest +2.938e-10 V/rtHz |
-| `noise_band` | stretch | none | 3.128 uV to 4.043 uV | fs_m40 to sf_125 | 3.14 uV to 4.062 uV | fs_m40 to sf_125 | least +12.12 nV, greatest +19.48 nV |
-| `input_range` | stretch | none | 1.015 V to 1.25 V | ss_125 to ff_m40 | 970.4 mV to 1.208 V | ss_125 to ff_m40 | least -44.66 mV, greatest -42.53 mV |
-| `vy_low` | own | none | 911.9 mV to 1.215 V | fs_m40 to sf_125 | 928.3 mV to 1.239 V | fs_m40 to sf_125 | least +16.38 mV, greatest +24.02 mV |
-| `vy_high` | own | none | 2.091 V to 2.247 V | fs_m40 to sf_125 | 2.073 V to 2.218 V | fs_m40 to sf_125 | least -18.27 mV, greatest -28.77 mV |
-| `ix_low` | own | at most -50 uA | -34.06 uA (missed) | ss_m40 | -34.56 uA (missed) | ss_m40 | -503.8 nA |
-| `ix_high` | own | at least 50 uA | 16.62 uA (missed) | ss_m40 | 18.81 uA (missed) | ss_m40 | +2.188 uA |
-| `rz_mid` | own | none | 252.2 MOhm to 364.9 MOhm | ff_m40 to ss_125 | 274.5 MOhm to 387.6 MOhm | ff_m40 to ss_125 | least +22.28 MOhm, greatest +22.66 MOhm |
-| `z_low` | own | none | 552.8 mV to 853.1 mV | ss_m40 to ff_125 | 571.1 mV to 886.1 mV | ss_m40 to ff_125 | least +18.31 mV, greatest +33.04 mV |
-| `z_high` | own | none | 2.379 V to 2.566 V | ff_m40 to ss_125 | 2.418 V to 2.562 V | ff_m40 to ss_125 | least +39.06 mV, greatest -3.626 mV |
+| `offset_corners` | stretch | at most 2 mV | 103.4 mV (missed) | sf_125 | 104.2 mV (missed) | sf_125 | +755.2 uV |
+| `bw_voltage` | stretch | at least 5 MHz | 20.65 MHz | ss_125 | 14.8 MHz | ss_125 | -5.852 MHz |
+| `bw_current` | stretch | at least 5 MHz | 6.033 MHz | ss_125 | 5.598 MHz | ss_125 | -435.6 kHz |
+| `area` | stretch | at most 40000 um2 | not measured |  | 66050 um2 (missed) | the bounding box of ccii |  |
+| `noise` | stretch | none | 4.335e-8 V/rtHz to 5.548e-8 V/rtHz | fs_m40 to sf_125 | 4.353e-8 V/rtHz to 5.573e-8 V/rtHz | fs_m40 to sf_125 | least +1.785e-10 V/rtHz, greatest +2.47e-10 V/rtHz |
+| `noise_band` | stretch | none | 3.128 uV to 4.043 uV | fs_m40 to sf_125 | 3.138 uV to 4.058 uV | fs_m40 to sf_125 | least +9.597 nV, greatest +15.87 nV |
+| `input_range` | stretch | none | 1.015 V to 1.25 V | ss_125 to ff_m40 | 971.4 mV to 1.209 V | ss_125 to ff_m40 | least -43.66 mV, greatest -41.54 mV |
+| `vy_low` | own | none | 911.9 mV to 1.215 V | fs_m40 to sf_125 | 928 mV to 1.238 V | fs_m40 to sf_125 | least +16.03 mV, greatest +23.41 mV |
+| `vy_high` | own | none | 2.091 V to 2.247 V | fs_m40 to sf_125 | 2.073 V to 2.219 V | fs_m40 to sf_125 | least -17.9 mV, greatest -28.14 mV |
+| `ix_low` | own | at most -50 uA | -34.06 uA (missed) | ss_m40 | -34.52 uA (missed) | ss_m40 | -462.2 nA |
+| `ix_high` | own | at least 50 uA | 16.62 uA (missed) | ss_m40 | 18.74 uA (missed) | ss_m40 | +2.127 uA |
+| `rz_mid` | own | none | 252.2 MOhm to 364.9 MOhm | ff_m40 to ss_125 | 274.5 MOhm to 387.6 MOhm | ff_m40 to ss_125 | least +22.3 MOhm, greatest +22.73 MOhm |
+| `z_low` | own | none | 552.8 mV to 853.1 mV | ss_m40 to ff_125 | not measured |  |  |
+| `z_high` | own | none | 2.379 V to 2.566 V | ff_m40 to ss_125 | not measured |  |  |
 | `startup_slow` | own | at least 1 | 1 | tt_27 | 1 | tt_27 | 0 |
-| `noise_band_ecg` | own | at most 3.2 uV | 7.587 uV (missed) | ff_125 | 7.502 uV (missed) | ff_125 | -85.24 nV |
-| `psrr_50` | own | at least 60 dB | 64.03 dB | fs_27 | 63.74 dB | fs_27 | -0.2876 dB |
-| `psrr_1k` | own | none | 64.03 dB to 67.94 dB | fs_27 to sf_m40 | 63.74 dB to 67.66 dB | fs_27 to sf_m40 | least -0.2911 dB, greatest -0.2887 dB |
-| `psrr_vss_50` | own | none | 57.76 dB to 59.2 dB | sf_125 to fs_27 | 57.59 dB to 59.09 dB | sf_125 to fs_27 | least -0.1708 dB, greatest -0.1087 dB |
-| `psrr_z_50` | own | none | 4.084e-11 A/V to 3.282e-10 A/V | fs_m40 to ff_125 | 9.814e-11 A/V to 2.74e-10 A/V | ff_27 to sf_125 | least +5.729e-11 A/V, greatest -5.416e-11 A/V |
-| `rx_slope` | own | none | 1522 Ohm to 2207 Ohm | ff_m40 to ss_125 | 1503 Ohm to 2190 Ohm | ff_m40 to ss_125 | least -19.26 Ohm, greatest -17.58 Ohm |
-| `nullor_vz_vs` | own | none | -8.6457 V/V to -8.2402 V/V | ff_m40 to ss_125 | -8.6639 V/V to -8.2503 V/V | ff_m40 to ss_125 | least -0.018107 V/V, greatest -0.010065 V/V |
-| `nullor_rx` | own | none | 1564 Ohm to 2131 Ohm | ff_m40 to ss_125 | 1540 Ohm to 2116 Ohm | ff_m40 to ss_125 | least -23.83 Ohm, greatest -14.31 Ohm |
-| `nullor_rz` | own | none | 27.85 MOhm to 373.7 MOhm | sf_125 to ss_27 | 16.2 MOhm to 398.3 MOhm | sf_125 to ss_27 | least -11.65 MOhm, greatest +24.67 MOhm |
-| `nullor_cz` | own | none | 50.83 fF to 59.82 fF | ff_m40 to sf_125 | 329.3 fF to 358.3 fF | ff_m40 to sf_125 | least +278.5 fF, greatest +298.5 fF |
+| `noise_band_ecg` | own | at most 3.2 uV | 7.587 uV (missed) | ff_125 | 7.497 uV (missed) | ff_125 | -89.9 nV |
+| `psrr_50` | own | at least 60 dB | 64.03 dB | fs_27 | 63.74 dB | fs_27 | -0.2866 dB |
+| `psrr_1k` | own | none | 64.03 dB to 67.94 dB | fs_27 to sf_m40 | 63.74 dB to 67.65 dB | fs_27 to sf_m40 | least -0.2906 dB, greatest -0.2959 dB |
+| `psrr_vss_50` | own | none | 57.76 dB to 59.2 dB | sf_125 to fs_27 | 57.6 dB to 59.1 dB | sf_125 to fs_27 | least -0.1612 dB, greatest -0.1007 dB |
+| `psrr_z_50` | own | none | 4.084e-11 A/V to 3.282e-10 A/V | fs_m40 to ff_125 | 9.921e-11 A/V to 2.745e-10 A/V | ff_27 to sf_125 | least +5.836e-11 A/V, greatest -5.376e-11 A/V |
+| `rx_slope` | own | none | 1522 Ohm to 2207 Ohm | ff_m40 to ss_125 | 1505 Ohm to 2192 Ohm | ff_m40 to ss_125 | least -17.28 Ohm, greatest -15.19 Ohm |
+| `nullor_vz_vs` | own | none | -8.6457 V/V to -8.2402 V/V | ff_m40 to ss_125 | -8.6622 V/V to -8.2487 V/V | ff_m40 to ss_125 | least -0.016487 V/V, greatest -0.008501 V/V |
+| `nullor_rx` | own | none | 1564 Ohm to 2131 Ohm | ff_m40 to ss_125 | 1543 Ohm to 2119 Ohm | ff_m40 to ss_125 | least -21.67 Ohm, greatest -12 Ohm |
+| `nullor_rz` | own | none | 27.85 MOhm to 373.7 MOhm | sf_125 to ss_27 | 16.56 MOhm to 398.5 MOhm | sf_125 to ss_27 | least -11.29 MOhm, greatest +24.84 MOhm |
+| `nullor_cz` | own | none | 50.83 fF to 59.82 fF | ff_m40 to sf_125 | 329.3 fF to 357.7 fF | ff_m40 to sf_125 | least +278.5 fF, greatest +297.9 fF |
 
-Schematic figures from `build/signoff_schematic/spec/values.csv` and extracted figures from `build/signoff/acamp/spec/values.csv`, at commit cfea86b (table written by analysis/before_after.tcl).
+Schematic figures from `build/signoff_schematic/spec/values.csv` and extracted figures from `build/signoff/acamp/spec/values.csv`, at commit a635825 (table written by analysis/before_after.tcl).
 
 <!-- before_after: end -->
 
@@ -310,10 +310,10 @@ Both rows hold with their whole intervals, at a third of the offset limit and a 
 
 ## Open points
 
-- The layout covers 61,973 um2 against the 40,000 um2 of the area row. Interdigitated strips for the matched groups, in place of unit arrays, and resistors of fewer and longer units would take the most off (Layout).
-- The series units of the rppd resistors raise the extracted reference current by 4.4 % at tt_27 through RNR1. Sizing the resistors as whole units, with their heads, would make the schematic carry the same shift.
-- The tracks of the matched pairs are not balanced, and their wiring capacitances differ by up to 19 fF (Layout).
-- After extraction Vx - Vy at tt_27 moves to -0.72 mV and iz_ix_sigma falls by 32 %, and neither is traced yet (Before and after extraction).
+- The layout covers 66,046 um2 against the 40,000 um2 of the area row. Interdigitated strips for the matched groups, in place of unit arrays, and resistors of fewer and longer units would take the most off (Layout).
+- The series units of the rppd resistors raise the extracted reference current by 4.3 % at tt_27 through RNR1. Sizing the resistors as whole units, with their heads, would make the schematic carry the same shift.
+- The tracks of the matched pairs are not balanced, and their wiring capacitances differ by up to 18 fF (Layout).
+- After extraction Vx - Vy at tt_27 moves to -0.67 mV and iz_ix_sigma falls by 41 % in 30 samples, and neither is traced yet (Before and after extraction).
 - noise_band_ecg is missed by 2.4 times at ff_125, and the X-current range is narrower than the architecture's 50 uA either way. Both follow from the mirrors' degeneration (Noise).
 - A current step of 0.1 I_Q into X with 1 pF on X overshoots by 45 % at tt_27 (R5.2), against the 25 % of the architecture's step bench, which is not built yet. The followers drive the large gates of MN4 and MP3 through their 1/gm, which makes X inductive. In a deck of our own (a 1.5 uA pulse into the X of the conveyor's netlist with 1 pF on X, Y and Z at 1.65 V) the conveyor of commit 717ebd0 overshoots by 16 %, this one by 45 %. Shorter core devices help only in part. With MP1 and MP3 at L = 1 um (sizes from size.tcl, the rest unchanged) the overshoot is 29 %, vn_half 7.87 uVrms and psrr_50 63.1 dB at their worst corners, and with MN2 and MN4 also at L = 3 um it is 33 %, 7.18 uVrms and 57.5 dB, because the shorter MN2 passes more of VDD (`signoff sim signoff/acamp.toml noise psrr --samples 0` on those sizes).
 - psrr_vss_50 lies between 57.6 dB (sf_125) and 59.1 dB (fs_27) after extraction, under the 60 dB that psrr_50 holds for VDD (R5.5).
