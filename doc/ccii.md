@@ -180,7 +180,7 @@ The benches are xschem testbenches in xschem/tb/ccii. `make netlist` netlists th
 | psrr | AC on VDD of one conveyor and on VSS of another, Z held at 1.65 V | psrr_50, psrr_1k, psrr_vss_50, psrr_vss_1k, psrr_z_50 |
 | nullor | AC through 10 kOhm into X with 100 kOhm on Z, and Rx, Rz and Cz in the same terminations | vz_vs, rx_1k, rz_1k, cz |
 
-Every bench but the two start-up benches starts its operating point with gmin stepping (`.options noopiter`), because plain Newton takes some extractions of the conveyor to a false operating point, with X at 43.5 V in the vxvy bench at ff_m40 in one and 0.27 A into Z in the zrange bench at fs_125 in another (own:study:op_fallback). The noise, psrr and nullor benches run ngspice at its default tolerances, because a reltol of 1e-6 left the operating point of the revised conveyor to the transient fallback at several corners, which charged the half circuit's 1 F wrongly. The extracted conveyor has some 20,000 nodes, on which ngspice's Sparse solver took 6.5 minutes for one operating point of the vxvy bench and KLU 6 seconds, so sign-off sets KLU for every bench. KLU has no noise analysis, so the two noise benches turn Sparse back on. They add 1 TOhm from every node to ground, without which Sparse finds the matrix singular at the wires that Magic extracts with no DC path. Each noise analysis solves the operating point of every conveyor in its deck again, so the half circuit has a bench of its own. The bands are swept in 0.5 Hz steps, since ngspice integrates a power law between points, and the figures on the schematic moved by less than 0.002 % against the 0.05 Hz steps of before. The zrange bench runs at reltol 1e-4, because at 1e-6 no homotopy found the operating point of the extracted conveyor, and rz_mid on the schematic moved by at most 0.05 %. The start-up bench adds 10 TOhm from every node to ground (rshunt), which keeps the .ic of the zero start in the operating point at -40 C, and runs Gear integration with trtol=1 (the default is 7). Gear takes the 1 us ramp past a time step that the trapezoidal rule makes too small, and the shorter steps of trtol=1 take the extracted conveyor through the 10 us ramp, where the default stopped on a too small time step near 9 us.
+Every bench but the two start-up benches starts its operating point with gmin stepping (`.options noopiter`), because plain Newton takes some extractions of the conveyor to a false operating point, with X at 43.5 V in the vxvy bench at ff_m40 in one and 0.27 A into Z in the zrange bench at fs_125 in another (own:study:op_fallback). On the netlist of the clean-clone run of a635825, sign-off's decks of those benches print every one of their 690 figures (225 runs with the Monte Carlo samples) to the same 7 digits with and without noopiter, but for the two that plain Newton missed at zrange fs_125. The noise, psrr and nullor benches run ngspice at its default tolerances, because a reltol of 1e-6 left the operating point of the revised conveyor to the transient fallback at several corners, which charged the half circuit's 1 F wrongly. The extracted conveyor has some 20,000 nodes, on which ngspice's Sparse solver took 6.5 minutes for one operating point of the vxvy bench and KLU 6 seconds, so sign-off sets KLU for every bench. KLU has no noise analysis, so the two noise benches turn Sparse back on. They add 1 TOhm from every node to ground, without which Sparse finds the matrix singular at the wires that Magic extracts with no DC path. Each noise analysis solves the operating point of every conveyor in its deck again, so the half circuit has a bench of its own. The bands are swept in 0.5 Hz steps, since ngspice integrates a power law between points, and the figures on the schematic moved by less than 0.002 % against the 0.05 Hz steps of before. The zrange bench runs at reltol 1e-4, because at 1e-6 no homotopy found the operating point of the extracted conveyor, and rz_mid on the schematic moved by at most 0.05 %. The start-up bench adds 10 TOhm from every node to ground (rshunt), which keeps the .ic of the zero start in the operating point at -40 C, and runs Gear integration with trtol=1 (the default is 7). Gear takes the 1 us ramp past a time step that the trapezoidal rule makes too small, and the shorter steps of trtol=1 take the extracted conveyor through the 10 us ramp, where the default stopped on a too small time step near 9 us.
 
 ## Layout
 
