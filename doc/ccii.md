@@ -229,7 +229,7 @@ The differences, at most 18 fF, move the mirror poles by a few per cent and do n
 
 ## Before and after extraction
 
-The table sets every row of the conveyor at its worst corner on the schematic and after RC extraction. The extracted figures are those of `env HOME= bash .ci/run` on a clean clone of commit a635825, whose spec stage ran whole while its fault stage stopped on a patch that no longer applied, and the schematic figures come from the command in the Makefile's before-after target, run on the same benches. The binding rows all hold after extraction. In that run the zrange bench gave no z_low or z_high at fs_125, because with 1 uA into X its sweep settled at a false operating point that sinks 0.27 A at Z. With gmin stepping, with which the benches now start, the same netlist gives 0.836 V and 2.545 V there (own:study:op_fallback). Wiring capacitance takes bw_voltage from 20.7 to 14.8 MHz and adds 0.28 pF to Cz at ss_125. The series units of the bias resistors raise the reference current by 4.3 % (Layout), and the supply current with it. Vx - Vy at tt_27 moves from +15 uV to -0.67 mV, well inside offset_typical, and we have not traced the move yet. offset_sigma falls by 17 %, within two standard errors of a 30-sample sigma (26 %), and iz_ix_sigma by 41 %, beyond them. The extracted netlist draws the mismatch of every finger and resistor unit on its own, and we have not checked yet whether that accounts for the drop. With 300 runs of each netlist (Datasheet) offset_sigma no longer moves, and iz_ix_sigma falls by 12 %.
+The table sets every row of the conveyor at its worst corner on the schematic and after RC extraction. The extracted figures are those of `env HOME= bash .ci/run` on a clean clone of commit a635825, whose spec stage ran whole while its fault stage stopped on a patch that no longer applied, and the schematic figures come from the command in the Makefile's before-after target, run on the same benches. The binding rows all hold after extraction. In that run the zrange bench gave no z_low or z_high at fs_125, because with 1 uA into X its sweep settled at a false operating point that sinks 0.27 A at Z. With gmin stepping, with which the benches now start, the same netlist gives 0.836 V and 2.545 V there (own:study:op_fallback). Wiring capacitance takes bw_voltage from 20.7 to 14.8 MHz and adds 0.28 pF to Cz at ss_125. The series units of the bias resistors raise the reference current by 4.3 % (Layout), and the supply current with it. Vx - Vy at tt_27 moves from +15 uV to -0.67 mV, well inside offset_typical, and we have not traced the move yet. offset_sigma falls by 17 %, within two standard errors of a 30-sample sigma (26 %), and iz_ix_sigma by 41 %, beyond them. The extracted netlist draws the mismatch of every finger and resistor unit on its own, and we have not checked yet whether that accounts for the drop. With 300 runs of each netlist (Datasheet) offset_sigma falls by 8 %, within the sampling error, and iz_ix_sigma by 17 %, beyond it.
 
 <!-- before_after: begin -->
 
@@ -293,27 +293,27 @@ analysis/cace_datasheet.tcl writes the datasheet and the corner library from sig
 
 CACE marks a result Fail wherever a stretch row is missed and knows no corner list, so its exit status does not judge the conveyor. analysis/cace_results.tcl does. It reads every run folder, holds the netlist of each run to one model section, temperature and supply (those of the run's conditions), wants a verdict from CACE for every result, computes the Monte Carlo sigmas again from the runs and holds CACE's to them, and judges the binding rows at their own corners. It writes build/cace/SOURCE/results.csv and runs.csv, from which analysis/cace_page.tcl and cace/scripts/plots.py write doc/datasheet/README.md and its plots.
 
-`make test` runs the datasheet on the schematic at tt_27 with the 30-run Monte Carlo (`make cace-test`, whose CACE step took 13 s with 4 jobs in a run of ours). `make datasheet` runs all 16 parameters at all their conditions on both netlists, 179 runs each. The extracted netlist is sign-off's own, from a run of the supply bench. At commit 4416aa9 with JOBS = 8 the schematic took 14 s and the extracted netlist 14 min 20 s (15 min 21 s for the whole target), and both met all 115 checks, with every binding row held at every corner and at both supply points. Against the first run, at f94fc55, the schematic figures are the same to every printed digit, but the extracted ones moved at the cold corners, by up to 2.3e-4 in gain_dc at sf_m40 and 1 Ohm in rx at ss_m40 (own:study:op_fallback). The full datasheet is not part of CI, because it would take the run from about 41 to about 58 of its 60 minutes.
+`make test` runs the datasheet on the schematic at tt_27 with the 30-run Monte Carlo (`make cace-test`, whose CACE step took 13 s with 4 jobs in a run of ours). `make datasheet` runs all 16 parameters at all their conditions on both netlists, 179 runs each. The extracted netlist is sign-off's own, from a run of the supply bench. At commit 6b08ca8 both netlists met all 115 checks, with every binding row held at every corner and at both supply points. That run of `make datasheet-runs` took 69 min 46 s with JOBS = 3 on a machine busy with other runs; at 4416aa9 the whole target took 15 min 21 s with JOBS = 8 and the machine to itself. Against the first run, at f94fc55, the schematic figures are the same to every printed digit, but the extracted ones moved at the cold corners, by up to 2.3e-4 in gain_dc at sf_m40 and 1 Ohm in rx at ss_m40 (own:study:op_fallback). The full datasheet is not part of CI, because it would take the run from about 41 to about 58 of its 60 minutes.
 
-The comparison (doc/datasheet/comparison.md) sets CACE's figures on the schematic beside sign-off's at tt_27, at ff_125 (the greatest supply current) and at tt_27 and 3.0 V. Every compared figure comes from the same bench as sign-off's and is held within 1e-4, and the DC slopes gain_dc and rx_slope, which are other measurements, are held within 2 % of the AC rows. All 36 figures pass, the worst same-bench difference being +4.0e-6 (iz_ix_gain at ff_125) and the worst of the DC slopes -2.25e-5 (rx_slope at 3.0 V). The Monte Carlo agrees exactly as well. With sign-off's seeds CACE's 30 runs give offset_sigma 0.7302 mV and iz_ix_sigma 0.1438 % on the schematic and 0.6071 mV and 0.09806 % after extraction, sign-off's figures in Before and after extraction.
+The comparison (doc/datasheet/comparison.md) sets CACE's figures on the schematic beside sign-off's at tt_27, at ff_125 (the greatest supply current) and at tt_27 and 3.0 V. Every compared figure comes from the same bench as sign-off's and is held within 1e-4, and the DC slopes gain_dc and rx_slope, which are other measurements, are held within 2 % of the AC rows. All 36 figures pass, the worst same-bench difference being +4.0e-6 (iz_ix_gain at ff_125) and the worst of the DC slopes -2.25e-5 (rx_slope at 3.0 V). The Monte Carlo agrees exactly as well. With sign-off's seeds CACE's 30 runs give offset_sigma 0.7302 mV and iz_ix_sigma 0.1438 % on the schematic, sign-off's figures in Before and after extraction, and 0.6092 mV and 0.08488 % on the extraction of `make datasheet`, against sign-off's 0.6092 mV and 0.08486 % on its own extraction of the same layout.
 
-`make mc` runs the two Monte Carlo parameters 300 times at tt_27 and gives each sigma with its 95 % interval from the chi-square quantiles (doc/datasheet/mc_schematic.md and mc_rcx.md). On the schematic it took 59 s with 8 jobs, and on the extracted netlist of `make datasheet` (`MC_SOURCE=rcx`) 24 min 53 s, both at commit 2aab2c2, the second with edits to the page scripts in the tree.
+`make mc` runs the two Monte Carlo parameters 300 times at tt_27 and gives each sigma with its 95 % interval from the chi-square quantiles (doc/datasheet/mc_schematic.md and mc_rcx.md). On the schematic it took 59 s with 8 jobs at commit 2aab2c2, and on the extracted netlist of `make datasheet` (`MC_SOURCE=rcx`) 22 min 35 s with 8 jobs at commit 6748a1e, with edits to the design notes in the tree.
 
 | Row | Netlist | sigma of 300 runs | 95 % interval | 30 runs |
 |---|---|---|---|---|
 | offset_sigma | schematic | 0.6331 mV | 0.5861 to 0.6882 mV | 0.7302 mV |
-| offset_sigma | extracted | 0.6503 mV | 0.6021 to 0.7070 mV | 0.6071 mV |
+| offset_sigma | extracted | 0.5850 mV | 0.5416 to 0.6359 mV | 0.6092 mV |
 | iz_ix_sigma | schematic | 0.1328 % | 0.1230 to 0.1444 % | 0.1438 % |
-| iz_ix_sigma | extracted | 0.1170 % | 0.1083 to 0.1272 % | 0.09806 % |
+| iz_ix_sigma | extracted | 0.1101 % | 0.1019 to 0.1197 % | 0.08488 % |
 
-Both rows hold with their whole intervals, at a third of the offset limit and a quarter of the Iz/Ix limit. The 300 runs settle the drop of offset_sigma after extraction that the 30 samples showed (Before and after extraction): the two sigmas lie 3 % apart, well inside each other's interval. iz_ix_sigma falls by 12 % after extraction against the 32 % of 30 samples, and the two intervals just overlap, so a smaller real drop remains, which we have not traced.
+Both rows hold with their whole intervals, at under a third of the offset limit and a quarter of the Iz/Ix limit. After extraction offset_sigma lies 8 % under the schematic's, against the 17 % of 30 samples (Before and after extraction), and the two intervals overlap over most of their width. iz_ix_sigma falls by 17 % after extraction against the 41 % of 30 samples, and the two intervals do not overlap, so a real drop remains, which we have not traced.
 
 ## Open points
 
 - The layout covers 66,046 um2 against the 40,000 um2 of the area row. Interdigitated strips for the matched groups, in place of unit arrays, and resistors of fewer and longer units would take the most off (Layout).
 - The series units of the rppd resistors raise the extracted reference current by 4.3 % at tt_27 through RNR1. Sizing the resistors as whole units, with their heads, would make the schematic carry the same shift.
 - The tracks of the matched pairs are not balanced, and their wiring capacitances differ by up to 18 fF (Layout).
-- After extraction Vx - Vy at tt_27 moves to -0.67 mV and iz_ix_sigma falls by 41 % in 30 samples, and neither is traced yet (Before and after extraction).
+- After extraction Vx - Vy at tt_27 moves to -0.67 mV and iz_ix_sigma falls by 17 % in 300 runs, and neither is traced yet (Before and after extraction, Datasheet).
 - noise_band_ecg is missed by 2.4 times at ff_125, and the X-current range is narrower than the architecture's 50 uA either way. Both follow from the mirrors' degeneration (Noise).
 - A current step of 0.1 I_Q into X with 1 pF on X overshoots by 45 % at tt_27 (R5.2), against the 25 % of the architecture's step bench, which is not built yet. The followers drive the large gates of MN4 and MP3 through their 1/gm, which makes X inductive. In a deck of our own (a 1.5 uA pulse into the X of the conveyor's netlist with 1 pF on X, Y and Z at 1.65 V) the conveyor of commit 717ebd0 overshoots by 16 %, this one by 45 %. Shorter core devices help only in part. With MP1 and MP3 at L = 1 um (sizes from size.tcl, the rest unchanged) the overshoot is 29 %, vn_half 7.87 uVrms and psrr_50 63.1 dB at their worst corners, and with MN2 and MN4 also at L = 3 um it is 33 %, 7.18 uVrms and 57.5 dB, because the shorter MN2 passes more of VDD (`signoff sim signoff/acamp.toml noise psrr --samples 0` on those sizes).
 - psrr_vss_50 lies between 57.6 dB (sf_125) and 59.1 dB (fs_27) after extraction, under the 60 dB that psrr_50 holds for VDD (R5.5).

@@ -30,7 +30,7 @@ Each table names the rows of the specification, or our own rows of the sign-off 
 
 ## Figures at the corners
 
-The figures come from the CACE datasheet of the conveyor, run by `make datasheet` at commit 4416aa9 on the schematic netlist and on the RC-extracted layout, and are read from `build/cace/schematic/results.csv` and `build/cace/rcx/results.csv`.
+The figures come from the CACE datasheet of the conveyor, run by `make datasheet` at commit 6b08ca8 on the schematic netlist and on the RC-extracted layout, and are read from `build/cace/schematic/results.csv` and `build/cace/rcx/results.csv`.
 
 ### Vx/Vy gain at 1 kHz
 
@@ -46,7 +46,7 @@ Result `gain_1k` of `vx_vy_gain`, judged against the row `vx_vy_gain`.
 | ss_125 | 0.99825 V/V | 0.99822 V/V | at least 0.98 V/V | `vx_vy_gain` | binding | met | met |
 | ff_m40 | 0.99833 V/V | 0.99830 V/V | at least 0.98 V/V | `vx_vy_gain` | binding | met | met |
 | ff_27 | 0.99835 V/V | 0.99832 V/V | at least 0.98 V/V | `vx_vy_gain` | binding | met | met |
-| ff_125 | 0.99829 V/V | 0.99825 V/V | at least 0.98 V/V | `vx_vy_gain` | binding | met | met |
+| ff_125 | 0.99829 V/V | 0.99826 V/V | at least 0.98 V/V | `vx_vy_gain` | binding | met | met |
 | sf_m40 | 0.99833 V/V | 0.99831 V/V | at least 0.98 V/V | `vx_vy_gain` | binding | met | met |
 | sf_27 | 0.99835 V/V | 0.99833 V/V | at least 0.98 V/V | `vx_vy_gain` | binding | met | met |
 | sf_125 | 0.99828 V/V | 0.99825 V/V | at least 0.98 V/V | `vx_vy_gain` | binding | met | met |
@@ -65,15 +65,15 @@ Result `gain_dc` of `vx_vy_gain`. No row bounds this figure.
 | tt_27 | 0.99832 V/V | 0.99829 V/V |
 | tt_m40 | 0.99828 V/V | 0.99826 V/V |
 | tt_125 | 0.99828 V/V | 0.99824 V/V |
-| ss_m40 | 0.99779 V/V | 0.99741 V/V |
+| ss_m40 | 0.99779 V/V | 0.99819 V/V |
 | ss_27 | 0.99828 V/V | 0.99825 V/V |
 | ss_125 | 0.99825 V/V | 0.99822 V/V |
 | ff_m40 | 0.99833 V/V | 0.99830 V/V |
 | ff_27 | 0.99835 V/V | 0.99832 V/V |
-| ff_125 | 0.99829 V/V | 0.99825 V/V |
-| sf_m40 | 0.99833 V/V | 0.99816 V/V |
+| ff_125 | 0.99829 V/V | 0.99826 V/V |
+| sf_m40 | 0.99833 V/V | 0.99830 V/V |
 | sf_27 | 0.99835 V/V | 0.99833 V/V |
-| sf_125 | 0.99828 V/V | 0.99824 V/V |
+| sf_125 | 0.99828 V/V | 0.99825 V/V |
 | fs_m40 | 0.99821 V/V | 0.99818 V/V |
 | fs_27 | 0.99828 V/V | 0.99824 V/V |
 | fs_125 | 0.99826 V/V | 0.99822 V/V |
@@ -86,23 +86,23 @@ Result `bw` of `vx_vy_gain`, judged against the row `bw_voltage`.
 
 | Corner | Schematic | Extracted | Limit | Row | Kind | Schematic verdict | Extracted verdict |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 24.89 MHz | 18.02 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
-| tt_m40 | 26.23 MHz | 19.15 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
-| tt_125 | 23.63 MHz | 16.88 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
-| ss_m40 | 22.99 MHz | 17.03 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
-| ss_27 | 21.80 MHz | 16.02 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
-| ss_125 | 20.65 MHz | 14.99 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
-| ff_m40 | 30.33 MHz | 21.75 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
-| ff_27 | 28.80 MHz | 20.48 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
-| ff_125 | 27.45 MHz | 19.20 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
-| sf_m40 | 26.42 MHz | 19.32 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
-| sf_27 | 25.06 MHz | 18.17 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
-| sf_125 | 23.80 MHz | 17.02 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
-| fs_m40 | 26.03 MHz | 18.97 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
-| fs_27 | 24.69 MHz | 17.86 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
-| fs_125 | 23.45 MHz | 16.72 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
-| tt_27 at 3.0 V | 24.51 MHz | 17.80 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
-| tt_27 at 3.6 V | 25.24 MHz | 18.23 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
+| tt_27 | 24.89 MHz | 17.78 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
+| tt_m40 | 26.23 MHz | 18.89 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
+| tt_125 | 23.63 MHz | 16.64 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
+| ss_m40 | 22.99 MHz | 16.81 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
+| ss_27 | 21.80 MHz | 15.81 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
+| ss_125 | 20.65 MHz | 14.79 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
+| ff_m40 | 30.33 MHz | 21.44 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
+| ff_27 | 28.80 MHz | 20.19 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
+| ff_125 | 27.45 MHz | 18.93 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
+| sf_m40 | 26.42 MHz | 19.04 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
+| sf_27 | 25.06 MHz | 17.93 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
+| sf_125 | 23.80 MHz | 16.79 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
+| fs_m40 | 26.03 MHz | 18.72 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
+| fs_27 | 24.69 MHz | 17.62 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
+| fs_125 | 23.45 MHz | 16.49 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
+| tt_27 at 3.0 V | 24.51 MHz | 17.55 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
+| tt_27 at 3.6 V | 25.24 MHz | 17.98 MHz | at least 5 MHz | `bw_voltage` | stretch | met | met |
 
 ### Systematic offset Vx - Vy
 
@@ -110,23 +110,23 @@ Result `offset` of `vx_vy_gain`. No row bounds this figure.
 
 | Corner | Schematic | Extracted |
 |---|---|---|
-| tt_27 | 0.01504 mV | -0.7208 mV |
-| tt_m40 | 31.49 mV | 30.71 mV |
-| tt_125 | -55.93 mV | -56.70 mV |
-| ss_m40 | 38.78 mV | 38.09 mV |
-| ss_27 | 6.663 mV | 6.028 mV |
-| ss_125 | -50.08 mV | -50.74 mV |
-| ff_m40 | 26.29 mV | 25.38 mV |
-| ff_27 | -4.518 mV | -5.382 mV |
-| ff_125 | -59.64 mV | -60.55 mV |
-| sf_m40 | -17.72 mV | -18.55 mV |
-| sf_27 | -48.45 mV | -49.23 mV |
+| tt_27 | 0.01504 mV | -0.6735 mV |
+| tt_m40 | 31.49 mV | 30.75 mV |
+| tt_125 | -55.93 mV | -56.64 mV |
+| ss_m40 | 38.78 mV | 38.12 mV |
+| ss_27 | 6.663 mV | 6.070 mV |
+| ss_125 | -50.08 mV | -50.69 mV |
+| ff_m40 | 26.29 mV | 25.43 mV |
+| ff_27 | -4.518 mV | -5.327 mV |
+| ff_125 | -59.64 mV | -60.48 mV |
+| sf_m40 | -17.72 mV | -18.50 mV |
+| sf_27 | -48.45 mV | -49.18 mV |
 | sf_125 | -103.4 mV | -104.2 mV |
-| fs_m40 | 81.84 mV | 81.09 mV |
-| fs_27 | 49.64 mV | 48.95 mV |
-| fs_125 | -7.248 mV | -7.961 mV |
-| tt_27 at 3.0 V | 0.1063 mV | -0.6292 mV |
-| tt_27 at 3.6 V | -0.08569 mV | -0.8198 mV |
+| fs_m40 | 81.84 mV | 81.14 mV |
+| fs_27 | 49.64 mV | 49.00 mV |
+| fs_125 | -7.248 mV | -7.906 mV |
+| tt_27 at 3.0 V | 0.1063 mV | -0.5821 mV |
+| tt_27 at 3.6 V | -0.08569 mV | -0.7723 mV |
 
 ### Systematic offset |Vx - Vy|
 
@@ -134,24 +134,24 @@ Result `offset_abs` of `vx_vy_gain`, judged against the rows `offset_typical` an
 
 | Corner | Schematic | Extracted | Limit | Row | Kind | Schematic verdict | Extracted verdict |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 0.01504 mV | 0.7208 mV | at most 2 mV | `offset_typical` | binding | met | met |
-| tt_27 | 0.01504 mV | 0.7208 mV | at most 2 mV | `offset_corners` | stretch | met | met |
-| tt_m40 | 31.49 mV | 30.71 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
-| tt_125 | 55.93 mV | 56.70 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
-| ss_m40 | 38.78 mV | 38.09 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
-| ss_27 | 6.663 mV | 6.028 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
-| ss_125 | 50.08 mV | 50.74 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
-| ff_m40 | 26.29 mV | 25.38 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
-| ff_27 | 4.518 mV | 5.382 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
-| ff_125 | 59.64 mV | 60.55 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
-| sf_m40 | 17.72 mV | 18.55 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
-| sf_27 | 48.45 mV | 49.23 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
+| tt_27 | 0.01504 mV | 0.6735 mV | at most 2 mV | `offset_typical` | binding | met | met |
+| tt_27 | 0.01504 mV | 0.6735 mV | at most 2 mV | `offset_corners` | stretch | met | met |
+| tt_m40 | 31.49 mV | 30.75 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
+| tt_125 | 55.93 mV | 56.64 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
+| ss_m40 | 38.78 mV | 38.12 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
+| ss_27 | 6.663 mV | 6.070 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
+| ss_125 | 50.08 mV | 50.69 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
+| ff_m40 | 26.29 mV | 25.43 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
+| ff_27 | 4.518 mV | 5.327 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
+| ff_125 | 59.64 mV | 60.48 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
+| sf_m40 | 17.72 mV | 18.50 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
+| sf_27 | 48.45 mV | 49.18 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
 | sf_125 | 103.4 mV | 104.2 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
-| fs_m40 | 81.84 mV | 81.09 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
-| fs_27 | 49.64 mV | 48.95 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
-| fs_125 | 7.248 mV | 7.961 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
-| tt_27 at 3.0 V | 0.1063 mV | 0.6292 mV | at most 2 mV | `offset_corners` | stretch | met | met |
-| tt_27 at 3.6 V | 0.08569 mV | 0.8198 mV | at most 2 mV | `offset_corners` | stretch | met | met |
+| fs_m40 | 81.84 mV | 81.14 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
+| fs_27 | 49.64 mV | 49.00 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
+| fs_125 | 7.248 mV | 7.906 mV | at most 2 mV | `offset_corners` | stretch | missed | missed |
+| tt_27 at 3.0 V | 0.1063 mV | 0.5821 mV | at most 2 mV | `offset_corners` | stretch | met | met |
+| tt_27 at 3.6 V | 0.08569 mV | 0.7723 mV | at most 2 mV | `offset_corners` | stretch | met | met |
 
 ### Rx at 1 kHz
 
@@ -159,23 +159,23 @@ Result `rx_1k` of `rx`, judged against the row `rx`.
 
 | Corner | Schematic | Extracted | Limit | Row | Kind | Schematic verdict | Extracted verdict |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 1847 Ohm | 1827 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
-| tt_m40 | 1719 Ohm | 1698 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
-| tt_125 | 1973 Ohm | 1956 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
-| ss_m40 | 1924 Ohm | 1903 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
-| ss_27 | 2067 Ohm | 2046 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
-| ss_125 | 2207 Ohm | 2190 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
-| ff_m40 | 1522 Ohm | 1503 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
-| ff_27 | 1636 Ohm | 1617 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
-| ff_125 | 1746 Ohm | 1730 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
-| sf_m40 | 1700 Ohm | 1680 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
-| sf_27 | 1829 Ohm | 1810 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
-| sf_125 | 1955 Ohm | 1938 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
-| fs_m40 | 1738 Ohm | 1717 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
-| fs_27 | 1867 Ohm | 1846 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
-| fs_125 | 1992 Ohm | 1975 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
-| tt_27 at 3.0 V | 1867 Ohm | 1846 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
-| tt_27 at 3.6 V | 1830 Ohm | 1810 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
+| tt_27 | 1847 Ohm | 1829 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
+| tt_m40 | 1719 Ohm | 1700 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
+| tt_125 | 1973 Ohm | 1959 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
+| ss_m40 | 1924 Ohm | 1904 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
+| ss_27 | 2067 Ohm | 2048 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
+| ss_125 | 2207 Ohm | 2192 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
+| ff_m40 | 1522 Ohm | 1505 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
+| ff_27 | 1636 Ohm | 1619 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
+| ff_125 | 1746 Ohm | 1733 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
+| sf_m40 | 1700 Ohm | 1682 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
+| sf_27 | 1829 Ohm | 1812 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
+| sf_125 | 1955 Ohm | 1940 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
+| fs_m40 | 1738 Ohm | 1719 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
+| fs_27 | 1867 Ohm | 1848 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
+| fs_125 | 1992 Ohm | 1978 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
+| tt_27 at 3.0 V | 1867 Ohm | 1848 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
+| tt_27 at 3.6 V | 1830 Ohm | 1813 Ohm | at most 3000 Ohm | `rx` | binding | met | met |
 
 ### Rx from three held X currents
 
@@ -183,23 +183,23 @@ Result `rx_slope` of `rx`. The row `rx_slope` has no bound.
 
 | Corner | Schematic | Extracted |
 |---|---|---|
-| tt_27 | 1847 Ohm | 1827 Ohm |
-| tt_m40 | 1719 Ohm | 1698 Ohm |
-| tt_125 | 1973 Ohm | 1956 Ohm |
-| ss_m40 | 1923 Ohm | 1902 Ohm |
-| ss_27 | 2067 Ohm | 2046 Ohm |
-| ss_125 | 2207 Ohm | 2190 Ohm |
-| ff_m40 | 1522 Ohm | 1503 Ohm |
-| ff_27 | 1636 Ohm | 1617 Ohm |
-| ff_125 | 1746 Ohm | 1730 Ohm |
-| sf_m40 | 1700 Ohm | 1680 Ohm |
-| sf_27 | 1829 Ohm | 1809 Ohm |
-| sf_125 | 1955 Ohm | 1938 Ohm |
-| fs_m40 | 1738 Ohm | 1717 Ohm |
-| fs_27 | 1866 Ohm | 1846 Ohm |
-| fs_125 | 1992 Ohm | 1975 Ohm |
-| tt_27 at 3.0 V | 1867 Ohm | 1846 Ohm |
-| tt_27 at 3.6 V | 1830 Ohm | 1810 Ohm |
+| tt_27 | 1847 Ohm | 1829 Ohm |
+| tt_m40 | 1719 Ohm | 1700 Ohm |
+| tt_125 | 1973 Ohm | 1959 Ohm |
+| ss_m40 | 1923 Ohm | 1904 Ohm |
+| ss_27 | 2067 Ohm | 2048 Ohm |
+| ss_125 | 2207 Ohm | 2192 Ohm |
+| ff_m40 | 1522 Ohm | 1505 Ohm |
+| ff_27 | 1636 Ohm | 1619 Ohm |
+| ff_125 | 1746 Ohm | 1733 Ohm |
+| sf_m40 | 1700 Ohm | 1682 Ohm |
+| sf_27 | 1829 Ohm | 1812 Ohm |
+| sf_125 | 1955 Ohm | 1940 Ohm |
+| fs_m40 | 1738 Ohm | 1719 Ohm |
+| fs_27 | 1866 Ohm | 1848 Ohm |
+| fs_125 | 1992 Ohm | 1978 Ohm |
+| tt_27 at 3.0 V | 1867 Ohm | 1848 Ohm |
+| tt_27 at 3.6 V | 1830 Ohm | 1813 Ohm |
 
 ### Iz/Ix gain at 1 kHz
 
@@ -232,15 +232,15 @@ Result `gain_dc` of `iz_ix_gain`. No row bounds this figure.
 | Corner | Schematic | Extracted |
 |---|---|---|
 | tt_27 | 1.0001 A/A | 1.0001 A/A |
-| tt_m40 | 1.0002 A/A | 1.0001 A/A |
+| tt_m40 | 1.0002 A/A | 1.0002 A/A |
 | tt_125 | 1.0001 A/A | 1.0001 A/A |
-| ss_m40 | 1.0005 A/A | 0.99995 A/A |
+| ss_m40 | 1.0005 A/A | 0.99999 A/A |
 | ss_27 | 1.0001 A/A | 1.0001 A/A |
 | ss_125 | 1.0001 A/A | 1.0001 A/A |
 | ff_m40 | 1.0002 A/A | 1.0002 A/A |
 | ff_27 | 1.0001 A/A | 1.0001 A/A |
 | ff_125 | 1.0001 A/A | 1.0001 A/A |
-| sf_m40 | 1.0002 A/A | 1.0001 A/A |
+| sf_m40 | 1.0002 A/A | 1.0004 A/A |
 | sf_27 | 1.0001 A/A | 1.0001 A/A |
 | sf_125 | 1.0001 A/A | 1.0001 A/A |
 | fs_m40 | 1.0002 A/A | 1.0002 A/A |
@@ -255,23 +255,23 @@ Result `bw` of `iz_ix_gain`, judged against the row `bw_current`.
 
 | Corner | Schematic | Extracted | Limit | Row | Kind | Schematic verdict | Extracted verdict |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 7.034 MHz | 6.584 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
-| tt_m40 | 7.473 MHz | 6.985 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
-| tt_125 | 6.532 MHz | 6.124 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
-| ss_m40 | 6.907 MHz | 6.401 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
-| ss_27 | 6.501 MHz | 6.034 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
-| ss_125 | 6.033 MHz | 5.610 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
-| ff_m40 | 8.138 MHz | 7.674 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
-| ff_27 | 7.664 MHz | 7.237 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
-| ff_125 | 7.122 MHz | 6.735 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
-| sf_m40 | 7.508 MHz | 7.034 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
-| sf_27 | 7.064 MHz | 6.627 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
-| sf_125 | 6.558 MHz | 6.162 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
-| fs_m40 | 7.431 MHz | 6.931 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
-| fs_27 | 6.998 MHz | 6.536 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
-| fs_125 | 6.501 MHz | 6.082 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
-| tt_27 at 3.0 V | 6.988 MHz | 6.541 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
-| tt_27 at 3.6 V | 7.078 MHz | 6.623 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
+| tt_27 | 7.034 MHz | 6.570 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
+| tt_m40 | 7.473 MHz | 6.971 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
+| tt_125 | 6.532 MHz | 6.111 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
+| ss_m40 | 6.907 MHz | 6.389 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
+| ss_27 | 6.501 MHz | 6.021 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
+| ss_125 | 6.033 MHz | 5.598 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
+| ff_m40 | 8.138 MHz | 7.658 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
+| ff_27 | 7.664 MHz | 7.221 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
+| ff_125 | 7.122 MHz | 6.720 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
+| sf_m40 | 7.508 MHz | 7.019 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
+| sf_27 | 7.064 MHz | 6.613 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
+| sf_125 | 6.558 MHz | 6.149 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
+| fs_m40 | 7.431 MHz | 6.917 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
+| fs_27 | 6.998 MHz | 6.522 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
+| fs_125 | 6.501 MHz | 6.069 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
+| tt_27 at 3.0 V | 6.988 MHz | 6.527 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
+| tt_27 at 3.6 V | 7.078 MHz | 6.609 MHz | at least 5 MHz | `bw_current` | stretch | met | met |
 
 ### Z current at zero X current
 
@@ -279,23 +279,23 @@ Result `iz_offset` of `iz_ix_gain`. No row bounds this figure.
 
 | Corner | Schematic | Extracted |
 |---|---|---|
-| tt_27 | 2.539 nA | 3.398 nA |
-| tt_m40 | 2.801 nA | 3.505 nA |
-| tt_125 | 2.257 nA | 3.396 nA |
-| ss_m40 | 7.710 nA | 1.581 nA |
+| tt_27 | 2.539 nA | 3.397 nA |
+| tt_m40 | 2.801 nA | 3.504 nA |
+| tt_125 | 2.257 nA | 3.394 nA |
+| ss_m40 | 7.710 nA | 0.7634 nA |
 | ss_27 | 2.128 nA | 2.825 nA |
-| ss_125 | 1.850 nA | 2.770 nA |
-| ff_m40 | 3.367 nA | 4.255 nA |
-| ff_27 | 3.069 nA | 4.153 nA |
-| ff_125 | 2.828 nA | 4.283 nA |
-| sf_m40 | 2.678 nA | 3.402 nA |
-| sf_27 | 2.425 nA | 3.304 nA |
-| sf_125 | 2.113 nA | 3.271 nA |
-| fs_m40 | 2.930 nA | 3.613 nA |
-| fs_27 | 2.659 nA | 3.498 nA |
-| fs_125 | 2.413 nA | 3.533 nA |
-| tt_27 at 3.0 V | 2.082 nA | 2.960 nA |
-| tt_27 at 3.6 V | 2.982 nA | 3.822 nA |
+| ss_125 | 1.850 nA | 2.769 nA |
+| ff_m40 | 3.367 nA | 4.254 nA |
+| ff_27 | 3.069 nA | 4.151 nA |
+| ff_125 | 2.828 nA | 4.280 nA |
+| sf_m40 | 2.678 nA | 1.426 nA |
+| sf_27 | 2.425 nA | 3.303 nA |
+| sf_125 | 2.113 nA | 3.269 nA |
+| fs_m40 | 2.930 nA | 3.612 nA |
+| fs_27 | 2.659 nA | 3.497 nA |
+| fs_125 | 2.413 nA | 3.532 nA |
+| tt_27 at 3.0 V | 2.082 nA | 2.959 nA |
+| tt_27 at 3.6 V | 2.982 nA | 3.821 nA |
 
 ### Supply current
 
@@ -303,23 +303,23 @@ Result `idd` of `supply_current`, judged against the row `supply_current`.
 
 | Corner | Schematic | Extracted | Limit | Row | Kind | Schematic verdict | Extracted verdict |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 70.26 uA | 72.71 uA | at most 150 uA | `supply_current` | binding | met | met |
-| tt_m40 | 60.99 uA | 63.32 uA | at most 150 uA | `supply_current` | binding | met | met |
-| tt_125 | 87.96 uA | 90.64 uA | at most 150 uA | `supply_current` | binding | met | met |
-| ss_m40 | 53.96 uA | 55.83 uA | at most 150 uA | `supply_current` | binding | met | met |
-| ss_27 | 62.24 uA | 64.20 uA | at most 150 uA | `supply_current` | binding | met | met |
-| ss_125 | 77.91 uA | 80.06 uA | at most 150 uA | `supply_current` | binding | met | met |
-| ff_m40 | 69.83 uA | 72.79 uA | at most 150 uA | `supply_current` | binding | met | met |
-| ff_27 | 80.34 uA | 83.46 uA | at most 150 uA | `supply_current` | binding | met | met |
-| ff_125 | 100.6 uA | 104.1 uA | at most 150 uA | `supply_current` | binding | met | met |
-| sf_m40 | 61.72 uA | 64.08 uA | at most 150 uA | `supply_current` | binding | met | met |
-| sf_27 | 71.06 uA | 73.54 uA | at most 150 uA | `supply_current` | binding | met | met |
-| sf_125 | 88.95 uA | 91.69 uA | at most 150 uA | `supply_current` | binding | met | met |
-| fs_m40 | 60.26 uA | 62.54 uA | at most 150 uA | `supply_current` | binding | met | met |
-| fs_27 | 69.45 uA | 71.85 uA | at most 150 uA | `supply_current` | binding | met | met |
-| fs_125 | 86.94 uA | 89.58 uA | at most 150 uA | `supply_current` | binding | met | met |
-| tt_27 at 3.0 V | 69.60 uA | 72.02 uA | at most 150 uA | `supply_current` | binding | met | met |
-| tt_27 at 3.6 V | 70.91 uA | 73.36 uA | at most 150 uA | `supply_current` | binding | met | met |
+| tt_27 | 70.26 uA | 72.60 uA | at most 150 uA | `supply_current` | binding | met | met |
+| tt_m40 | 60.99 uA | 63.22 uA | at most 150 uA | `supply_current` | binding | met | met |
+| tt_125 | 87.96 uA | 90.51 uA | at most 150 uA | `supply_current` | binding | met | met |
+| ss_m40 | 53.96 uA | 55.76 uA | at most 150 uA | `supply_current` | binding | met | met |
+| ss_27 | 62.24 uA | 64.12 uA | at most 150 uA | `supply_current` | binding | met | met |
+| ss_125 | 77.91 uA | 79.96 uA | at most 150 uA | `supply_current` | binding | met | met |
+| ff_m40 | 69.83 uA | 72.67 uA | at most 150 uA | `supply_current` | binding | met | met |
+| ff_27 | 80.34 uA | 83.32 uA | at most 150 uA | `supply_current` | binding | met | met |
+| ff_125 | 100.6 uA | 103.9 uA | at most 150 uA | `supply_current` | binding | met | met |
+| sf_m40 | 61.72 uA | 63.99 uA | at most 150 uA | `supply_current` | binding | met | met |
+| sf_27 | 71.06 uA | 73.43 uA | at most 150 uA | `supply_current` | binding | met | met |
+| sf_125 | 88.95 uA | 91.55 uA | at most 150 uA | `supply_current` | binding | met | met |
+| fs_m40 | 60.26 uA | 62.45 uA | at most 150 uA | `supply_current` | binding | met | met |
+| fs_27 | 69.45 uA | 71.75 uA | at most 150 uA | `supply_current` | binding | met | met |
+| fs_125 | 86.94 uA | 89.45 uA | at most 150 uA | `supply_current` | binding | met | met |
+| tt_27 at 3.0 V | 69.60 uA | 71.92 uA | at most 150 uA | `supply_current` | binding | met | met |
+| tt_27 at 3.6 V | 70.91 uA | 73.26 uA | at most 150 uA | `supply_current` | binding | met | met |
 
 ### Input-referred noise density at 1 kHz
 
@@ -327,23 +327,23 @@ Result `vn_1k` of `noise`. The row `noise` has no bound.
 
 | Corner | Schematic | Extracted |
 |---|---|---|
-| tt_27 | 47.01 nV/sqrt(Hz) | 47.25 nV/sqrt(Hz) |
-| tt_m40 | 45.21 nV/sqrt(Hz) | 45.43 nV/sqrt(Hz) |
-| tt_125 | 53.02 nV/sqrt(Hz) | 53.30 nV/sqrt(Hz) |
-| ss_m40 | 46.20 nV/sqrt(Hz) | 46.41 nV/sqrt(Hz) |
-| ss_27 | 47.84 nV/sqrt(Hz) | 48.07 nV/sqrt(Hz) |
-| ss_125 | 53.71 nV/sqrt(Hz) | 53.96 nV/sqrt(Hz) |
-| ff_m40 | 44.17 nV/sqrt(Hz) | 44.40 nV/sqrt(Hz) |
-| ff_27 | 46.15 nV/sqrt(Hz) | 46.41 nV/sqrt(Hz) |
-| ff_125 | 52.26 nV/sqrt(Hz) | 52.61 nV/sqrt(Hz) |
-| sf_m40 | 47.09 nV/sqrt(Hz) | 47.32 nV/sqrt(Hz) |
-| sf_27 | 49.10 nV/sqrt(Hz) | 49.36 nV/sqrt(Hz) |
-| sf_125 | 55.48 nV/sqrt(Hz) | 55.78 nV/sqrt(Hz) |
-| fs_m40 | 43.35 nV/sqrt(Hz) | 43.56 nV/sqrt(Hz) |
-| fs_27 | 44.94 nV/sqrt(Hz) | 45.17 nV/sqrt(Hz) |
-| fs_125 | 50.57 nV/sqrt(Hz) | 50.84 nV/sqrt(Hz) |
-| tt_27 at 3.0 V | 47.18 nV/sqrt(Hz) | 47.43 nV/sqrt(Hz) |
-| tt_27 at 3.6 V | 46.78 nV/sqrt(Hz) | 47.05 nV/sqrt(Hz) |
+| tt_27 | 47.01 nV/sqrt(Hz) | 47.22 nV/sqrt(Hz) |
+| tt_m40 | 45.21 nV/sqrt(Hz) | 45.40 nV/sqrt(Hz) |
+| tt_125 | 53.02 nV/sqrt(Hz) | 53.25 nV/sqrt(Hz) |
+| ss_m40 | 46.20 nV/sqrt(Hz) | 46.38 nV/sqrt(Hz) |
+| ss_27 | 47.84 nV/sqrt(Hz) | 48.03 nV/sqrt(Hz) |
+| ss_125 | 53.71 nV/sqrt(Hz) | 53.91 nV/sqrt(Hz) |
+| ff_m40 | 44.17 nV/sqrt(Hz) | 44.36 nV/sqrt(Hz) |
+| ff_27 | 46.15 nV/sqrt(Hz) | 46.37 nV/sqrt(Hz) |
+| ff_125 | 52.26 nV/sqrt(Hz) | 52.56 nV/sqrt(Hz) |
+| sf_m40 | 47.09 nV/sqrt(Hz) | 47.28 nV/sqrt(Hz) |
+| sf_27 | 49.10 nV/sqrt(Hz) | 49.32 nV/sqrt(Hz) |
+| sf_125 | 55.48 nV/sqrt(Hz) | 55.73 nV/sqrt(Hz) |
+| fs_m40 | 43.35 nV/sqrt(Hz) | 43.53 nV/sqrt(Hz) |
+| fs_27 | 44.94 nV/sqrt(Hz) | 45.13 nV/sqrt(Hz) |
+| fs_125 | 50.57 nV/sqrt(Hz) | 50.80 nV/sqrt(Hz) |
+| tt_27 at 3.0 V | 47.18 nV/sqrt(Hz) | 47.39 nV/sqrt(Hz) |
+| tt_27 at 3.6 V | 46.78 nV/sqrt(Hz) | 47.01 nV/sqrt(Hz) |
 
 ### Input-referred noise, 0.5 Hz to 150 Hz
 
@@ -351,23 +351,23 @@ Result `vn_band` of `noise`. The row `noise_band` has no bound.
 
 | Corner | Schematic | Extracted |
 |---|---|---|
-| tt_27 | 3.407 uVrms | 3.422 uVrms |
-| tt_m40 | 3.260 uVrms | 3.273 uVrms |
-| tt_125 | 3.866 uVrms | 3.885 uVrms |
-| ss_m40 | 3.317 uVrms | 3.329 uVrms |
-| ss_27 | 3.451 uVrms | 3.465 uVrms |
-| ss_125 | 3.897 uVrms | 3.913 uVrms |
-| ff_m40 | 3.203 uVrms | 3.216 uVrms |
-| ff_27 | 3.362 uVrms | 3.379 uVrms |
-| ff_125 | 3.835 uVrms | 3.858 uVrms |
-| sf_m40 | 3.394 uVrms | 3.407 uVrms |
-| sf_27 | 3.555 uVrms | 3.571 uVrms |
-| sf_125 | 4.043 uVrms | 4.062 uVrms |
-| fs_m40 | 3.128 uVrms | 3.140 uVrms |
-| fs_27 | 3.260 uVrms | 3.274 uVrms |
-| fs_125 | 3.691 uVrms | 3.709 uVrms |
-| tt_27 at 3.0 V | 3.418 uVrms | 3.433 uVrms |
-| tt_27 at 3.6 V | 3.391 uVrms | 3.408 uVrms |
+| tt_27 | 3.407 uVrms | 3.419 uVrms |
+| tt_m40 | 3.260 uVrms | 3.270 uVrms |
+| tt_125 | 3.866 uVrms | 3.881 uVrms |
+| ss_m40 | 3.317 uVrms | 3.327 uVrms |
+| ss_27 | 3.451 uVrms | 3.462 uVrms |
+| ss_125 | 3.897 uVrms | 3.910 uVrms |
+| ff_m40 | 3.203 uVrms | 3.213 uVrms |
+| ff_27 | 3.362 uVrms | 3.376 uVrms |
+| ff_125 | 3.835 uVrms | 3.854 uVrms |
+| sf_m40 | 3.394 uVrms | 3.404 uVrms |
+| sf_27 | 3.555 uVrms | 3.568 uVrms |
+| sf_125 | 4.043 uVrms | 4.058 uVrms |
+| fs_m40 | 3.128 uVrms | 3.138 uVrms |
+| fs_27 | 3.260 uVrms | 3.271 uVrms |
+| fs_125 | 3.691 uVrms | 3.706 uVrms |
+| tt_27 at 3.0 V | 3.418 uVrms | 3.430 uVrms |
+| tt_27 at 3.6 V | 3.391 uVrms | 3.405 uVrms |
 
 ### Noise of the amplifier half circuit, 0.05 Hz to 150 Hz
 
@@ -375,23 +375,23 @@ Result `vn_half` of `noise_half`, judged against the row `noise_band_ecg`.
 
 | Corner | Schematic | Extracted | Limit | Row | Kind | Schematic verdict | Extracted verdict |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 6.329 uVrms | 6.261 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
-| tt_m40 | 5.734 uVrms | 5.676 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
-| tt_125 | 7.343 uVrms | 7.270 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
-| ss_m40 | 5.645 uVrms | 5.597 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
-| ss_27 | 6.199 uVrms | 6.142 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
-| ss_125 | 7.162 uVrms | 7.099 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
-| ff_m40 | 5.866 uVrms | 5.795 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
-| ff_27 | 6.510 uVrms | 6.430 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
-| ff_125 | 7.587 uVrms | 7.502 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
-| sf_m40 | 5.864 uVrms | 5.807 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
-| sf_27 | 6.469 uVrms | 6.404 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
-| sf_125 | 7.507 uVrms | 7.436 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
-| fs_m40 | 5.607 uVrms | 5.548 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
-| fs_27 | 6.191 uVrms | 6.122 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
-| fs_125 | 7.182 uVrms | 7.107 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
-| tt_27 at 3.0 V | 6.332 uVrms | 6.265 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
-| tt_27 at 3.6 V | 6.323 uVrms | 6.256 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
+| tt_27 | 6.329 uVrms | 6.258 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
+| tt_m40 | 5.734 uVrms | 5.673 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
+| tt_125 | 7.343 uVrms | 7.266 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
+| ss_m40 | 5.645 uVrms | 5.594 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
+| ss_27 | 6.199 uVrms | 6.139 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
+| ss_125 | 7.162 uVrms | 7.095 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
+| ff_m40 | 5.866 uVrms | 5.792 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
+| ff_27 | 6.510 uVrms | 6.426 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
+| ff_125 | 7.587 uVrms | 7.497 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
+| sf_m40 | 5.864 uVrms | 5.804 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
+| sf_27 | 6.469 uVrms | 6.400 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
+| sf_125 | 7.507 uVrms | 7.432 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
+| fs_m40 | 5.607 uVrms | 5.545 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
+| fs_27 | 6.191 uVrms | 6.119 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
+| fs_125 | 7.182 uVrms | 7.103 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
+| tt_27 at 3.0 V | 6.332 uVrms | 6.262 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
+| tt_27 at 3.6 V | 6.323 uVrms | 6.252 uVrms | at most 3.2 uVrms | `noise_band_ecg` | stretch | missed | missed |
 
 ### Rejection from VDD to X at 50 Hz
 
@@ -399,15 +399,15 @@ Result `psrr_50` of `psrr`, judged against the row `psrr_50`.
 
 | Corner | Schematic | Extracted | Limit | Row | Kind | Schematic verdict | Extracted verdict |
 |---|---|---|---|---|---|---|---|
-| tt_27 | 65.55 dB | 65.31 dB | at least 60 dB | `psrr_50` | stretch | met | met |
-| tt_m40 | 66.00 dB | 65.71 dB | at least 60 dB | `psrr_50` | stretch | met | met |
+| tt_27 | 65.55 dB | 65.30 dB | at least 60 dB | `psrr_50` | stretch | met | met |
+| tt_m40 | 66.00 dB | 65.70 dB | at least 60 dB | `psrr_50` | stretch | met | met |
 | tt_125 | 66.10 dB | 65.82 dB | at least 60 dB | `psrr_50` | stretch | met | met |
 | ss_m40 | 64.92 dB | 64.66 dB | at least 60 dB | `psrr_50` | stretch | met | met |
 | ss_27 | 64.75 dB | 64.52 dB | at least 60 dB | `psrr_50` | stretch | met | met |
 | ss_125 | 65.34 dB | 65.13 dB | at least 60 dB | `psrr_50` | stretch | met | met |
-| ff_m40 | 67.02 dB | 66.69 dB | at least 60 dB | `psrr_50` | stretch | met | met |
+| ff_m40 | 67.02 dB | 66.68 dB | at least 60 dB | `psrr_50` | stretch | met | met |
 | ff_27 | 66.37 dB | 66.05 dB | at least 60 dB | `psrr_50` | stretch | met | met |
-| ff_125 | 67.52 dB | 66.74 dB | at least 60 dB | `psrr_50` | stretch | met | met |
+| ff_125 | 67.52 dB | 66.75 dB | at least 60 dB | `psrr_50` | stretch | met | met |
 | sf_m40 | 67.95 dB | 67.67 dB | at least 60 dB | `psrr_50` | stretch | met | met |
 | sf_27 | 67.11 dB | 66.89 dB | at least 60 dB | `psrr_50` | stretch | met | met |
 | sf_125 | 67.41 dB | 67.21 dB | at least 60 dB | `psrr_50` | stretch | met | met |
@@ -424,17 +424,17 @@ Result `psrr_1k` of `psrr`. The row `psrr_1k` has no bound.
 | Corner | Schematic | Extracted |
 |---|---|---|
 | tt_27 | 65.55 dB | 65.30 dB |
-| tt_m40 | 66.00 dB | 65.70 dB |
+| tt_m40 | 66.00 dB | 65.69 dB |
 | tt_125 | 66.10 dB | 65.81 dB |
 | ss_m40 | 64.92 dB | 64.65 dB |
 | ss_27 | 64.75 dB | 64.51 dB |
 | ss_125 | 65.34 dB | 65.13 dB |
-| ff_m40 | 67.02 dB | 66.68 dB |
-| ff_27 | 66.37 dB | 66.05 dB |
+| ff_m40 | 67.02 dB | 66.67 dB |
+| ff_27 | 66.37 dB | 66.04 dB |
 | ff_125 | 67.52 dB | 66.74 dB |
-| sf_m40 | 67.94 dB | 67.66 dB |
-| sf_27 | 67.11 dB | 66.88 dB |
-| sf_125 | 67.41 dB | 67.20 dB |
+| sf_m40 | 67.94 dB | 67.65 dB |
+| sf_27 | 67.11 dB | 66.87 dB |
+| sf_125 | 67.41 dB | 67.19 dB |
 | fs_m40 | 64.12 dB | 63.79 dB |
 | fs_27 | 64.03 dB | 63.74 dB |
 | fs_125 | 64.87 dB | 64.48 dB |
@@ -448,8 +448,32 @@ Result `psrr_vss_50` of `psrr`. The row `psrr_vss_50` has no bound.
 | Corner | Schematic | Extracted |
 |---|---|---|
 | tt_27 | 58.79 dB | 58.68 dB |
+| tt_m40 | 58.32 dB | 58.24 dB |
+| tt_125 | 58.23 dB | 58.09 dB |
+| ss_m40 | 58.38 dB | 58.30 dB |
+| ss_27 | 58.87 dB | 58.77 dB |
+| ss_125 | 58.37 dB | 58.23 dB |
+| ff_m40 | 58.23 dB | 58.16 dB |
+| ff_27 | 58.66 dB | 58.57 dB |
+| ff_125 | 57.80 dB | 57.82 dB |
+| sf_m40 | 57.94 dB | 57.86 dB |
+| sf_27 | 58.37 dB | 58.26 dB |
+| sf_125 | 57.76 dB | 57.60 dB |
+| fs_m40 | 58.69 dB | 58.61 dB |
+| fs_27 | 59.20 dB | 59.10 dB |
+| fs_125 | 58.62 dB | 58.54 dB |
+| tt_27 at 3.0 V | 57.86 dB | 57.69 dB |
+| tt_27 at 3.6 V | 58.96 dB | 59.02 dB |
+
+### Rejection from VSS to X at 1 kHz
+
+Result `psrr_vss_1k` of `psrr`. No row bounds this figure.
+
+| Corner | Schematic | Extracted |
+|---|---|---|
+| tt_27 | 58.79 dB | 58.68 dB |
 | tt_m40 | 58.32 dB | 58.23 dB |
-| tt_125 | 58.23 dB | 58.08 dB |
+| tt_125 | 58.23 dB | 58.09 dB |
 | ss_m40 | 58.38 dB | 58.29 dB |
 | ss_27 | 58.87 dB | 58.76 dB |
 | ss_125 | 58.37 dB | 58.22 dB |
@@ -463,30 +487,6 @@ Result `psrr_vss_50` of `psrr`. The row `psrr_vss_50` has no bound.
 | fs_27 | 59.20 dB | 59.09 dB |
 | fs_125 | 58.62 dB | 58.53 dB |
 | tt_27 at 3.0 V | 57.86 dB | 57.68 dB |
-| tt_27 at 3.6 V | 58.96 dB | 59.02 dB |
-
-### Rejection from VSS to X at 1 kHz
-
-Result `psrr_vss_1k` of `psrr`. No row bounds this figure.
-
-| Corner | Schematic | Extracted |
-|---|---|---|
-| tt_27 | 58.79 dB | 58.67 dB |
-| tt_m40 | 58.32 dB | 58.22 dB |
-| tt_125 | 58.23 dB | 58.08 dB |
-| ss_m40 | 58.38 dB | 58.28 dB |
-| ss_27 | 58.87 dB | 58.75 dB |
-| ss_125 | 58.37 dB | 58.21 dB |
-| ff_m40 | 58.23 dB | 58.14 dB |
-| ff_27 | 58.66 dB | 58.55 dB |
-| ff_125 | 57.80 dB | 57.81 dB |
-| sf_m40 | 57.94 dB | 57.85 dB |
-| sf_27 | 58.37 dB | 58.25 dB |
-| sf_125 | 57.76 dB | 57.59 dB |
-| fs_m40 | 58.69 dB | 58.59 dB |
-| fs_27 | 59.20 dB | 59.08 dB |
-| fs_125 | 58.62 dB | 58.52 dB |
-| tt_27 at 3.0 V | 57.86 dB | 57.68 dB |
 | tt_27 at 3.6 V | 58.96 dB | 59.01 dB |
 
 ### Current into Z per volt of VDD at 50 Hz
@@ -495,35 +495,35 @@ Result `psrr_z_50` of `psrr`. The row `psrr_z_50` has no bound.
 
 | Corner | Schematic | Extracted |
 |---|---|---|
-| tt_27 | 0.06762 nA/V | 0.09857 nA/V |
-| tt_m40 | 0.04915 nA/V | 0.1007 nA/V |
-| tt_125 | 0.2978 nA/V | 0.2626 nA/V |
-| ss_m40 | 0.04346 nA/V | 0.1004 nA/V |
-| ss_27 | 0.06015 nA/V | 0.09904 nA/V |
-| ss_125 | 0.2739 nA/V | 0.2507 nA/V |
-| ff_m40 | 0.05690 nA/V | 0.1018 nA/V |
-| ff_27 | 0.07762 nA/V | 0.09814 nA/V |
-| ff_125 | 0.3282 nA/V | 0.2734 nA/V |
-| sf_m40 | 0.05654 nA/V | 0.09843 nA/V |
-| sf_27 | 0.07289 nA/V | 0.09833 nA/V |
-| sf_125 | 0.3092 nA/V | 0.2740 nA/V |
-| fs_m40 | 0.04084 nA/V | 0.1047 nA/V |
-| fs_27 | 0.06126 nA/V | 0.09935 nA/V |
-| fs_125 | 0.2865 nA/V | 0.2507 nA/V |
-| tt_27 at 3.0 V | 0.07198 nA/V | 0.09892 nA/V |
-| tt_27 at 3.6 V | 0.07342 nA/V | 0.09809 nA/V |
+| tt_27 | 0.06762 nA/V | 0.09964 nA/V |
+| tt_m40 | 0.04915 nA/V | 0.1018 nA/V |
+| tt_125 | 0.2978 nA/V | 0.2630 nA/V |
+| ss_m40 | 0.04346 nA/V | 0.1014 nA/V |
+| ss_27 | 0.06015 nA/V | 0.1001 nA/V |
+| ss_125 | 0.2739 nA/V | 0.2511 nA/V |
+| ff_m40 | 0.05690 nA/V | 0.1028 nA/V |
+| ff_27 | 0.07762 nA/V | 0.09921 nA/V |
+| ff_125 | 0.3282 nA/V | 0.2738 nA/V |
+| sf_m40 | 0.05654 nA/V | 0.09949 nA/V |
+| sf_27 | 0.07289 nA/V | 0.09939 nA/V |
+| sf_125 | 0.3092 nA/V | 0.2745 nA/V |
+| fs_m40 | 0.04084 nA/V | 0.1058 nA/V |
+| fs_27 | 0.06126 nA/V | 0.1004 nA/V |
+| fs_125 | 0.2865 nA/V | 0.2512 nA/V |
+| tt_27 at 3.0 V | 0.07198 nA/V | 0.09999 nA/V |
+| tt_27 at 3.6 V | 0.07342 nA/V | 0.09916 nA/V |
 
 ## Monte Carlo
 
 | Figure | Samples, schematic | Mean, schematic | Samples, extracted | Mean, extracted |
 |---|---|---|---|---|
-| Vx - Vy | 30 | 0.2798 mV | 30 | -0.6616 mV |
-| Iz/Ix at 1 kHz | 30 | 1.0002 A/A | 30 | 1.0003 A/A |
+| Vx - Vy | 30 | 0.2798 mV | 30 | -0.7179 mV |
+| Iz/Ix at 1 kHz | 30 | 1.0002 A/A | 30 | 0.99996 A/A |
 
 | Figure | Schematic | Extracted | Limit | Row | Kind | Schematic verdict | Extracted verdict |
 |---|---|---|---|---|---|---|---|
-| sigma(Vx - Vy) | 0.7302 mV | 0.6071 mV | at most 2 mV | `offset_sigma` | binding | met | met |
-| sigma(Iz/Ix) over its mean | 0.1438 % | 0.09806 % | at most 0.5 % | `iz_ix_sigma` | binding | met | met |
+| sigma(Vx - Vy) | 0.7302 mV | 0.6092 mV | at most 2 mV | `offset_sigma` | binding | met | met |
+| sigma(Iz/Ix) over its mean | 0.1438 % | 0.08488 % | at most 0.5 % | `iz_ix_sigma` | binding | met | met |
 
 ## Plots
 
@@ -569,10 +569,10 @@ The curves are at tt_27 and 3.3 V, with the schematic and the extracted netlist 
 
 | Row | Kind | Samples | Statistic | Value | 95 % interval | Limit | Unit | Status |
 |---|---|---|---|---|---|---|---|---|
-| `offset_sigma` | binding | 300 | sigma | 0.0006503 | 0.0006021 to 0.000707 | 0.002 | V | met, the interval too |
-| `iz_ix_sigma` | binding | 300 | sigma/mean | 0.00117 | 0.001083 to 0.001272 | 0.005 | 1 | met, the interval too |
+| `offset_sigma` | binding | 300 | sigma | 0.000585 | 0.0005416 to 0.0006359 | 0.002 | V | met, the interval too |
+| `iz_ix_sigma` | binding | 300 | sigma/mean | 0.001101 | 0.001019 to 0.001197 | 0.005 | 1 | met, the interval too |
 
-300 runs each of 2 Monte Carlo parameters on the rcx netlist took 1493 s with 8 jobs (make mc at commit 2aab2c2 with changes).
+300 runs each of 2 Monte Carlo parameters on the rcx netlist took 1355 s with 8 jobs (make mc at commit 6748a1e with changes).
 
 ![Vx - Vy over 300 runs](plots/mc300_rcx_mc_offset.png)
 ![Iz/Ix over 300 runs](plots/mc300_rcx_mc_iz_ix.png)
@@ -595,8 +595,8 @@ CACE's figures on the schematic against sign-off's at the same points, from `ana
 | tt_27 | rx.rx_slope | rx | 1847.43 | 1847.47 | -2.17e-05 | 2e-02 | pass |
 | tt_27 | supply_current.idd | supply_current | 7.02595e-05 | 7.025953e-05 | -4.22e-07 | 1e-04 | pass |
 | tt_27 | noise.vn_1k | noise | 4.70115e-08 | 4.701155e-08 | -1.01e-06 | 1e-04 | pass |
-| tt_27 | noise.vn_band | noise_band | 3.40657e-06 | 3.406574e-06 | -1.18e-06 | 1e-04 | pass |
-| tt_27 | noise_half.vn_half | noise_band_ecg | 6.3286e-06 | 6.328596e-06 | +6.42e-07 | 1e-04 | pass |
+| tt_27 | noise.vn_band | noise_band | 3.40657e-06 | 3.406574e-06 | -1.23e-06 | 1e-04 | pass |
+| tt_27 | noise_half.vn_half | noise_band_ecg | 6.3286e-06 | 6.328596e-06 | +6.43e-07 | 1e-04 | pass |
 | ff_125 | vx_vy_gain.gain_1k | vx_vy_gain | 0.998291 | 0.9982913 | -3.01e-07 | 1e-04 | pass |
 | ff_125 | vx_vy_gain.bw | bw_voltage | 2.7446e+07 | 2.744603e+07 | -1.09e-06 | 1e-04 | pass |
 | ff_125 | vx_vy_gain.gain_dc | vx_vy_gain | 0.998291 | 0.9982913 | -3.01e-07 | 2e-02 | pass |
@@ -607,8 +607,8 @@ CACE's figures on the schematic against sign-off's at the same points, from `ana
 | ff_125 | rx.rx_slope | rx | 1746.1 | 1746.124 | -1.37e-05 | 2e-02 | pass |
 | ff_125 | supply_current.idd | supply_current | 0.000100628 | 0.0001006283 | -3.29e-06 | 1e-04 | pass |
 | ff_125 | noise.vn_1k | noise | 5.2263e-08 | 5.226304e-08 | -7.36e-07 | 1e-04 | pass |
-| ff_125 | noise.vn_band | noise_band | 3.83462e-06 | 3.834625e-06 | -1.24e-06 | 1e-04 | pass |
-| ff_125 | noise_half.vn_half | noise_band_ecg | 7.58734e-06 | 7.587335e-06 | +6.38e-07 | 1e-04 | pass |
+| ff_125 | noise.vn_band | noise_band | 3.83462e-06 | 3.834625e-06 | -1.19e-06 | 1e-04 | pass |
+| ff_125 | noise_half.vn_half | noise_band_ecg | 7.58734e-06 | 7.587335e-06 | +6.39e-07 | 1e-04 | pass |
 | tt_27 vdd=3.0 | vx_vy_gain_vdd.gain_1k | vx_vy_gain | 0.99804 | 0.9980401 | -1.00e-07 | 1e-04 | pass |
 | tt_27 vdd=3.0 | vx_vy_gain_vdd.bw | bw_voltage | 2.451e+07 | 2.451004e+07 | -1.63e-06 | 1e-04 | pass |
 | tt_27 vdd=3.0 | vx_vy_gain_vdd.gain_dc | vx_vy_gain | 0.99804 | 0.9980401 | -1.00e-07 | 2e-02 | pass |
@@ -619,8 +619,8 @@ CACE's figures on the schematic against sign-off's at the same points, from `ana
 | tt_27 vdd=3.0 | rx_vdd.rx_slope | rx | 1866.62 | 1866.662 | -2.25e-05 | 2e-02 | pass |
 | tt_27 vdd=3.0 | supply_current_vdd.idd | supply_current | 6.96012e-05 | 6.960124e-05 | -5.99e-07 | 1e-04 | pass |
 | tt_27 vdd=3.0 | noise_vdd.vn_1k | noise | 4.71805e-08 | 4.718051e-08 | -1.90e-07 | 1e-04 | pass |
-| tt_27 vdd=3.0 | noise_vdd.vn_band | noise_band | 3.41762e-06 | 3.417624e-06 | -1.12e-06 | 1e-04 | pass |
-| tt_27 vdd=3.0 | noise_half_vdd.vn_half | noise_band_ecg | 6.33155e-06 | 6.331553e-06 | -5.06e-07 | 1e-04 | pass |
+| tt_27 vdd=3.0 | noise_vdd.vn_band | noise_band | 3.41762e-06 | 3.417624e-06 | -1.10e-06 | 1e-04 | pass |
+| tt_27 vdd=3.0 | noise_half_vdd.vn_half | noise_band_ecg | 6.33155e-06 | 6.331553e-06 | -5.30e-07 | 1e-04 | pass |
 
 Worst on the same bench (tolerance 1e-04): +4.00e-06 for iz_ix_gain.gain_1k against iz_ix_gain at ff_125.
 

@@ -16,8 +16,8 @@ CACE's figures on the schematic against sign-off's at the same points, from `ana
 | tt_27 | rx.rx_slope | rx | 1847.43 | 1847.47 | -2.17e-05 | 2e-02 | pass |
 | tt_27 | supply_current.idd | supply_current | 7.02595e-05 | 7.025953e-05 | -4.22e-07 | 1e-04 | pass |
 | tt_27 | noise.vn_1k | noise | 4.70115e-08 | 4.701155e-08 | -1.01e-06 | 1e-04 | pass |
-| tt_27 | noise.vn_band | noise_band | 3.40657e-06 | 3.406574e-06 | -1.18e-06 | 1e-04 | pass |
-| tt_27 | noise_half.vn_half | noise_band_ecg | 6.3286e-06 | 6.328596e-06 | +6.42e-07 | 1e-04 | pass |
+| tt_27 | noise.vn_band | noise_band | 3.40657e-06 | 3.406574e-06 | -1.23e-06 | 1e-04 | pass |
+| tt_27 | noise_half.vn_half | noise_band_ecg | 6.3286e-06 | 6.328596e-06 | +6.43e-07 | 1e-04 | pass |
 | ff_125 | vx_vy_gain.gain_1k | vx_vy_gain | 0.998291 | 0.9982913 | -3.01e-07 | 1e-04 | pass |
 | ff_125 | vx_vy_gain.bw | bw_voltage | 2.7446e+07 | 2.744603e+07 | -1.09e-06 | 1e-04 | pass |
 | ff_125 | vx_vy_gain.gain_dc | vx_vy_gain | 0.998291 | 0.9982913 | -3.01e-07 | 2e-02 | pass |
@@ -28,8 +28,8 @@ CACE's figures on the schematic against sign-off's at the same points, from `ana
 | ff_125 | rx.rx_slope | rx | 1746.1 | 1746.124 | -1.37e-05 | 2e-02 | pass |
 | ff_125 | supply_current.idd | supply_current | 0.000100628 | 0.0001006283 | -3.29e-06 | 1e-04 | pass |
 | ff_125 | noise.vn_1k | noise | 5.2263e-08 | 5.226304e-08 | -7.36e-07 | 1e-04 | pass |
-| ff_125 | noise.vn_band | noise_band | 3.83462e-06 | 3.834625e-06 | -1.24e-06 | 1e-04 | pass |
-| ff_125 | noise_half.vn_half | noise_band_ecg | 7.58734e-06 | 7.587335e-06 | +6.38e-07 | 1e-04 | pass |
+| ff_125 | noise.vn_band | noise_band | 3.83462e-06 | 3.834625e-06 | -1.19e-06 | 1e-04 | pass |
+| ff_125 | noise_half.vn_half | noise_band_ecg | 7.58734e-06 | 7.587335e-06 | +6.39e-07 | 1e-04 | pass |
 | tt_27 vdd=3.0 | vx_vy_gain_vdd.gain_1k | vx_vy_gain | 0.99804 | 0.9980401 | -1.00e-07 | 1e-04 | pass |
 | tt_27 vdd=3.0 | vx_vy_gain_vdd.bw | bw_voltage | 2.451e+07 | 2.451004e+07 | -1.63e-06 | 1e-04 | pass |
 | tt_27 vdd=3.0 | vx_vy_gain_vdd.gain_dc | vx_vy_gain | 0.99804 | 0.9980401 | -1.00e-07 | 2e-02 | pass |
@@ -40,8 +40,8 @@ CACE's figures on the schematic against sign-off's at the same points, from `ana
 | tt_27 vdd=3.0 | rx_vdd.rx_slope | rx | 1866.62 | 1866.662 | -2.25e-05 | 2e-02 | pass |
 | tt_27 vdd=3.0 | supply_current_vdd.idd | supply_current | 6.96012e-05 | 6.960124e-05 | -5.99e-07 | 1e-04 | pass |
 | tt_27 vdd=3.0 | noise_vdd.vn_1k | noise | 4.71805e-08 | 4.718051e-08 | -1.90e-07 | 1e-04 | pass |
-| tt_27 vdd=3.0 | noise_vdd.vn_band | noise_band | 3.41762e-06 | 3.417624e-06 | -1.12e-06 | 1e-04 | pass |
-| tt_27 vdd=3.0 | noise_half_vdd.vn_half | noise_band_ecg | 6.33155e-06 | 6.331553e-06 | -5.06e-07 | 1e-04 | pass |
+| tt_27 vdd=3.0 | noise_vdd.vn_band | noise_band | 3.41762e-06 | 3.417624e-06 | -1.10e-06 | 1e-04 | pass |
+| tt_27 vdd=3.0 | noise_half_vdd.vn_half | noise_band_ecg | 6.33155e-06 | 6.331553e-06 | -5.30e-07 | 1e-04 | pass |
 
 Worst on the same bench (tolerance 1e-04): +4.00e-06 for iz_ix_gain.gain_1k against iz_ix_gain at ff_125.
 

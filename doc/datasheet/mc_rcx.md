@@ -4,10 +4,10 @@
 
 | Row | Kind | Samples | Statistic | Value | 95 % interval | Limit | Unit | Status |
 |---|---|---|---|---|---|---|---|---|
-| `offset_sigma` | binding | 300 | sigma | 0.0006503 | 0.0006021 to 0.000707 | 0.002 | V | met, the interval too |
-| `iz_ix_sigma` | binding | 300 | sigma/mean | 0.00117 | 0.001083 to 0.001272 | 0.005 | 1 | met, the interval too |
+| `offset_sigma` | binding | 300 | sigma | 0.000585 | 0.0005416 to 0.0006359 | 0.002 | V | met, the interval too |
+| `iz_ix_sigma` | binding | 300 | sigma/mean | 0.001101 | 0.001019 to 0.001197 | 0.005 | 1 | met, the interval too |
 
-300 runs each of 2 Monte Carlo parameters on the rcx netlist took 1493 s with 8 jobs (make mc at commit 2aab2c2 with changes).
+300 runs each of 2 Monte Carlo parameters on the rcx netlist took 1355 s with 8 jobs (make mc at commit 6748a1e with changes).
 
 ![Vx - Vy over 300 runs](plots/mc300_rcx_mc_offset.png)
 ![Iz/Ix over 300 runs](plots/mc300_rcx_mc_iz_ix.png)

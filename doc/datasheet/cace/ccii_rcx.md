@@ -6,48 +6,48 @@
 
 |      Parameter       |         Tool         |     Result      | Min Limit  |  Min Value   | Typ Target |  Typ Value   | Max Limit  |  Max Value   |  Status  |
 | :------------------- | :------------------- | :-------------- | ---------: | -----------: | ---------: | -----------: | ---------: | -----------: | :------: |
-| Vx/Vy: offset, gain at 1 kHz and from a DC sweep of Y, -3 dB bandwidth | ngspice              | offset               |               ​ |          ​ |          any | -0.00538171 |            ​ |          ​ |   Pass ✅    |
-| offset_typical (binding), offset_corners (stretch) | ngspice              | offset_abs           |               ​ |          ​ |            ​ |          ​ |        0.002 |   0.104226 |   Fail ❌    |
-| vx_vy_gain (binding) | ngspice              | gain_1k              |            0.98 |   0.998179 |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| bw_voltage (stretch) | ngspice              | bw                   |         5000000 | 14991300.0 |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| Vx/Vy: offset, gain at 1 kHz and from a DC sweep of Y, -3 dB bandwidth | ngspice              | gain_dc              |               ​ |          ​ |          any |   0.998244 |            ​ |          ​ |   Pass ✅    |
-| Vx/Vy: offset, gain at 1 kHz and from a DC sweep of Y, -3 dB bandwidth, at the supply points | ngspice              | offset               |               ​ |          ​ |          any | -0.0007244689999999999 |            ​ |          ​ |   Pass ✅    |
-| offset_typical (binding), offset_corners (stretch) | ngspice              | offset_abs           |               ​ |          ​ |            ​ |          ​ |        0.002 | 0.000819751 |   Pass ✅    |
-| vx_vy_gain (binding) | ngspice              | gain_1k              |            0.98 |   0.997991 |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| bw_voltage (stretch) | ngspice              | bw                   |         5000000 | 17797300.0 |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| Vx/Vy: offset, gain at 1 kHz and from a DC sweep of Y, -3 dB bandwidth, at the supply points | ngspice              | gain_dc              |               ​ |          ​ |          any |  0.9982405 |            ​ |          ​ |   Pass ✅    |
-| rx (binding)         | ngspice              | rx_1k                |               ​ |          ​ |            ​ |          ​ |         3000 |    2189.87 |   Pass ✅    |
-| rx_slope (own)       | ngspice              | rx_slope             |               ​ |          ​ |          any |    1827.24 |            ​ |          ​ |   Pass ✅    |
-| rx (binding)         | ngspice              | rx_1k                |               ​ |          ​ |            ​ |          ​ |         3000 |    1846.26 |   Pass ✅    |
-| rx_slope (own)       | ngspice              | rx_slope             |               ​ |          ​ |          any | 1828.2849999999999 |            ​ |          ​ |   Pass ✅    |
-| Iz/Ix: Z offset current, gain at 1 kHz and from a DC sweep of Ix, -3 dB bandwidth | ngspice              | iz_offset            |               ​ |          ​ |          any | 3.40159e-09 |            ​ |          ​ |   Pass ✅    |
+| Vx/Vy: offset, gain at 1 kHz and from a DC sweep of Y, -3 dB bandwidth | ngspice              | offset               |               ​ |          ​ |          any | -0.00532684 |            ​ |          ​ |   Pass ✅    |
+| offset_typical (binding), offset_corners (stretch) | ngspice              | offset_abs           |               ​ |          ​ |            ​ |          ​ |        0.002 |   0.104167 |   Fail ❌    |
+| vx_vy_gain (binding) | ngspice              | gain_1k              |            0.98 |    0.99818 |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| bw_voltage (stretch) | ngspice              | bw                   |         5000000 | 14794900.0 |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| Vx/Vy: offset, gain at 1 kHz and from a DC sweep of Y, -3 dB bandwidth | ngspice              | gain_dc              |               ​ |          ​ |          any |   0.998253 |            ​ |          ​ |   Pass ✅    |
+| Vx/Vy: offset, gain at 1 kHz and from a DC sweep of Y, -3 dB bandwidth, at the supply points | ngspice              | offset               |               ​ |          ​ |          any | -0.0006771825 |            ​ |          ​ |   Pass ✅    |
+| offset_typical (binding), offset_corners (stretch) | ngspice              | offset_abs           |               ​ |          ​ |            ​ |          ​ |        0.002 | 0.000772301 |   Pass ✅    |
+| vx_vy_gain (binding) | ngspice              | gain_1k              |            0.98 |   0.997992 |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| bw_voltage (stretch) | ngspice              | bw                   |         5000000 | 17553700.0 |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| Vx/Vy: offset, gain at 1 kHz and from a DC sweep of Y, -3 dB bandwidth, at the supply points | ngspice              | gain_dc              |               ​ |          ​ |          any |  0.9982415 |            ​ |          ​ |   Pass ✅    |
+| rx (binding)         | ngspice              | rx_1k                |               ​ |          ​ |            ​ |          ​ |         3000 |    2192.26 |   Pass ✅    |
+| rx_slope (own)       | ngspice              | rx_slope             |               ​ |          ​ |          any |    1829.43 |            ​ |          ​ |   Pass ✅    |
+| rx (binding)         | ngspice              | rx_1k                |               ​ |          ​ |            ​ |          ​ |         3000 |    1848.46 |   Pass ✅    |
+| rx_slope (own)       | ngspice              | rx_slope             |               ​ |          ​ |          any |    1830.47 |            ​ |          ​ |   Pass ✅    |
+| Iz/Ix: Z offset current, gain at 1 kHz and from a DC sweep of Ix, -3 dB bandwidth | ngspice              | iz_offset            |               ​ |          ​ |          any | 3.39695e-09 |            ​ |          ​ |   Pass ✅    |
 | iz_ix_gain (binding) | ngspice              | gain_1k              |            0.99 |     1.0001 |            ​ |          ​ |         1.01 |    1.00016 |   Pass ✅    |
-| bw_current (stretch) | ngspice              | bw                   |         5000000 |  5609710.0 |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| Iz/Ix: Z offset current, gain at 1 kHz and from a DC sweep of Ix, -3 dB bandwidth | ngspice              | gain_dc              |               ​ |          ​ |          any |    1.00011 |            ​ |          ​ |   Pass ✅    |
-| Iz/Ix: Z offset current, gain at 1 kHz and from a DC sweep of Ix, -3 dB bandwidth, at the supply points | ngspice              | iz_offset            |               ​ |          ​ |          any | 3.3909199999999997e-09 |            ​ |          ​ |   Pass ✅    |
+| bw_current (stretch) | ngspice              | bw                   |         5000000 |  5598200.0 |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| Iz/Ix: Z offset current, gain at 1 kHz and from a DC sweep of Ix, -3 dB bandwidth | ngspice              | gain_dc              |               ​ |          ​ |          any |    1.00013 |            ​ |          ​ |   Pass ✅    |
+| Iz/Ix: Z offset current, gain at 1 kHz and from a DC sweep of Ix, -3 dB bandwidth, at the supply points | ngspice              | iz_offset            |               ​ |          ​ |          any | 3.38989e-09 |            ​ |          ​ |   Pass ✅    |
 | iz_ix_gain (binding) | ngspice              | gain_1k              |            0.99 |    1.00011 |            ​ |          ​ |         1.01 |    1.00016 |   Pass ✅    |
-| bw_current (stretch) | ngspice              | bw                   |         5000000 |  6540890.0 |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| bw_current (stretch) | ngspice              | bw                   |         5000000 |  6526990.0 |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | Iz/Ix: Z offset current, gain at 1 kHz and from a DC sweep of Ix, -3 dB bandwidth, at the supply points | ngspice              | gain_dc              |               ​ |          ​ |          any |   1.000135 |            ​ |          ​ |   Pass ✅    |
-| supply_current (binding) | ngspice              | idd                  |               ​ |          ​ |            ​ |          ​ |      0.00015 | 0.000104052 |   Pass ✅    |
-| supply_current (binding) | ngspice              | idd                  |               ​ |          ​ |            ​ |          ​ |      0.00015 | 7.33645e-05 |   Pass ✅    |
-| noise (stretch)      | ngspice              | vn_1k                |               ​ |          ​ |          any | 4.73165e-08 |            ​ |          ​ |   Pass ✅    |
-| noise_band (stretch) | ngspice              | vn_band              |               ​ |          ​ |          any | 3.42154e-06 |            ​ |          ​ |   Pass ✅    |
-| noise (stretch)      | ngspice              | vn_1k                |               ​ |          ​ |          any | 4.7237300000000004e-08 |            ​ |          ​ |   Pass ✅    |
-| noise_band (stretch) | ngspice              | vn_band              |               ​ |          ​ |          any | 3.420275e-06 |            ​ |          ​ |   Pass ✅    |
-| noise_band_ecg (own) | ngspice              | vn_half              |               ​ |          ​ |            ​ |          ​ |      3.2e-06 | 7.50209e-06 |   Fail ❌    |
-| noise_band_ecg (own) | ngspice              | vn_half              |               ​ |          ​ |            ​ |          ​ |      3.2e-06 | 6.26514e-06 |   Fail ❌    |
-| psrr_50 (own)        | ngspice              | psrr_50              |              60 |    63.7417 |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| psrr_1k (own)        | ngspice              | psrr_1k              |               ​ |          ​ |          any |     65.696 |            ​ |          ​ |   Pass ✅    |
-| psrr_vss_50 (own)    | ngspice              | psrr_vss_50          |               ​ |          ​ |          any |    58.2533 |            ​ |          ​ |   Pass ✅    |
-| Supply rejection at 50 Hz and 1 kHz, and the current into Z per volt of VDD | ngspice              | psrr_vss_1k          |               ​ |          ​ |          any |    58.2463 |            ​ |          ​ |   Pass ✅    |
-| psrr_z_50 (own)      | ngspice              | psrr_z_50            |               ​ |          ​ |          any | 1.00728e-10 |            ​ |          ​ |   Pass ✅    |
-| psrr_50 (own)        | ngspice              | psrr_50              |              60 |    63.0567 |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| psrr_1k (own)        | ngspice              | psrr_1k              |               ​ |          ​ |          any |   65.60925 |            ​ |          ​ |   Pass ✅    |
-| psrr_vss_50 (own)    | ngspice              | psrr_vss_50          |               ​ |          ​ |          any |    58.3499 |            ​ |          ​ |   Pass ✅    |
-| Supply rejection at 50 Hz and 1 kHz, and the current into Z per volt of VDD, at the supply points | ngspice              | psrr_vss_1k          |               ​ |          ​ |          any |     58.343 |            ​ |          ​ |   Pass ✅    |
-| psrr_z_50 (own)      | ngspice              | psrr_z_50            |               ​ |          ​ |          any | 9.85063e-11 |            ​ |          ​ |   Pass ✅    |
-| offset_sigma (binding) | ngspice              | offset_sigma         |               ​ |          ​ |            ​ |          ​ |        0.002 | 0.0006070825523793248 |   Pass ✅    |
-| iz_ix_sigma (binding) | ngspice              | iz_ix_sigma          |               ​ |          ​ |            ​ |          ​ |        0.005 | 0.0009806022751260375 |   Pass ✅    |
+| supply_current (binding) | ngspice              | idd                  |               ​ |          ​ |            ​ |          ​ |      0.00015 | 0.000103884 |   Pass ✅    |
+| supply_current (binding) | ngspice              | idd                  |               ​ |          ​ |            ​ |          ​ |      0.00015 | 7.32572e-05 |   Pass ✅    |
+| noise (stretch)      | ngspice              | vn_1k                |               ​ |          ​ |          any | 4.72807e-08 |            ​ |          ​ |   Pass ✅    |
+| noise_band (stretch) | ngspice              | vn_band              |               ​ |          ​ |          any | 3.41867e-06 |            ​ |          ​ |   Pass ✅    |
+| noise (stretch)      | ngspice              | vn_1k                |               ​ |          ​ |          any | 4.71993e-08 |            ​ |          ​ |   Pass ✅    |
+| noise_band (stretch) | ngspice              | vn_band              |               ​ |          ​ |          any | 3.4173850000000003e-06 |            ​ |          ​ |   Pass ✅    |
+| noise_band_ecg (own) | ngspice              | vn_half              |               ​ |          ​ |            ​ |          ​ |      3.2e-06 | 7.49743e-06 |   Fail ❌    |
+| noise_band_ecg (own) | ngspice              | vn_half              |               ​ |          ​ |            ​ |          ​ |      3.2e-06 | 6.26183e-06 |   Fail ❌    |
+| psrr_50 (own)        | ngspice              | psrr_50              |              60 |    63.7427 |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| psrr_1k (own)        | ngspice              | psrr_1k              |               ​ |          ​ |          any |    65.6926 |            ​ |          ​ |   Pass ✅    |
+| psrr_vss_50 (own)    | ngspice              | psrr_vss_50          |               ​ |          ​ |          any |    58.2614 |            ​ |          ​ |   Pass ✅    |
+| Supply rejection at 50 Hz and 1 kHz, and the current into Z per volt of VDD | ngspice              | psrr_vss_1k          |               ​ |          ​ |          any |    58.2533 |            ​ |          ​ |   Pass ✅    |
+| psrr_z_50 (own)      | ngspice              | psrr_z_50            |               ​ |          ​ |          any | 1.01767e-10 |            ​ |          ​ |   Pass ✅    |
+| psrr_50 (own)        | ngspice              | psrr_50              |              60 |     63.058 |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| psrr_1k (own)        | ngspice              | psrr_1k              |               ​ |          ​ |          any |   65.60975 |            ​ |          ​ |   Pass ✅    |
+| psrr_vss_50 (own)    | ngspice              | psrr_vss_50          |               ​ |          ​ |          any |   58.35705 |            ​ |          ​ |   Pass ✅    |
+| Supply rejection at 50 Hz and 1 kHz, and the current into Z per volt of VDD, at the supply points | ngspice              | psrr_vss_1k          |               ​ |          ​ |          any |   58.34895 |            ​ |          ​ |   Pass ✅    |
+| psrr_z_50 (own)      | ngspice              | psrr_z_50            |               ​ |          ​ |          any | 9.957385e-11 |            ​ |          ​ |   Pass ✅    |
+| offset_sigma (binding) | ngspice              | offset_sigma         |               ​ |          ​ |            ​ |          ​ |        0.002 | 0.0006091903093234334 |   Pass ✅    |
+| iz_ix_sigma (binding) | ngspice              | iz_ix_sigma          |               ​ |          ​ |            ​ |          ​ |        0.005 | 0.0008488394684074489 |   Pass ✅    |
 
 
 ## Plots
